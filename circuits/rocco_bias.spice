@@ -1,83 +1,85 @@
 .subckt rocco_bias vg foot en_d en_a fastchg vdd vss
 
-* ENABLE AND DELAYED ENABLE
-* en_d rises with en_a through the OR gate and falls only after the RC node
-* has decayed, so the output clock gate can finish its last period before
-* the core and buffer see the enable drop (about 5 ns at tt, 3.5 ns at fast).
-XRDELAY en_a en_late vss rhigh w=0.5u l=20u b=0
-XCDELAY en_late vss cap_cmim w=11.5u l=11.5u
+* ENABLE
+* en_d rises with en_a but falls only once en_late has decayed, about 10 ns
+* later at tt and 6 ns at fast, so the output clock gate can finish its
+* last period before the analog blocks stop.
+XRDELAY en_a en_late vss rhigh w=0.5u l=20u b=0 $ 54 kohm, sets the fall delay with XCDELAY
+XCDELAY en_late vss cap_cmim w=11.5u l=11.5u $ 0.2 pF
 XOREN en_d en_a en_late vdd vss sg13g2_or2_1
 XINVEN en_n en_d vdd vss sg13g2_inv_1
 XINVFC fastchg_n fastchg vdd vss sg13g2_inv_1
 
 * CONSTANT-GM REFERENCE
-* Unit PMOS is 5u/0.5u, about 7.5 uA. K = 4 between MP2 and MP1.
-XMP1 pbias pbias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3p ad=1.5p ps=11.2u pd=5.6u
-XMP2 nbias pbias ref_source ref_source sg13_lv_pmos w=40u l=0.5u ng=8 as=7.5p ad=6p ps=32.8u pd=27.2u
-XRREF vdd ref_source vss rppd w=1u l=13u b=0
-XMN1 pbias nbias mirror_source1 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMN2 nbias nbias mirror_source2 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* The source switches stack MN1 in power-down. MN1 sees the full supply
-* there, and a lone NMOS at 85 C leaks about 10 nA/um.
-XMS1 mirror_source1 en_d vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMS2 mirror_source2 en_d vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* Unit PMOS is 1.2u/0.3u at about 5 uA. Short units keep the gate load on pbias
+* small, because the reference has to slew it during start-up.
+XMP1 pbias pbias vdd vdd sg13_lv_pmos w=2.4u l=0.3u ng=2 as=0.72p ad=0.36p ps=6u pd=3u $ 2 units
+XMP2 nbias pbias ref_source vdd sg13_lv_pmos w=9.6u l=0.3u ng=8 as=1.8p ad=1.44p ps=15u pd=12u $ K = 4, so gm1 = 1/RREF
+XRREF vdd ref_source vss rppd w=1u l=37u b=0 $ 9.7 kohm for 10 uA at tt
+XMN1 pbias nbias mirror_source1 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ long for output resistance
+XMN2 nbias nbias mirror_source2 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ matches MN1
+XMS1 mirror_source1 en_d vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ under 10 mV drop, stacks MN1 off
+XMS2 mirror_source2 en_d vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ same drop as XMS1
 XCW1 pbias vss cparasitic c=10f
 XCW2 nbias vss cparasitic c=5f
 
-* power-down
-XMPOFF pbias en_d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMNOFF nbias en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* reference off
+XMPOFF pbias en_d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ holds every mirror PMOS off
+XMNOFF nbias en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ holds MN1 and MN2 off
 
 * start-up
-* A weak pull-up lifts start while enabled and the kick device joins pbias to
-* nbias. Once nbias rises, MNSENSE pulls start low and the kick turns off.
-XMPSTART start en_n vdd vdd sg13_lv_pmos w=0.3u l=5u ng=1 as=0.1p ad=0.1p ps=1.2u pd=1.2u
-XMNSENSE start nbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMNCLEAR start en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMKICK pbias start nbias vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* While enabled a weak pull-up raises start and the kick pulls pbias down.
+* Once MP2 drives nbias up, MNSENSE pulls start low and the kick turns off.
+XMPSTART start en_n vdd vdd sg13_lv_pmos w=0.15u l=5u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u $ about 1 uA, loses to MNSENSE
+XMNSENSE start nbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ four times MN2 in W/L, holds start low
+XMNCLEAR start en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ start low in power-down
+XMKICK pbias start vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ slews pbias in about 2 ns
 
-* REPLICA MIRROR
-* Main leg is 12 units (90 uA). The replica is 1/20 of one core device
-* (20u/0.2u at 1.8 mA), so it runs at the core's current density. To change
-* the ratio, scale XMPMAIN ng and XMREPLICA w together.
-XMPMAIN replica pbias vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 as=10.5p ad=9p ps=46.2u pd=39.6u
-XMREPLICA replica replica vss vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* REPLICA
+* The replica is 1/20 of a 28u/0.2u core device and runs at the core's
+* current density (1.8 mA per core device at tt).
+XMPMAIN replica pbias vdd vdd sg13_lv_pmos w=20.4u l=0.3u ng=17 as=3.24p ad=3.24p ps=27u pd=27u $ 17 units, 90 uA with MP1 at 10.9 uA
+XMREPLICA replica replica vss vss sg13_lv_nmos w=1.4u l=0.2u ng=1 as=0.42p ad=0.42p ps=3.4u pd=3.4u $ core device / 20
 XCW3 replica vss cparasitic c=10f
 
 * fast-charge leg
-* While fastchg is high a second leg of 24 units feeds a replica twice the
-* main one, so VG charges three times faster at the same current density.
-* The extra replica is switched at its gate, which carries no current, so
-* no switch drop shifts VG between CHARGE and RUN.
-XMPFAST replica fast_gate vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24 as=19.5p ad=18p ps=85.2u pd=79.2u
-XMPFTG fast_gate fastchg_n pbias vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMNFTG fast_gate fastchg pbias vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMPFOFF fast_gate fastchg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMRFAST replica fast_replica_gate vss vss sg13_lv_nmos w=2u l=0.2u ng=2 as=0.45p ad=0.3p ps=3.2u pd=1.6u
-XMPRTG fast_replica_gate fastchg_n replica vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMNRTG fast_replica_gate fastchg replica vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMNROFF fast_replica_gate fastchg_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* During CHARGE a second leg and a replica twice the main one charge VG
+* three times faster at the same current density. Both are switched at
+* their gates, which carry no current, so no switch drop moves VG when
+* fastchg falls. fast_gate rests at vdd like pbias in power-down, so
+* joining them at CHARGE moves no charge onto the reference.
+XMPFAST replica fast_gate vdd vdd sg13_lv_pmos w=40.8u l=0.3u ng=34 as=6.48p ad=6.12p ps=54u pd=51u $ twice XMPMAIN, 180 uA
+XMPFTG fast_gate fastchg_n pbias vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ small, little charge at opening
+XMNFTG fast_gate fastchg pbias vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pairs with XMPFTG
+XMPFOFF fast_gate fastchg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ parks the leg off
+XMRFAST replica fast_replica_gate vss vss sg13_lv_nmos w=2.8u l=0.2u ng=2 as=0.84p ad=0.42p ps=6.8u pd=3.4u $ two replicas
+XMPRTG fast_replica_gate fastchg_n replica vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ gate only, no current
+XMNRTG fast_replica_gate fastchg replica vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ pairs with XMPRTG
+XMNROFF fast_replica_gate fastchg_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ parks it off
+XCW4 fast_gate vss cparasitic c=5f
 
 * VG FILTER
-XRFILTER replica vg vss rhigh w=1u l=14u b=0
-XCFILTER vg vss cap_cmim w=82u l=82u
-* PMOS carries the bypass because VG is too close to the NMOS gate drive at slow
-XMPBYPASS vg fastchg_n replica vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=4.5p ad=1.5p ps=11.2u pd=5.6u
-XMNBYPASS vg fastchg replica vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XCW4 vg vss cparasitic c=10f
+* The bypass carries current only while VG charges, so it leaves no drop.
+* Its PMOS is the wide half because the NMOS has little drive at VG at slow.
+XRFILTER replica vg vss rhigh w=1u l=73u b=0 $ 100 kohm, 160 kHz corner with XCFILTER
+XCFILTER vg vss cap_cmim w=82u l=82u $ 10 pF
+XMPBYPASS vg fastchg_n replica vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3p ad=1.5p ps=21.2u pd=10.6u $ about 0.8 kohm at VG at tt
+XMNBYPASS vg fastchg replica vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ helps early in CHARGE
+XCW5 vg vss cparasitic c=10f
 
 * SHUTDOWN
-* The VG clamp is a long device, so VG ramps down over several ns and the
-* source inductors see no current step.
-XMNCLAMP vg en_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* The clamp discharges VG over about 10 ns, so the pair's current stops
+* gradually rather than in a step.
+XMNCLAMP vg en_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 90-10 % fall 11 ns at tt
 
 * footer release
-* foot falls only after VG drops below the sense device's threshold. Opening
-* the footer while the pair conducts spikes the drains through the source
-* inductors.
-XMPSENSE vg_low en_d vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.2u pd=1.2u
-XMNSENSE2 vg_low vg vss vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* foot falls only once VG is below the sense threshold and the weak pull-up
+* has charged vg_low. Opening the footer while the pair still conducts
+* spikes the drains through the source inductors.
+XMPPULL vg_low en_d vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u $ weak, trips the sense below VT
+XMNVGSENSE vg_low vg vss vss sg13_lv_nmos w=4u l=0.2u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u $ core L, tracks the core VT
+XCLOW vg_low vss cap_cmim w=2u l=2u $ 6 fF, about 10 ns after the trip
 XNANDFOOT foot en_n vg_low vdd vss sg13g2_nand2_1
-XCW5 foot vss cparasitic c=5f
+XCW6 foot vss cparasitic c=5f
 
 .ends rocco_bias

@@ -1,0 +1,24 @@
+.subckt rocco_analog vddc vdd vss trim0 trim1 trim2 trim3 en_a fastchg kick release clk_out
+
+* TANK INDUCTORS
+* Off the drawn core; the centre taps are VDDC and stap.
+XL1P vddc dp rocco_ind l=6n
+XL1N vddc dn rocco_ind l=6n
+XL2P sp stap rocco_ind l=12n
+XL2N sn stap rocco_ind l=12n
+
+* CORE AND TRIM
+XCORE dp dn sp sn stap vg foot kickg vss rocco_core
+XBANK dp dn trim0 trim1 trim2 trim3 vddc vss rocco_bank
+
+* BIAS
+XBIAS vg foot en_d en_a fastchg vdd vss rocco_bias
+
+* KICK DRIVER
+* The kick gate swings to VDD, so it takes the kit buffer at the pin.
+XKICK kickg kick vdd vss sg13g2_buf_1
+
+* OUTPUT
+XOUT dp dn clk_out en_a en_d release vdd vss rocco_outbuf
+
+.ends rocco_analog
