@@ -1,7 +1,6 @@
 ROCCO core and trim bank testbench
 
 .param code=0 kick_dm=1 kick_cm=0
-.param vgate=0.71
 
 * SUPPLIES
 Vdd vdd_source 0 {vdd}
@@ -12,8 +11,11 @@ Rcore core_source vddc 1
 XCCORE vddc 0 cap_cmim w=80u l=80u
 
 * GATE BIAS
-* VG as the bias block presents it at typical, behind its filter.
-Vg vg_source 0 {vgate}
+* A diode replica at the bias block's current density (92 uA in 1.4u/0.2u)
+* sets VG, so VG tracks VT at every corner as the bias block's does. It
+* reaches vgb through the bias block's filter.
+Ibias vdd vg_source 92u
+XMREP vg_source vg_source 0 0 sg13_lv_nmos w=1.4u l=0.2u ng=1 as=0.42p ad=0.42p ps=3.4u pd=3.4u
 XRVG vg_source vgb 0 rhigh w=1u l=14u b=0
 XCVG vgb 0 cap_cmim w=82u l=82u
 
@@ -55,7 +57,7 @@ XCBN dn 0 cparasitic c=25f
 
 .control
 set num_threads=1
-save v(dp) v(dn) v(sp) v(sn) v(xcore.gate) i(vcore)
+save v(dp) v(dn) v(sp) v(sn) v(xcore.gate) v(vgb) i(vcore)
 save v(xbank.a0_1) v(xbank.b0_1) v(xbank.a1_1) v(xbank.b1_1) v(xbank.a2_1) v(xbank.b2_1) v(xbank.a3_1) v(xbank.b3_1)
 
 * DIFFERENTIAL KICK PER CODE
@@ -72,8 +74,9 @@ foreach code 0 8 15
   meas tran vdiff_max max vdiff from=60n to=70n
   meas tran vdiff_min min vdiff from=60n to=70n
   let amp_diff_mv = (vdiff_max - vdiff_min) / 2 * 1e3
-  meas tran amp_early max vdiff from=20n to=30n
-  meas tran amp_mid max vdiff from=40n to=50n
+  meas tran kick_ring max vdiff from=4.6n to=5.6n
+  let kick_ring_mv = kick_ring * 1e3
+  meas tran vg_v avg v(vgb) from=60n to=70n
 
   * peaks from the kick on
   let drain_top = (v(dp) + v(dn)) / 2 + abs(v(dp) - v(dn)) / 2
@@ -104,7 +107,31 @@ foreach code 0 8 15
   echo "source_min_c{$code}_v = $&source_min_v"
   echo "bank_min_c{$code}_v = $&bank_min_v"
   echo "i_core_c{$code}_ma = $&i_core_ma"
+  echo "kick_ring_c{$code}_mv = $&kick_ring_mv"
+  echo "vg_c{$code}_v = $&vg_v"
 end
+
+* COMMON-MODE KICK
+* Both drains are pulled for 1 ns at code 8 with no differential kick. The
+* decay is the common-mode swing 10 ns after release over the swing just after.
+alterparam code=8
+alterparam kick_dm=0
+alterparam kick_cm=1
+reset
+tran 2p 20n 0 2p
+let vcm = (v(dp) + v(dn)) / 2
+meas tran cm_early_max max vcm from=3.5n to=5.5n
+meas tran cm_early_min min vcm from=3.5n to=5.5n
+meas tran cm_late_max max vcm from=13.5n to=15.5n
+meas tran cm_late_min min vcm from=13.5n to=15.5n
+let cm_decay_pct = (cm_late_max - cm_late_min) / (cm_early_max - cm_early_min) * 100
+let cm_early_mv = (cm_early_max - cm_early_min) / 2 * 1e3
+let vdiff = v(dp) - v(dn)
+meas tran dm_leak max vdiff from=3n to=20n
+let dm_leak_mv = dm_leak * 1e3
+echo "cm_early_mv = $&cm_early_mv"
+echo "cm_decay_pct = $&cm_decay_pct"
+echo "cm_dm_leak_mv = $&dm_leak_mv"
 
 .endc
 .end

@@ -31,14 +31,14 @@ XMNOFF nbias en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u
 * While enabled a weak pull-up raises start and the kick pulls pbias down.
 * Once MP2 drives nbias up, MNSENSE pulls start low and the kick turns off.
 XMPSTART start en_n vdd vdd sg13_lv_pmos w=0.15u l=5u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u $ about 1 uA, loses to MNSENSE
-XMNSENSE start nbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ four times MN2 in W/L, holds start low
+XMNSENSE start nbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ twice MN2 in W/L, holds start low
 XMNCLEAR start en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ start low in power-down
-XMKICK pbias start vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ slews pbias in about 2 ns
+XMKICK pbias start vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ slews pbias in a few ns
 
 * REPLICA
 * The replica is 1/20 of a 28u/0.2u core device and runs at the core's
 * current density (1.8 mA per core device at tt).
-XMPMAIN replica pbias vdd vdd sg13_lv_pmos w=20.4u l=0.3u ng=17 as=3.24p ad=3.24p ps=27u pd=27u $ 17 units, 90 uA with MP1 at 10.9 uA
+XMPMAIN replica pbias vdd vdd sg13_lv_pmos w=20.4u l=0.3u ng=17 as=3.24p ad=3.24p ps=27u pd=27u $ 17 units, about 92 uA at tt
 XMREPLICA replica replica vss vss sg13_lv_nmos w=1.4u l=0.2u ng=1 as=0.42p ad=0.42p ps=3.4u pd=3.4u $ core device / 20
 XCW3 replica vss cparasitic c=10f
 

@@ -20,14 +20,15 @@ XCWSP s_p vss cparasitic c=5f
 XCWSN s_n vss cparasitic c=5f
 
 * self-bias
-* About 110 kohm, so the Miller-reduced resistance still sits well above the
-* input reactance at 2 GHz and the high-pass corner stays below 100 MHz.
-XRFBP in_p fb_p vss rhigh w=0.5u l=40u b=0
-XRFBN in_n fb_n vss rhigh w=0.5u l=40u b=0
-XMFNP fb_p en_d s_p vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, in series with 110 kohm
-XMFPP fb_p en_d_n s_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, in series with 110 kohm
-XMFNN fb_n en_d s_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, in series with 110 kohm
-XMFPN fb_n en_d_n s_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, in series with 110 kohm
+* About 30 kohm. With 110 kohm the cross-coupled pair and the two bias loops
+* rang differentially near 370 MHz for tens of ns after a start, which moved
+* every edge by up to 8 ps. The shorter resistor damps that within 2 ns.
+XRFBP in_p fb_p vss rhigh w=0.5u l=10u b=0
+XRFBN in_n fb_n vss rhigh w=0.5u l=10u b=0
+XMFNP fb_p en_d s_p vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, in series with 30 kohm
+XMFPP fb_p en_d_n s_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, in series with 30 kohm
+XMFNN fb_n en_d s_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, in series with 30 kohm
+XMFPN fb_n en_d_n s_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, in series with 30 kohm
 
 * power-down parking
 * The inputs are parked at opposite rails, the state the cross-coupled pair
@@ -103,64 +104,64 @@ XFFK2 release_2 release_2_n div_clk_buf release_1 en_a vdd vss sg13g2_dfrbp_1
 
 * full-rate retiming
 * The kit flip-flops hand over at a phase that moves with the corner, so
-* two full-rate flip-flops retime the enable on the rising edge of c_p. They
-* are cleared by en_d rather than en_a, so a fall of en_a in RUN still passes
-* through them and closes the gate on a whole period before the tank stops.
-XMRAMTN release_2 c_n RA_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMRAMTP release_2 c_p RA_m vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* two full-rate flip-flops retime the enable on the rising edge of c_n. The
+* enable then moves while the set latch is opaque and has most of a period
+* to reach the gate. The flip-flops are cleared by en_d rather than en_a, so
+* a fall of en_a in RUN still passes through them and closes the gate on a
+* whole period before the tank stops.
+XMRAMTN release_2 c_p RA_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMRAMTP release_2 c_n RA_m vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMRAMNP1 RA_mb en_d vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMRAMNP2 RA_mb RA_m vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMRAMNN1 RA_mb RA_m RA_mn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMRAMNN2 RA_mn en_d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMRAMFN RA_mf RA_mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMRAMFP RA_mf RA_mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMRAMKN RA_mf c_p RA_m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMRAMKP RA_mf c_n RA_m vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMRASTN RA_mb c_p RA_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMRASTP RA_mb c_n RA_s vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMRAMKN RA_mf c_n RA_m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMRAMKP RA_mf c_p RA_m vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMRASTN RA_mb c_n RA_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMRASTP RA_mb c_p RA_s vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMRASNP1 RA_so en_d_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMRASNP2 retime_1 RA_s RA_so vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMRASNN1 retime_1 RA_s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMRASNN2 retime_1 en_d_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMRASFN retime_1_b retime_1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMRASFP retime_1_b retime_1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMRASKN retime_1_b c_n RA_s vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMRASKP retime_1_b c_p RA_s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMRBMTN retime_1 c_n RB_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMRBMTP retime_1 c_p RB_m vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMRASKN retime_1_b c_p RA_s vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMRASKP retime_1_b c_n RA_s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMRBMTN retime_1 c_p RB_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMRBMTP retime_1 c_n RB_m vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMRBMNP1 RB_mb en_d vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMRBMNP2 RB_mb RB_m vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMRBMNN1 RB_mb RB_m RB_mn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMRBMNN2 RB_mn en_d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMRBMFN RB_mf RB_mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMRBMFP RB_mf RB_mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMRBMKN RB_mf c_p RB_m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMRBMKP RB_mf c_n RB_m vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMRBSTN RB_mb c_p RB_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMRBSTP RB_mb c_n RB_s vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMRBMKN RB_mf c_n RB_m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMRBMKP RB_mf c_p RB_m vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMRBSTN RB_mb c_n RB_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMRBSTP RB_mb c_p RB_s vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMRBSNP1 RB_so en_d_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMRBSNP2 enable RB_s RB_so vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMRBSNN1 enable RB_s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMRBSNN2 enable en_d_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMRBSFN enable_b enable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMRBSFP enable_b enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMRBSKN enable_b c_n RB_s vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMRBSKP enable_b c_p RB_s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMRBSKN enable_b c_p RB_s vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMRBSKP enable_b c_n RB_s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * CLOCK GATE
 * The gate passes c_n. The set latch is transparent while c_n is low, the
 * reset latch while c_n is high, and takes the set latch's output, so the
 * reset side follows half a period later and every pulse is whole.
-XMLSTN enable c_p LS_x vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ passes 2.75 GHz at ss
-XMLSTP enable c_n LS_x vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMLSIN LS_xb LS_x vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMLSIP LS_xb LS_x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMLSFN LS_f LS_xb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ feedback only
-XMLSFP LS_f LS_xb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMLSTN enable_b c_p LS_x vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ passes 2.75 GHz at ss
+XMLSTP enable_b c_n LS_x vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMLSIN q_set LS_x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives the gate and the reset latch
+XMLSIP q_set LS_x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ drives the gate and the reset latch
+XMLSFN LS_f q_set vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ feedback only
+XMLSFP LS_f q_set vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMLSKN LS_f c_n LS_x vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMLSKP LS_f c_p LS_x vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMLSQN q_set LS_xb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMLSQP q_set LS_xb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMLRTN q_set c_n LR_x vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMLRTP q_set c_p LR_x vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMLRIN LR_xb LR_x vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u

@@ -1,0 +1,43 @@
+PYTHON ?= python3
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+.PHONY: all test tables window rtl gates sim check-gates clean
+
+all: rtl tables
+
+rtl: build/rtl/rocco_seq.vvp
+
+build/rtl/rocco_seq.vvp: rtl/rocco_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+build/rtl/stdcell_typ.lib: $(LIBERTY)
+	mkdir -p build/rtl
+	cp $< $@
+
+build/rtl/rocco_seq_gates.v: rtl/rocco_seq.sv scripts/synth_seq.ys build/rtl/stdcell_typ.lib
+	yosys -q -l build/rtl/synth.log -s scripts/synth_seq.ys
+
+# The gate netlist is committed; this target rewrites it.
+gates: build/rtl/rocco_seq_gates.v
+	$(PYTHON) scripts/gates_to_spice.py $< circuits/rocco_seq_gates.spice
+
+# Fails when the committed gate netlist is not what the RTL gives.
+check-gates: build/rtl/rocco_seq_gates.v
+	$(PYTHON) scripts/gates_to_spice.py $< build/rtl/rocco_seq_gates.spice
+	diff -q build/rtl/rocco_seq_gates.spice circuits/rocco_seq_gates.spice
+
+tables:
+	$(PYTHON) scripts/tables.py
+
+window: tables
+	$(PYTHON) -m model.window
+
+test: rtl check-gates
+	$(PYTHON) -m pytest -q tests
+
+sim: rtl
+	signoff sim signoff/rocco.toml wake --corner tt
+
+clean:
+	rm -rf build
