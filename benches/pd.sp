@@ -33,12 +33,12 @@ xready_load ready_mcu ready vdd_mcu 0 sg13g2_buf_1
 * Averages over ten CLK32 periods after 100 ns, when the power-up transient has gone.
 .control
 set num_threads=1
-save vsense_vdd#branch vsense_vddc#branch v(xdut.xanalog.xout.stage_p) v(xdut.xanalog.xout.stage_n)
+save vsense_vdd#branch vsense_vddc#branch v(xdut.xanalog.xout.s_p) v(xdut.xanalog.xout.s_n)
 tran 50p 412.5n 0 50p
 meas tran i_vdd_avg avg vsense_vdd#branch from=100n to=412.5n
 meas tran i_vddc_avg avg vsense_vddc#branch from=100n to=412.5n
-meas tran v_stage_p_pd_v avg v(xdut.xanalog.xout.stage_p) from=100n to=412.5n
-meas tran v_stage_n_pd_v avg v(xdut.xanalog.xout.stage_n) from=100n to=412.5n
+meas tran v_stage_p_pd_v avg v(xdut.xanalog.xout.s_p) from=100n to=412.5n
+meas tran v_stage_n_pd_v avg v(xdut.xanalog.xout.s_n) from=100n to=412.5n
 let i_vdd_ua = i_vdd_avg * 1e6
 let i_vddc_ua = i_vddc_avg * 1e6
 let i_total_ua = i_vdd_ua + i_vddc_ua

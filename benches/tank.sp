@@ -2,7 +2,7 @@
 .include $ROOT/circuits/rocco_analog.spice
 
 * One macro per code, each on its own supplies, so one transient serves both.
-.subckt tank_code vdd_src vddc_src trim_src en_a_src fastchg_src kick_src cm_src
+.subckt tank_code vdd_src vddc_src trim_src en_a_src fastchg_src kick_src
 rsup vdd_src vdd 1
 csup vdd 0 100p
 rcore vddc_src vddc 1
@@ -18,9 +18,6 @@ xbrel release 0 vdd 0 sg13g2_buf_1
 xdut vddc vdd 0 trim0 trim1 trim2 trim3 en_a fastchg kick release clk_out rocco_analog
 xroot clk_root clk_out vdd 0 sg13g2_buf_4
 cwire clk_out 0 30f
-* common-mode kick, the same charge into both drains
-gcmp 0 xdut.dp cm_src 0 2m
-gcmn 0 xdut.dn cm_src 0 2m
 .ends tank_code
 
 * SUPPLIES AND CONTROLS
@@ -32,110 +29,108 @@ vhi hi 0 {vdd}
 ven en_a_src 0 pwl(0 0 20n 0 20.1n {vdd} 420n {vdd} 420.1n 0)
 vfast fastchg_src 0 pwl(0 0 20n 0 20.1n {vdd} 270n {vdd} 270.1n 0)
 vkick kick_src 0 pwl(0 0 270n 0 270.1n {vdd} 301.25n {vdd} 301.35n 0)
-vcm cm_src 0 pwl(0 0 360n 0 360.05n 1 360.25n 1 360.3n 0)
 
-xcode0 vdd_src vddc_src 0 en_a_src fastchg_src kick_src cm_src tank_code
-xcode15 vdd_src vddc_src hi en_a_src fastchg_src kick_src cm_src tank_code
+xc0 vdd_src vddc_src 0 en_a_src fastchg_src kick_src tank_code
+xc15 vdd_src vddc_src hi en_a_src fastchg_src kick_src tank_code
+
+* COMMON-MODE KICK
+* 0.4 pC into both drains of each macro at 360 ns.
+vcm cm_src 0 pwl(0 0 360n 0 360.05n 1 360.25n 1 360.3n 0)
+gcm0p 0 xc0.xdut.dp cm_src 0 2m
+gcm0n 0 xc0.xdut.dn cm_src 0 2m
+gcm15p 0 xc15.xdut.dp cm_src 0 2m
+gcm15n 0 xc15.xdut.dn cm_src 0 2m
+
+* TERMINAL PAIRS
+* Largest magnitude over every terminal pair of the devices on the tank and
+* bank nodes (pair, C1, C2, kick and its dummy, footer, gate resistor,
+* coupling capacitors, bank unit 1 of each bit), bulks at vss. Units of one
+* bit see the same voltages.
+.subckt pair_voltages dp dn sp sn gate kickg stap foot inp inn
++ a0 b0 t0 h0 a1 b1 t1 h1 a2 b2 t2 h2 a3 b3 t3 h3 vpair vbulk vsource vinner
+bbulk vbulk 0 v=max(v(dp), v(dn))
+bsource vsource 0 v=min(v(sp), v(sn))
+binner vinner 0 v=min(min(min(v(a0), v(b0)), min(v(a1), v(b1))), min(min(v(a2), v(b2)), min(v(a3), v(b3))))
+bcore core 0 v=max(max(max(abs(v(dp)), abs(v(dn))), max(abs(v(dp)-v(sp)), abs(v(dn)-v(sn))))
++ , max(max(abs(v(dp)-v(gate)), abs(v(dn)-v(gate))), max(abs(v(gate)-v(sp)), abs(v(gate)-v(sn)))))
+bedge edge 0 v=max(max(max(abs(v(sp)), abs(v(sn))), max(abs(v(gate)), abs(v(sp)-v(sn))))
++ , max(max(abs(v(dp)-v(kickg)), abs(v(kickg))), max(max(abs(v(stap)), abs(v(stap)-v(foot))), max(abs(v(dp)-v(inp)), abs(v(dn)-v(inn))))))
+bbank0 bank0 0 v=max(max(max(abs(v(a0)), abs(v(b0))), max(abs(v(a0)-v(b0)), abs(v(a0)-v(t0))))
++ , max(max(abs(v(b0)-v(t0)), abs(v(dp)-v(a0))), max(abs(v(dn)-v(b0)), max(abs(v(a0)-v(h0)), abs(v(b0)-v(h0))))))
+bbank1 bank1 0 v=max(max(max(abs(v(a1)), abs(v(b1))), max(abs(v(a1)-v(b1)), abs(v(a1)-v(t1))))
++ , max(max(abs(v(b1)-v(t1)), abs(v(dp)-v(a1))), max(abs(v(dn)-v(b1)), max(abs(v(a1)-v(h1)), abs(v(b1)-v(h1))))))
+bbank2 bank2 0 v=max(max(max(abs(v(a2)), abs(v(b2))), max(abs(v(a2)-v(b2)), abs(v(a2)-v(t2))))
++ , max(max(abs(v(b2)-v(t2)), abs(v(dp)-v(a2))), max(abs(v(dn)-v(b2)), max(abs(v(a2)-v(h2)), abs(v(b2)-v(h2))))))
+bbank3 bank3 0 v=max(max(max(abs(v(a3)), abs(v(b3))), max(abs(v(a3)-v(b3)), abs(v(a3)-v(t3))))
++ , max(max(abs(v(b3)-v(t3)), abs(v(dp)-v(a3))), max(abs(v(dn)-v(b3)), max(abs(v(a3)-v(h3)), abs(v(b3)-v(h3))))))
+bpair vpair 0 v=max(max(v(core), v(edge)), max(max(v(bank0), v(bank1)), max(v(bank2), v(bank3))))
+.ends pair_voltages
+
+xp0 xc0.xdut.dp xc0.xdut.dn xc0.xdut.sp xc0.xdut.sn xc0.xdut.xcore.gate xc0.xdut.kickg
++ xc0.xdut.stap xc0.xdut.foot xc0.xdut.xout.in_p xc0.xdut.xout.in_n
++ xc0.xdut.xbank.a0_1 xc0.xdut.xbank.b0_1 xc0.trim0 xc0.xdut.xbank.h0
++ xc0.xdut.xbank.a1_1 xc0.xdut.xbank.b1_1 xc0.trim1 xc0.xdut.xbank.h1
++ xc0.xdut.xbank.a2_1 xc0.xdut.xbank.b2_1 xc0.trim2 xc0.xdut.xbank.h2
++ xc0.xdut.xbank.a3_1 xc0.xdut.xbank.b3_1 xc0.trim3 xc0.xdut.xbank.h3
++ pair0 bulk0 source0 inner0 pair_voltages
+xp15 xc15.xdut.dp xc15.xdut.dn xc15.xdut.sp xc15.xdut.sn xc15.xdut.xcore.gate xc15.xdut.kickg
++ xc15.xdut.stap xc15.xdut.foot xc15.xdut.xout.in_p xc15.xdut.xout.in_n
++ xc15.xdut.xbank.a0_1 xc15.xdut.xbank.b0_1 xc15.trim0 xc15.xdut.xbank.h0
++ xc15.xdut.xbank.a1_1 xc15.xdut.xbank.b1_1 xc15.trim1 xc15.xdut.xbank.h1
++ xc15.xdut.xbank.a2_1 xc15.xdut.xbank.b2_1 xc15.trim2 xc15.xdut.xbank.h2
++ xc15.xdut.xbank.a3_1 xc15.xdut.xbank.b3_1 xc15.trim3 xc15.xdut.xbank.h3
++ pair15 bulk15 source15 inner15 pair_voltages
+
+* DIFFERENTIAL AND COMMON MODE
+bdiff0 diff0 0 v=v(xc0.xdut.dp)-v(xc0.xdut.dn)
+bcm0 cm0 0 v=(v(xc0.xdut.dp)+v(xc0.xdut.dn))/2
+bdiff15 diff15 0 v=v(xc15.xdut.dp)-v(xc15.xdut.dn)
+bcm15 cm15 0 v=(v(xc15.xdut.dp)+v(xc15.xdut.dn))/2
 
 .control
 set num_threads=1
-tran 5p 450n 0 5p
+save pair0 bulk0 source0 inner0 diff0 cm0 pair15 bulk15 source15 inner15 diff15 cm15
+save xc0.xdut.kickg xc15.xdut.kickg xc0.xdut.dp xc15.xdut.dp
+tran 10p 450n 0 10p
 
-* Peak voltage across each terminal pair of every device on the tank and
-* bank nodes; bank units of one bit see the same voltages, so unit 1 of each
-* bit stands for its bit.
-let v_pair_max_v = 0
-let v_drain_bulk_max_v = 0
-let v_source_min_v = 10
-let v_bank_inner_min_v = 10
-let amp_diff_min_mv = 1e6
 foreach code 0 15
-  set p = xcode{$code}.xdut
-  let d1 = v($p.dp)
-  let d2 = v($p.dn)
-  let s1 = v($p.sp)
-  let s2 = v($p.sn)
-  let g = v($p.xcore.gate)
-  let k = v($p.kickg)
-  let t = v($p.stap)
-  let f = v($p.foot)
-  let pair = vector(24)
-  let pair[0] = vecmax(abs(d1))
-  let pair[1] = vecmax(abs(d2))
-  let pair[2] = vecmax(abs(d1 - s1))
-  let pair[3] = vecmax(abs(d2 - s2))
-  let pair[4] = vecmax(abs(d1 - g))
-  let pair[5] = vecmax(abs(d2 - g))
-  let pair[6] = vecmax(abs(g - s1))
-  let pair[7] = vecmax(abs(g - s2))
-  let pair[8] = vecmax(abs(s1))
-  let pair[9] = vecmax(abs(s2))
-  let pair[10] = vecmax(abs(g))
-  let pair[11] = vecmax(abs(d1 - k))
-  let pair[12] = vecmax(abs(k))
-  let pair[13] = vecmax(abs(s1 - s2))
-  let pair[14] = vecmax(abs(t))
-  let pair[15] = vecmax(abs(t - f))
-  let pair[16] = 0
-  let pair[17] = 0
-  let pair[18] = 0
-  let pair[19] = 0
-  let pair[20] = 0
-  let pair[21] = 0
-  let pair[22] = 0
-  let pair[23] = 0
-  let inner = 10
-  foreach bit 0 1 2 3
-    let a = v($p.xbank.a{$bit}_1)
-    let b = v($p.xbank.b{$bit}_1)
-    let tb = v($p.trim{$bit})
-    let worst = vecmax(abs(a - b))
-    let worst = worst + (vecmax(abs(a - tb)) - worst) * (vecmax(abs(a - tb)) > worst)
-    let worst = worst + (vecmax(abs(b - tb)) - worst) * (vecmax(abs(b - tb)) > worst)
-    let worst = worst + (vecmax(abs(a)) - worst) * (vecmax(abs(a)) > worst)
-    let worst = worst + (vecmax(abs(b)) - worst) * (vecmax(abs(b)) > worst)
-    let worst = worst + (vecmax(abs(d1 - a)) - worst) * (vecmax(abs(d1 - a)) > worst)
-    let worst = worst + (vecmax(abs(d2 - b)) - worst) * (vecmax(abs(d2 - b)) > worst)
-    let pair[16 + $bit] = worst
-    let low = vecmin(a)
-    let low = low + (vecmin(b) - low) * (vecmin(b) < low)
-    let inner = inner + (low - inner) * (low < inner)
-  end
-  let code_max = vecmax(pair)
-  let code_bulk = vecmax(pair[0,1])
-  let code_source = vecmin(s1)
-  let code_source = code_source + (vecmin(s2) - code_source) * (vecmin(s2) < code_source)
-  meas tran dmax max d1 from=380n to=400n
-  meas tran dmin min d1 from=380n to=400n
-  let diff = d1 - d2
-  meas tran diff_max max diff from=380n to=400n
-  meas tran diff_min min diff from=380n to=400n
-  let amp = (diff_max - diff_min) / 2 * 1000
-  let cm = (d1 + d2) / 2
-  meas tran cm_base_max max cm from=350n to=355n
-  meas tran cm_base_min min cm from=350n to=355n
-  meas tran cm_kick_max max cm from=360.3n to=361.3n
-  meas tran cm_kick_min min cm from=360.3n to=361.3n
-  meas tran cm_late_max max cm from=365n to=366n
-  meas tran cm_late_min min cm from=365n to=366n
-  let cm_base = cm_base_max - cm_base_min
-  let cm_kick = cm_kick_max - cm_kick_min
-  let cm_late = cm_late_max - cm_late_min
-  let cm_ratio = (cm_late - cm_base) / (cm_kick - cm_base)
-  echo "amp_diff_code{$code}_mv = $&amp"
-  echo "v_pair_max_code{$code}_v = $&code_max"
-  echo "v_drain_bulk_code{$code}_v = $&code_bulk"
-  echo "v_source_min_code{$code}_v = $&code_source"
-  echo "v_bank_inner_min_code{$code}_v = $&inner"
-  echo "v_kick_dg_code{$code}_v = $&pair[11]"
-  echo "cm_decay_ratio_code{$code} = $&cm_ratio"
-  echo "cm_kick_pp_code{$code}_mv = $&cm_kick"
-  let v_pair_max_v = v_pair_max_v + (code_max - v_pair_max_v) * (code_max > v_pair_max_v)
-  let v_drain_bulk_max_v = v_drain_bulk_max_v + (code_bulk - v_drain_bulk_max_v) * (code_bulk > v_drain_bulk_max_v)
-  let v_source_min_v = v_source_min_v + (code_source - v_source_min_v) * (code_source < v_source_min_v)
-  let v_bank_inner_min_v = v_bank_inner_min_v + (inner - v_bank_inner_min_v) * (inner < v_bank_inner_min_v)
-  let amp_diff_min_mv = amp_diff_min_mv + (amp - amp_diff_min_mv) * (amp < amp_diff_min_mv)
+  meas tran pair_max_c{$code} max v(pair{$code}) from=0 to=450n
+  meas tran pair_shutdown_c{$code} max v(pair{$code}) from=419n to=450n
+  meas tran drain_bulk_c{$code} max v(bulk{$code}) from=0 to=450n
+  meas tran source_min_c{$code} min v(source{$code}) from=0 to=450n
+  meas tran bank_inner_min_c{$code} min v(inner{$code}) from=0 to=450n
+  let kick_dg = v(xc{$code}.xdut.dp) - v(xc{$code}.xdut.kickg)
+  meas tran kick_dg_c{$code} max kick_dg from=0 to=450n
+  meas tran diff_high_c{$code} max v(diff{$code}) from=380n to=400n
+  meas tran diff_low_c{$code} min v(diff{$code}) from=380n to=400n
+  meas tran cm_base_high_c{$code} max v(cm{$code}) from=350n to=355n
+  meas tran cm_base_low_c{$code} min v(cm{$code}) from=350n to=355n
+  meas tran cm_kick_high_c{$code} max v(cm{$code}) from=360.3n to=361.3n
+  meas tran cm_kick_low_c{$code} min v(cm{$code}) from=360.3n to=361.3n
+  meas tran cm_late_high_c{$code} max v(cm{$code}) from=365n to=366n
+  meas tran cm_late_low_c{$code} min v(cm{$code}) from=365n to=366n
 end
-print amp_diff_min_mv v_pair_max_v v_drain_bulk_max_v v_source_min_v v_bank_inner_min_v
+
+* FIGURES
+* The common-mode decay is the ripple 5 ns after the kick over the ripple
+* just after it, each less the ripple before it.
+let amp_c0 = (diff_high_c0 - diff_low_c0) / 2 * 1000
+let amp_c15 = (diff_high_c15 - diff_low_c15) / 2 * 1000
+let cm_decay_c0 = ((cm_late_high_c0 - cm_late_low_c0) - (cm_base_high_c0 - cm_base_low_c0)) / ((cm_kick_high_c0 - cm_kick_low_c0) - (cm_base_high_c0 - cm_base_low_c0))
+let cm_decay_c15 = ((cm_late_high_c15 - cm_late_low_c15) - (cm_base_high_c15 - cm_base_low_c15)) / ((cm_kick_high_c15 - cm_kick_low_c15) - (cm_base_high_c15 - cm_base_low_c15))
+let amp_diff_min_mv = amp_c0
+if amp_c15 lt amp_c0
+  let amp_diff_min_mv = amp_c15
+end
+let v_pair_max_v = pair_max_c0
+if pair_max_c15 gt pair_max_c0
+  let v_pair_max_v = pair_max_c15
+end
+echo "amp_diff_c0_mv = $&amp_c0"
+echo "amp_diff_c15_mv = $&amp_c15"
+echo "cm_decay_c0 = $&cm_decay_c0"
+echo "cm_decay_c15 = $&cm_decay_c15"
+echo "amp_diff_min_mv = $&amp_diff_min_mv"
+echo "v_pair_max_v = $&v_pair_max_v"
 .endc
 .end

@@ -8,7 +8,7 @@ XL2P sp stap rocco_ind l=12n
 XL2N sn stap rocco_ind l=12n
 
 * CORE AND TRIM
-XCORE dp dn sp sn stap vg foot kickg vss rocco_core
+XCORE dp dn sp sn stap vg kickg foot vss rocco_core
 XBANK dp dn trim0 trim1 trim2 trim3 vddc vss rocco_bank
 
 * BIAS

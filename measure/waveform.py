@@ -147,9 +147,10 @@ def first_clean_edge(time, value, vdd, tolerance=0.02, final_cycles=20):
     for k, rise in enumerate(rises[:-1]):
         before = falls[falls < rise]
         after = falls[falls > rise]
-        if not len(before) or not len(after):
+        if not len(after):
             continue
-        low_part = value[(time >= before[-1]) & (time <= rise)]
+        low_start = before[-1] if len(before) else time[0]
+        low_part = value[(time >= low_start) & (time <= rise)]
         high_part = value[(time >= rise) & (time <= after[0])]
         full = (low_part.size and low_part.min() < 0.1 * vdd
                 and high_part.size and high_part.max() > 0.9 * vdd)

@@ -1,0 +1,52 @@
+import numpy as np
+import pytest
+
+from measure import duty, wake
+from measure.waveform import MeasureError
+
+from tests.test_measure import square
+
+VDD = 1.2
+
+
+def test_duty_figure_of_known_clock():
+    time, clock = square(2.4e9, 0.47, 100)
+    figures = duty.figures(time, clock, VDD)
+    assert figures["duty_pct"] == pytest.approx(47.0, abs=0.2)
+    assert figures["f_ghz"] == pytest.approx(2.4, rel=1e-4)
+
+
+def test_duty_figure_of_inverted_clock():
+    time, clock = square(2.4e9, 0.47, 100)
+    assert duty.figures(time, VDD - clock, VDD)["duty_pct"] == pytest.approx(53.0, abs=0.2)
+
+
+def wake_record(ready_at, first_at=40e-9, end=80e-9):
+    """EN at 10 ns, a clock from first_at, READY from ready_at."""
+    time = np.linspace(0, end, 400001)
+    period = 1 / 2.4e9
+    phase = ((time - first_at) / period) % 1
+    clock = np.where((time >= first_at) & (phase < 0.5), VDD, 0.0)
+    enable = np.where(time >= 10e-9, VDD, 0.0)
+    ready = np.where(time >= ready_at, VDD, 0.0)
+    return time, {"clk_out": clock, "en": enable, "ready": ready}
+
+
+def test_wake_figures_of_known_record():
+    time, data = wake_record(ready_at=39e-9)
+    figures = wake.figures(time, data, VDD)
+    assert figures["f_out_ghz"] == pytest.approx(2.4, rel=1e-3)
+    assert figures["t_clean_ns"] == pytest.approx(30.0, abs=0.1)
+    assert figures["pulses_before_ready"] == 0
+    assert figures["pulse_min_pct"] == pytest.approx(50, abs=1)
+
+
+def test_wake_counts_pulses_before_ready():
+    time, data = wake_record(ready_at=41e-9)
+    assert wake.figures(time, data, VDD)["pulses_before_ready"] == 3
+
+
+def test_wake_without_ready_fails():
+    time, data = wake_record(ready_at=1.0)
+    with pytest.raises(MeasureError, match="READY"):
+        wake.figures(time, data, VDD)
