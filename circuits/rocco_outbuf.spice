@@ -40,10 +40,10 @@ XMPARKN in_n en_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=
 * Long devices keep the latch gain of the pair under 1. At a fifth of the
 * main stage and minimum length the pair and the self-bias loops ran as a
 * relaxation oscillator near 600 MHz whenever the tank was quiet.
-XMXNP s_n s_p vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u $ long, so the latch gain stays under 1
-XMXPP s_n s_p vdd vdd sg13_lv_pmos w=0.3u l=0.4u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ long, so the latch gain stays under 1
-XMXNN s_p s_n vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u $ long, so the latch gain stays under 1
-XMXPN s_p s_n vdd vdd sg13_lv_pmos w=0.3u l=0.4u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ long, so the latch gain stays under 1
+XMXNP s_n s_p vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XMXPP s_n s_p vdd vdd sg13_lv_pmos w=0.3u l=0.4u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMXNN s_p s_n vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XMXPN s_p s_n vdd vdd sg13_lv_pmos w=0.3u l=0.4u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * SQUARING STAGES
 XM2NP t_p s_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same trip point as the first stage

@@ -1,0 +1,31 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures name the run that showed them; all are schematic runs unless they say otherwise.
+
+## Amplitude window missed at the trim ends
+
+The first design point (pair 28u/0.2u, overdrive 0.35 V) was solved at slow code 15 and fast code 0 as well as at code 8. Slow code 15 had a loop gain of 1.19, under the 1.2 that we require for start-up margin, and the fast code 0 drain peak was 1.255 V, over the 1.25 V of the window. The cause is the inductor's fixed series resistance, which makes Rp follow the square of the frequency, so the loop gain falls at the low end of the band and rises at the high end. We moved to a 26u pair at 0.42 V overdrive, which meets every check of `python3 -m model.window` at both trim ends.
+
+## Constant-gm bias does not hold the overdrive constant
+
+The window assumes the same overdrive at every corner. The constant-gm reference with the replica at a fixed current density gives VG - VT of 0.29, 0.37 and 0.48 V at slow, typical and fast (bias bench, schematic). The fast corner therefore runs the pair harder than the window assumes, and the drain peak at fast must be read from the tank bench rather than from the solver.
+
+## Pair widened after the first transistor runs
+
+The first core runs showed that gm/gds of the pair is only about 16 at L = 0.2 um, so the output conductance takes about a third of the loop gain. The pair went from 26u to 36u (ng 4) and C1 to 0.55 pF per side. The replica stayed at 1.4u/0.2u, so the replica ratio is 1:25.7 rather than the 1:20 of the plan, and the model's design point was not yet moved to these sizes.
+
+## Bias block first cuts
+
+- The first replica was oversized (VG 0.95 V, 273 uA), because the square law was used outside its range. It was resized from the gm/ID tables.
+- Bias start-up took 263 ns, because the fast-charge leg's gate charge kicked the reference when FASTCHG fell. The leg became short units switched at the gate and parked at VDD.
+- The reference took 40 to 66 ns to ramp. The start-up path now pulls pbias to VSS directly.
+- The footer opened before VG fell below VT - 0.1 V, so the pair still conducted when its sources lost ground. The sense device was widened, its pull-up weakened and a 6 fF delay added.
+- VG took 23 ns to fall at shutdown. A 2u clamp brings it to 11 ns at typical.
+
+## Core pins crossed at the top level
+
+In the first whole-macro run the core's kick and footer pins were swapped in the top-level instance, so the footer was driven by KICK and the kick device by the footer signal. The tank oscillated only while KICK was high and died within 5 ns of its release, and the wake bench measured the output buffer's own 405 MHz oscillation as CLK_OUT. The instance now follows the core's port order.
+
+## Output buffer oscillating with a quiet tank
+
+With the tank quiet (during CHARGE), the two self-biased first-stage inverters and their cross-coupling ran as a relaxation oscillator near 600 MHz. The cross-coupled inverters were a fifth of the main stage at minimum length, so the latch gain of the pair exceeded 1 and the self-bias loops only moved its trip point. The cross-coupled devices are now 0.15u/0.3u at L = 0.4 um, and the first stage settles within 8 ns with a DC input.
