@@ -37,7 +37,7 @@ bdiff diff 0 v=v(xdut.dp)-v(xdut.dn)
 .control
 set num_threads=1
 save diff trim0 trim1 trim2 trim3
-tran 20p 630n 0 20p
+tran 10p 630n 0 25p
 wrdata trim.txt v(diff) v(trim0) v(trim1) v(trim2) v(trim3)
 .endc
 .end

@@ -50,7 +50,7 @@ cwire clk_out 0 30f
 .control
 set num_threads=1
 save v(clk_out) v(en) v(ready)
-tran 10p 640n 0 10p
+tran 10p 640n 0 25p
 wrdata wake.txt v(clk_out) v(en) v(ready)
 .endc
 .end

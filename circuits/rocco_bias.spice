@@ -36,10 +36,11 @@ XMNCLEAR start en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p p
 XMKICK pbias start vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ slews pbias in a few ns
 
 * REPLICA
-* The replica is 1/20 of a 28u/0.2u core device and runs at the core's
-* current density (1.8 mA per core device at tt).
+* The replica is 1/25.7 of the 36u/0.2u core device and sets the core's
+* current density (about 2 mA per core device at tt). It was sized for the
+* 28u device of the first cut and kept when the core was widened.
 XMPMAIN replica pbias vdd vdd sg13_lv_pmos w=20.4u l=0.3u ng=17 as=3.24p ad=3.24p ps=27u pd=27u $ 17 units, about 92 uA at tt
-XMREPLICA replica replica vss vss sg13_lv_nmos w=1.4u l=0.2u ng=1 as=0.42p ad=0.42p ps=3.4u pd=3.4u $ core device / 20
+XMREPLICA replica replica vss vss sg13_lv_nmos w=1.4u l=0.2u ng=1 as=0.42p ad=0.42p ps=3.4u pd=3.4u $ core device / 25.7
 XCW3 replica vss cparasitic c=10f
 
 * fast-charge leg

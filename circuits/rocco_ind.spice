@@ -1,4 +1,3 @@
-* rocco_ind
 * Lumped tank inductor, kept outside the drawn core because the kit has no
 * inductor model. The series resistance gives Q = 10 at 2.4 GHz.
 .subckt rocco_ind a b

@@ -1,6 +1,7 @@
 """Run-folder access shared by the bench scripts."""
 
 import os
+import sys
 from pathlib import Path
 
 from measure.waveform import MeasureError
@@ -22,3 +23,11 @@ def supply():
 
 def report(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
+
+
+def run_post(bench, main):
+    """Run a bench's post script, turning a failed measurement into a non-zero exit."""
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"{bench}: {error}")

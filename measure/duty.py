@@ -1,19 +1,18 @@
 """Figure of the duty bench: CLK_OUT high share at its load."""
 
-import sys
-
 from measure import waveform
-from measure.common import report, run_dir, supply
-from measure.waveform import MeasureError
+from measure.common import report, run_dir, run_post, supply
 
 WINDOW = 30e-9  # end of the run, well after release
 
 
 def figures(time, clock, vdd):
     t, v = waveform.window(time, clock, time[-1] - WINDOW, time[-1])
+    frequency = waveform.frequency(t, v, vdd / 2)
     return {
         "duty_pct": 100 * waveform.duty(t, v, vdd / 2),
-        "f_ghz": waveform.frequency(t, v, vdd / 2) / 1e9,
+        "f_ghz": frequency / 1e9,
+        "steps_per_cycle": waveform.steps_per_cycle(time, frequency, t[0], t[-1]),
     }
 
 
@@ -24,7 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"duty: {error}")
+    run_post("duty", main)

@@ -1,11 +1,9 @@
 """Figures of the trim bench: frequency of each code from the tank's differential voltage."""
 
-import sys
-
 import numpy as np
 
 from measure import waveform
-from measure.common import report, run_dir, supply
+from measure.common import report, run_dir, run_post, supply
 from measure.waveform import MeasureError
 
 CODES = 16
@@ -57,10 +55,9 @@ def main():
         report(f"f_code{code}_ghz", value / 1e9, digits=5)
     for name, value in figures(frequencies).items():
         report(name, value)
+    code0_end = code_segments(time, bits, supply())[0][2]
+    report("steps_per_cycle", waveform.steps_per_cycle(time, np.mean(frequencies), code0_end - 20e-9, time[-1]))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"trim: {error}")
+    run_post("trim", main)

@@ -1,11 +1,7 @@
 """Figures of the wake bench from CLK_OUT, EN and READY."""
 
-import sys
-
-import numpy as np
-
 from measure import waveform
-from measure.common import report, run_dir, supply
+from measure.common import report, run_dir, run_post, supply
 from measure.waveform import MeasureError
 
 FINAL_CYCLES = 20
@@ -36,6 +32,7 @@ def figures(time, data, vdd):
         "pulse_min_pct": 100 * min(released) / final,
         "pulses_before_ready": len(early),
         "runts": len(runts),
+        "steps_per_cycle": waveform.steps_per_cycle(time, 1 / final, edge, time[-1]),
     }
 
 
@@ -46,7 +43,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"wake: {error}")
+    run_post("wake", main)

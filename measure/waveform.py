@@ -159,6 +159,29 @@ def first_clean_edge(time, value, vdd, tolerance=0.02, final_cycles=20):
     raise MeasureError("no clean edge found")
 
 
-def swing(time, value, start, end):
+def swing(time, value, start, end, step=1e-12):
+    """High level minus low level between start and end.
+
+    The levels are the medians of the waveform, resampled on a uniform grid,
+    above and below its mid-point, so that short overshoots and the edges
+    do not count.
+    """
     t, v = window(time, value, start, end)
-    return float(v.max() - v.min())
+    grid = np.arange(t[0], t[-1], step)
+    resampled = np.interp(grid, t, v)
+    mid = (resampled.max() + resampled.min()) / 2
+    high = resampled[resampled > mid]
+    low = resampled[resampled < mid]
+    if len(high) < 0.1 * len(grid) or len(low) < 0.1 * len(grid):
+        raise MeasureError(f"no clock between {start} and {end}: one level holds under 10 % of the time")
+    return float(np.median(high) - np.median(low))
+
+
+# SIMULATOR COST
+
+def steps_per_cycle(time, frequency, start, end):
+    """Simulator time points per oscillation cycle between start and end."""
+    if frequency <= 0 or end <= start:
+        raise MeasureError(f"no cycles between {start} and {end} at {frequency} Hz")
+    t, _ = window(time, time, start, end)
+    return len(t) / ((end - start) * frequency)

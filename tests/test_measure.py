@@ -123,3 +123,36 @@ def test_duty_without_a_period():
     t = np.linspace(0, 1e-9, 100)
     with pytest.raises(MeasureError):
         waveform.duty(t, np.zeros_like(t), 0.6)
+
+
+# SWING
+
+def test_swing_ignores_overshoot():
+    t, v = square(2.4e9, 0.5, 40)
+    spikes = ((t * 2.4e9) % 1 > 0.05) & ((t * 2.4e9) % 1 < 0.08)
+    v = np.where(spikes, v + 0.15, v)
+    assert waveform.swing(t, v, 0, t[-1]) == pytest.approx(1.2, rel=1e-3)
+
+
+def test_swing_of_half_swing_clock():
+    t, v = square(2.4e9, 0.5, 40)
+    assert waveform.swing(t, 0.5 * v + 0.3, 0, t[-1]) == pytest.approx(0.6, rel=1e-3)
+
+
+def test_swing_needs_a_clock():
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(MeasureError, match="no clock"):
+        waveform.swing(t, np.full_like(t, 1.2), 0, t[-1])
+
+
+# SIMULATOR COST
+
+def test_steps_per_cycle_known():
+    t = np.linspace(0, 100e-9, 10001)
+    assert waveform.steps_per_cycle(t, 1e9, 50e-9, 100e-9) == pytest.approx(100, rel=1e-2)
+
+
+def test_steps_per_cycle_needs_cycles():
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasureError):
+        waveform.steps_per_cycle(t, 1e9, 60e-9, 50e-9)

@@ -1,0 +1,49 @@
+* ROCCO active power at codes 0 and 15, and the sequencer's share
+.include $ROOT/circuits/rocco_analog.spice
+.include $ROOT/circuits/rocco_seq_gates.spice
+.include $ROOT/benches/kicked.spice
+
+* ANALOG PART, ONE MACRO PER CODE
+* Each code has its own supplies, so one transient gives both powers.
+vsup0 vdd0 0 {vdd}
+vcore0 vddc0 0 {vcore}
+vsup15 vdd15 0 {vdd}
+vcore15 vddc15 0 {vcore}
+vload vdd_load 0 {vdd}
+xm0 vdd0 vddc0 vdd_load 0 0 0 0 clk0 kicked_macro
+xm15 vdd15 vddc15 vdd_load vdd_load vdd_load vdd_load vdd_load clk15 kicked_macro
+
+* SEQUENCER
+* The kit-cell sequencer, clocked at 32 MHz by real edges with EN high, on its
+* own rail. Its outputs are loaded as in the macro by one kit buffer each.
+vseq vdd_seq 0 {vdd}
+vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 15.525n 31.25n)
+xbclk clk32 clk_src vdd_load 0 sg13g2_buf_1
+xseq clk32 vdd_load vdd_load en_a fastchg kick release ready vdd_seq 0 rocco_seq_gates
+xl0 l0 en_a vdd_load 0 sg13g2_buf_1
+xl1 l1 fastchg vdd_load 0 sg13g2_buf_1
+xl2 l2 kick vdd_load 0 sg13g2_buf_1
+xl3 l3 release vdd_load 0 sg13g2_buf_1
+xl4 l4 ready vdd_load 0 sg13g2_buf_1
+
+* The analog part is averaged over the last 20 ns, the sequencer over two
+* CLK32 periods.
+.control
+set num_threads=1
+save v(vdd0) v(vddc0) v(vdd15) v(vddc15) v(vdd_seq) vsup0#branch vcore0#branch vsup15#branch vcore15#branch vseq#branch
+tran 10p 250n 0 25p
+let timepoints = length(time)
+echo "timepoints = $&timepoints"
+let pw0 = -(v(vdd0) * vsup0#branch + v(vddc0) * vcore0#branch)
+let pw15 = -(v(vdd15) * vsup15#branch + v(vddc15) * vcore15#branch)
+let pwseq = -v(vdd_seq) * vseq#branch
+meas tran p_c0 avg pw0 from=230n to=250n
+meas tran p_c15 avg pw15 from=230n to=250n
+meas tran p_seq avg pwseq from=187.5n to=250n
+let p_c0_mw = 1e3 * p_c0
+let p_c15_mw = 1e3 * p_c15
+let p_seq_mw = 1e3 * p_seq
+let p_total_mw = (p_c0_mw + p_c15_mw + abs(p_c0_mw - p_c15_mw)) / 2 + p_seq_mw
+print p_c0_mw p_c15_mw p_seq_mw p_total_mw
+.endc
+.end

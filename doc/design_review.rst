@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading and by hand calculation, and a second reading of the plan and the specification added cases S1 to S4. Every finding below changed the plan or the circuit. The last column names the bench or test that covers the case, or says plainly that it is not built yet. Open items stand in ``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A voltage-biased pair at a small overdrive and large n settles far above the planned amplitude. The drain peak reaches 1.45 to 1.73 V against the 1.32 V terminal limit, the sources and bank inner nodes are forward-biased, and the core takes about 4 mW. Lowering VG does not bring the amplitude down before oscillation stops.
+     - high
+     - Smaller n, larger overdrive and L1 = 6 nH, with the window checked by the phasor solver before sizing.
+     - ``tank`` bench at every corner, codes 0 and 15 (largest terminal pair voltage with drain-bulk, kick drain-gate, source and bank inner minima). ``power`` bench at typical. ``make window`` prints the solver's window per corner.
+   * - R2
+     - In power-down, both buffer inputs pulled to VSS make the cross-coupling inverters fight the main inverters, tens of uA at fast, 85 C.
+     - high
+     - The first-stage inputs are parked at opposite rails, in the state that the cross-coupled pair holds.
+     - ``pd`` bench at every corner, current per rail and both first-stage output levels.
+   * - R3
+     - Kit flip-flops and the kit clock gate cannot retime a 2.4 GHz clock at slow, and a single-ended gate skews the duty cycle.
+     - high
+     - Full-rate transistor-level gate on both phases ahead of the single-ended point, RELEASE synchronised by kit flip-flops on a divide-by-4 clock, driver with balanced edges.
+     - ``wake`` bench at every corner prints the narrowest CLK_OUT pulse and the swing after release. ``duty`` bench at every corner and 20 mismatch samples. The sweep of the CLK32-to-oscillator phase is not built yet (``phase_sweep``).
+   * - R4
+     - The trim range has no corner margin. Code 0 falls under 2.50 GHz at slow and code 15 sits 2 MHz from 2.30 GHz at fast.
+     - high
+     - Code 0 at least 2.65 GHz and code 15 at most 2.16 GHz at typical with every parasitic included, LSB about 20 fF per side.
+     - ``trim`` bench at every corner, 16 codes, on the schematic. The extracted core and the passives-against-transistors crossing run are not built yet (``drawn_core``, ``crossing_run``).
+   * - R5
+     - In power-down, CLK32 keeps toggling the sequencer's flip-flops, 6 to 12 uA against 2 uA.
+     - high
+     - CLK32 is gated ahead of every flip-flop while the sequencer is in OFF.
+     - ``pd`` bench at fast, 85 C, with CLK32 at 32 MHz with real edges, averaged over ten periods.
+   * - R6
+     - A reset in RUN stops the tank mid-period and the last gated pulse is a runt, and oscillator-domain flip-flops in an unknown state can open the gate before READY.
+     - high
+     - RST_N clears RELEASE at once, the analog blocks act on EN_A after at least 3 ns, the oscillator-domain synchroniser is cleared while EN_A is low and the gated clock rests low.
+     - ``wake`` bench prints the CLK_OUT pulses before READY. The whole-macro run with RST_N pulsed in RUN and a start with the oscillator-domain flip-flops set is not built yet (``reset_in_run``).
+   * - R7
+     - Four CHARGE cycles cannot start the reference and charge VG at slow, so the kick fires with the pair off and the first clean edge comes after 1 us.
+     - high
+     - CHARGE of 8 cycles with a larger fast-charge leg, SETTLE of 8 cycles.
+     - ``bias`` bench at every corner prints VG at the end of CHARGE and its distance from the final value. ``wake`` bench at slow.
+   * - R8
+     - C1 from drain to source forms a common-mode Colpitts near 5.7 GHz against the source capacitance while the gates sit on the VG capacitor.
+     - medium
+     - Both gates reach the VG capacitor through one kit resistor of about 3 kohm at the pair.
+     - ``tank`` bench applies a common-mode kick to both codes and prints the common-mode decay at every corner. The same run on the extracted core is not built yet (``drawn_core``).
+   * - R9
+     - The CI time was asserted, not computed. A 1.2 us wake run could reach the 30-minute time-out.
+     - medium
+     - Wake run from EN at 10 ns to 40 cycles after the first clean edge, duty from a kicked start, each bench's minutes set from a measured wall time.
+     - The timed ``signoff run`` of CI. Wall times and steps per cycle are recorded in the README.
+   * - R10
+     - The bias start-up row was defined from EN while its bench runs the bias block alone from EN_A.
+     - low
+     - The figure is measured from EN_A.
+     - ``bias`` bench.
+   * - S1
+     - The gate enable comes from a kit flip-flop on the divide-by-4 clock and reaches the full-rate latches at a phase that moves with the corner, so the first CLK_OUT pulse can be a runt. A fall of EN_A in RUN does the same.
+     - high
+     - Two full-rate transistor flip-flops on the rising edge of c_n retime the enable after the kit flip-flops. They are cleared by the delayed enable, so a fall of EN_A also passes through them.
+     - ``wake`` bench prints the narrowest CLK_OUT pulse after release (``pulse_min_ps`` and its share of the period) at every corner. The reset-in-RUN case waits for ``reset_in_run``.
+   * - S2
+     - Gating CLK32 with the raw EN sends cut pulses to state flip-flops that are changing, when EN falls after the synchroniser has loaded ones or when STOP moves to OFF.
+     - high
+     - The gate stays open until the state is OFF and both synchroniser flip-flops are 0. That hold term is registered on the falling edge of the gated clock and set by RST_N.
+     - The sequencer's self-checking bench is not built yet (``logic_bench``). The ``wake`` and ``pd`` benches run the changed sequencer.
+   * - S3
+     - The amplitude window holds only at 2.4 GHz. The inductor's fixed series resistance makes Rp follow the square of the frequency, so slow code 15 may not start and fast code 0 passes the voltage limit.
+     - high
+     - The window is solved at slow code 15 and fast code 0 with a loop gain of at least 1.2 at both, and the design point was moved.
+     - ``make window`` at both trim ends. ``tank`` and ``trim`` benches at every corner on the transistors.
+   * - S4
+     - Opening the footer at shutdown while the tank still swings can push the drains above 1.32 V, and the tank row covered only enable to settled.
+     - medium
+     - At shutdown VG ramps down over about 11 ns and the footer opens only after VG is below VT - 0.1 V.
+     - ``tank`` bench runs through the fall of EN_A, prints the shutdown peak (``pair_shutdown``) and includes it in ``v_pair_max_v``.

@@ -29,3 +29,7 @@ In the first whole-macro run the core's kick and footer pins were swapped in the
 ## Output buffer oscillating with a quiet tank
 
 With the tank quiet (during CHARGE), the two self-biased first-stage inverters and their cross-coupling ran as a relaxation oscillator near 600 MHz. The cross-coupled inverters were a fifth of the main stage at minimum length, so the latch gain of the pair exceeded 1 and the self-bias loops only moved its trip point. The cross-coupled devices are now 0.15u/0.3u at L = 0.4 um, and the first stage settles within 8 ns with a DC input.
+
+## Terminal voltage read during the bench's own common-mode kick
+
+The first tank run at typical gave a largest pair voltage of 1.343 V at code 15, over the specification's 1.32 V. The peak came from the 0.4 pC common-mode kick that the bench injects into both drains to measure the common-mode decay, which lifts both drains by about 0.16 V for a few ns. A kicked start at typical with no common-mode kick peaks at 1.159 V (code 0) and at fast at 1.157 V (code 15), both from debug runs of the schematic. The kick is a stimulus of the bench, not an event of the macro, so its window is now printed apart (pair_cm_kick) and kept out of the terminal-voltage figures. The circuit was not changed.
