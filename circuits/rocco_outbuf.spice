@@ -31,29 +31,39 @@ XMFNN fb_n en_d s_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.
 XMFPN fb_n en_d_n s_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, in series with 30 kohm
 
 * power-down parking
-* The inputs are parked at opposite rails, the state the cross-coupled pair
-* already holds, so no stage fights another in power-down.
+* The inputs are parked at opposite rails, the state that the cross-coupled
+* pairs then hold, so no stage fights another in power-down.
 XMPARKP in_p en_d_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ only holds a capacitor
 XMPARKN in_n en_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ only holds a capacitor
 
-* cross-coupling
-* Long devices keep the latch gain of the pair under 1. At a fifth of the
-* main stage and minimum length the pair and the self-bias loops ran as a
-* relaxation oscillator near 600 MHz whenever the tank was quiet.
-XMXNP s_n s_p vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XMXPP s_n s_p vdd vdd sg13_lv_pmos w=0.3u l=0.4u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMXNN s_p s_n vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XMXPN s_p s_n vdd vdd sg13_lv_pmos w=0.3u l=0.4u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-
 * SQUARING STAGES
-XM2NP t_p s_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same trip point as the first stage
-XM2PP t_p s_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ same trip point as the first stage
-XM2NN t_n s_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same trip point as the first stage
-XM2PN t_n s_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ same trip point as the first stage
-XM3NP c_p t_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives about 25 fF of clock load
-XM3PP c_p t_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ drives about 25 fF of clock load
-XM3NN c_n t_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives about 25 fF of clock load
-XM3PN c_n t_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ drives about 25 fF of clock load
+* Sized for fanouts near 2.5 at slow, where an FO4 delay is 140 ps against a
+* 215 ps half period: with 1u stages c_n swung only 69 % of vdd at slow.
+XM2NP t_p s_p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ same trip point as the first stage
+XM2PP t_p s_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ same trip point as the first stage
+XM2NN t_n s_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ same trip point as the first stage
+XM2PN t_n s_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ same trip point as the first stage
+XM3NP c_p t_p vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u $ drives about 25 fF of clock load
+XM3PP c_p t_p vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u $ drives about 25 fF of clock load
+XM3NN c_n t_n vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u $ drives about 25 fF of clock load
+XM3PN c_n t_n vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u $ drives about 25 fF of clock load
+
+* cross-coupling
+* Weak inverters between the phases, a fifth of the stage that drives each
+* node, pull each edge of one phase onto the opposite edge of the other. The
+* duty cycle of c_n then follows the half period of the tank rather than the
+* rise and fall delays of one chain (c_n 53 % at slow without them). Driven
+* nodes cannot ring: with cross-coupling on the self-biased first stage
+* instead, the stage ran as a relaxation oscillator at slow whenever the tank
+* was quiet. With the tank quiet the pairs rest in one state.
+XMXTNP t_n t_p vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMXTPP t_n t_p vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
+XMXTNN t_p t_n vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMXTPN t_p t_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
+XMXCNP c_n c_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMXCPP c_n c_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMXCNN c_p c_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMXCPN c_p c_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XCWCP c_p vss cparasitic c=5f
 XCWCN c_n vss cparasitic c=5f
 
@@ -179,8 +189,8 @@ XMGAN1 pull_up_b c_n gate_mid_n vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.45p ad
 XMGAN2 gate_mid_n q_set vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u $ two in series
 XMGAP1 pull_up_b c_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMGAP2 pull_up_b q_set vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMGOP1 gate_mid_p LR_xb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ two in series
-XMGOP2 pull_down c_n gate_mid_p vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ clock input next to the output
+XMGOP1 gate_mid_p LR_xb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ two in series, as fast as the NAND's pull-down at slow
+XMGOP2 pull_down c_n gate_mid_p vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ clock input next to the output
 XMGON1 pull_down c_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMGON2 pull_down LR_xb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
@@ -203,10 +213,19 @@ XMKN gated gated_b vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.045p ad=0.045p 
 XMKP gated gated_b vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u $ keeper, weaker than the gate
 
 * DRIVER
-XMD1N gated_b gated vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u $ taper of 4 to the driver
-XMD1P gated_b gated vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.8u pd=3.8u $ taper of 4 to the driver
-XMD2N clk_out gated_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ 40 fF in about 30 ps
-XMD2P clk_out gated_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u $ balanced against the NMOS
+* Four stages with a taper near 2.4 into about 60 fF (buffer input, 30 fF of
+* wire, own drains). Two stages with a taper of 4 gave 105 ps edges at slow,
+* so CLK_OUT spent much of each half period between the rails.
+XMD1N gated_b gated vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ light load on the latch
+XMD1P gated_b gated vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ light load on the latch
+XMD2N drv_1 gated_b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
+XMD2P drv_1 gated_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.72p ad=0.72p ps=5.4u pd=5.4u
+XMD3N drv_2 drv_1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+XMD3P drv_2 drv_1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+XMD4N clk_out drv_2 vss vss sg13_lv_nmos w=7u l=0.13u ng=1 as=2.1p ad=2.1p ps=14.6u pd=14.6u $ 60 fF in about 50 ps at slow
+XMD4P clk_out drv_2 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=1 as=4.2p ad=4.2p ps=28.6u pd=28.6u $ balanced against the NMOS
+XCWDRV1 drv_1 vss cparasitic c=2f
+XCWDRV2 drv_2 vss cparasitic c=3f
 XCWGATED gated vss cparasitic c=3f
 XCWOUT clk_out vss cparasitic c=5f
 

@@ -33,3 +33,17 @@ With the tank quiet (during CHARGE), the two self-biased first-stage inverters a
 ## Terminal voltage read during the bench's own common-mode kick
 
 The first tank run at typical gave a largest pair voltage of 1.343 V at code 15, over the specification's 1.32 V. The peak came from the 0.4 pC common-mode kick that the bench injects into both drains to measure the common-mode decay, which lifts both drains by about 0.16 V for a few ns. A kicked start at typical with no common-mode kick peaks at 1.159 V (code 0) and at fast at 1.157 V (code 15), both from debug runs of the schematic. The kick is a stimulus of the bench, not an event of the macro, so its window is now printed apart (pair_cm_kick) and kept out of the terminal-voltage figures. The circuit was not changed.
+
+## Trim step over 2 % at code 0
+
+The first trim runs on the schematic (`signoff sim signoff/rocco.toml trim`, all three corners) gave a largest step of 2.15, 2.19 and 2.11 % at typical, slow and fast, each between codes 0 and 1, against the 2 % limit. The band was wider than the corners need: 2.79 to 2.17 GHz at typical, with code 0 at slow 6.6 % above 2.50 GHz while code 15 at fast sat 0.3 % under 2.30 GHz. With a binary bank of equal units, the step is largest at code 0, where the tank capacitance is smallest, and it grows with the span. The fix narrows the span to what the corners need and moves the band down: the unit MIM went from 4.65 um to 4.4 um a side (33 to 30 fF), and a fixed crossed pair of 14 fF MIMs from drain to drain was added to the bank, aiming at 2.67 to 2.16 GHz at typical and a largest step near 1.7 %.
+
+The re-run of the trim bench on all three corners after the fix gave 2.672 to 2.168 GHz at typical, code 0 at 2.552 GHz at slow, code 15 at 2.287 GHz at fast and a largest step of 1.76 % at slow (schematic).
+
+## CLK_OUT swing and duty cycle at slow
+
+The wake bench at slow (`signoff sim signoff/rocco.toml wake`, schematic) gave a CLK_OUT swing of 83.4 % of vdd against the 90 % limit, and a narrowest pulse of 56 % of the period. A bench of the output buffer alone, driven by an ideal 0.4 V sine on each side, showed the cause. At slow an FO4 delay is 140 ps against a 217 ps half period, and every full-rate stage ran at a fanout of 4 to 8: c_n swung only 69 % of vdd with 150 ps edges, and CLK_OUT had 105 ps edges, so its median high and low levels stood 0.1 V inside the rails. The duty cycle grew stage by stage (c_n 53 %, gate output 55 %, CLK_OUT 57 %), because each chain's rise and fall delays differ at slow and the gate's series PMOS path was slower than its NAND path.
+
+The squaring stages went from 1u to 2u and 2.5u NMOS, the driver from two stages with a taper of 4 to four stages with a taper near 2.4, the gate's series PMOS from 2u to 3u, and weak cross-coupled inverters now join t_p to t_n and c_p to c_n, so that each edge of one phase is pulled onto the opposite edge of the other. On the same buffer bench CLK_OUT now swings 98.9, 99.6 and 99.8 % of vdd with a duty cycle of 50.7, 49.6 and 50.0 % at slow, typical and fast.
+
+The same bench with a quiet tank showed that the first stage, with the old cross-coupling on its self-biased outputs, still ran as a relaxation oscillator at slow (rail to rail on c_n for the whole 40 ns), although it settled at typical. That cross-coupling was removed; the pairs on the driven t and c nodes take its place, and with a quiet tank c_n rests at a rail at all three corners.
