@@ -43,7 +43,7 @@ gcm15n 0 xc15.xdut.dn cm_src 0 2m
 
 * TERMINAL PAIRS
 * Largest magnitude over every terminal pair of the devices on the tank and
-* bank nodes (pair, C1, C2, kick and its dummy, footer, gate resistor,
+* bank nodes (pair, C1, C2, kick device and its dummy, footer, gate resistor,
 * coupling capacitors, bank unit 1 of each bit), bulks at vss. Units of one
 * bit see the same voltages.
 .subckt pair_voltages dp dn sp sn gate kickg stap foot inp inn
@@ -54,7 +54,8 @@ binner vinner 0 v=min(min(min(v(a0), v(b0)), min(v(a1), v(b1))), min(min(v(a2), 
 bcore core 0 v=max(max(max(abs(v(dp)), abs(v(dn))), max(abs(v(dp)-v(sp)), abs(v(dn)-v(sn))))
 + , max(max(abs(v(dp)-v(gate)), abs(v(dn)-v(gate))), max(abs(v(gate)-v(sp)), abs(v(gate)-v(sn)))))
 bedge edge 0 v=max(max(max(abs(v(sp)), abs(v(sn))), max(abs(v(gate)), abs(v(sp)-v(sn))))
-+ , max(max(abs(v(dp)-v(kickg)), abs(v(kickg))), max(max(abs(v(stap)), abs(v(stap)-v(foot))), max(abs(v(dp)-v(inp)), abs(v(dn)-v(inn))))))
++ , max(max(max(abs(v(dp)-v(kickg)), abs(v(kickg))), max(abs(v(stap)), abs(v(stap)-v(foot))))
++ , max(abs(v(dp)-v(inp)), abs(v(dn)-v(inn)))))
 bbank0 bank0 0 v=max(max(max(abs(v(a0)), abs(v(b0))), max(abs(v(a0)-v(b0)), abs(v(a0)-v(t0))))
 + , max(max(abs(v(b0)-v(t0)), abs(v(dp)-v(a0))), max(abs(v(dn)-v(b0)), max(abs(v(a0)-v(h0)), abs(v(b0)-v(h0))))))
 bbank1 bank1 0 v=max(max(max(abs(v(a1)), abs(v(b1))), max(abs(v(a1)-v(b1)), abs(v(a1)-v(t1))))
@@ -66,14 +67,14 @@ bbank3 bank3 0 v=max(max(max(abs(v(a3)), abs(v(b3))), max(abs(v(a3)-v(b3)), abs(
 bpair vpair 0 v=max(max(v(core), v(edge)), max(max(v(bank0), v(bank1)), max(v(bank2), v(bank3))))
 .ends pair_voltages
 
-xp0 xc0.xdut.dp xc0.xdut.dn xc0.xdut.sp xc0.xdut.sn xc0.xdut.xcore.gate xc0.xdut.kickg
+xp0 xc0.xdut.dp xc0.xdut.dn xc0.xdut.sp xc0.xdut.sn xc0.xdut.xcore.gate xc0.xdut.xcore.kg
 + xc0.xdut.stap xc0.xdut.foot xc0.xdut.xout.in_p xc0.xdut.xout.in_n
 + xc0.xdut.xbank.a0_1 xc0.xdut.xbank.b0_1 xc0.trim0 xc0.xdut.xbank.h0
 + xc0.xdut.xbank.a1_1 xc0.xdut.xbank.b1_1 xc0.trim1 xc0.xdut.xbank.h1
 + xc0.xdut.xbank.a2_1 xc0.xdut.xbank.b2_1 xc0.trim2 xc0.xdut.xbank.h2
 + xc0.xdut.xbank.a3_1 xc0.xdut.xbank.b3_1 xc0.trim3 xc0.xdut.xbank.h3
 + pair0 bulk0 source0 inner0 pair_voltages
-xp15 xc15.xdut.dp xc15.xdut.dn xc15.xdut.sp xc15.xdut.sn xc15.xdut.xcore.gate xc15.xdut.kickg
+xp15 xc15.xdut.dp xc15.xdut.dn xc15.xdut.sp xc15.xdut.sn xc15.xdut.xcore.gate xc15.xdut.xcore.kg
 + xc15.xdut.stap xc15.xdut.foot xc15.xdut.xout.in_p xc15.xdut.xout.in_n
 + xc15.xdut.xbank.a0_1 xc15.xdut.xbank.b0_1 xc15.trim0 xc15.xdut.xbank.h0
 + xc15.xdut.xbank.a1_1 xc15.xdut.xbank.b1_1 xc15.trim1 xc15.xdut.xbank.h1
@@ -90,7 +91,7 @@ bcm15 cm15 0 v=(v(xc15.xdut.dp)+v(xc15.xdut.dn))/2
 .control
 set num_threads=1
 save pair0 bulk0 source0 inner0 diff0 cm0 pair15 bulk15 source15 inner15 diff15 cm15
-save xc0.xdut.kickg xc15.xdut.kickg xc0.xdut.dp xc15.xdut.dp
+save xc0.xdut.xcore.kg xc15.xdut.xcore.kg xc0.xdut.dp xc15.xdut.dp
 tran 10p 450n 0 25p
 let timepoints = length(time)
 echo "timepoints = $&timepoints"
@@ -110,7 +111,7 @@ foreach code 0 15
   meas tran source_min_c{$code} min kept from=0 to=450n
   let kept = v(inner{$code}) * keep
   meas tran bank_inner_min_c{$code} min kept from=0 to=450n
-  let kept = (v(xc{$code}.xdut.dp) - v(xc{$code}.xdut.kickg)) * keep
+  let kept = (v(xc{$code}.xdut.dp) - v(xc{$code}.xdut.xcore.kg)) * keep
   meas tran kick_dg_c{$code} max kept from=0 to=450n
   meas tran diff_high_c{$code} max v(diff{$code}) from=380n to=400n
   meas tran diff_low_c{$code} min v(diff{$code}) from=380n to=400n

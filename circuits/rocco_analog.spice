@@ -8,14 +8,14 @@ XL2P sp stap rocco_ind l=12n
 XL2N sn stap rocco_ind l=12n
 
 * CORE AND TRIM
-XCORE dp dn sp sn stap vg kickg foot vss rocco_core
-XBANK dp dn trim0 trim1 trim2 trim3 vddc vss rocco_bank
+XCORE dp dn sp sn stap vg kickg foot vdd vss rocco_core
+XBANK dp dn trim0 trim1 trim2 trim3 en_d vddc vss rocco_bank
 
 * BIAS
 XBIAS vg foot en_d en_a fastchg vdd vss rocco_bias
 
 * KICK DRIVER
-* The kick gate swings to VDD, so it takes the kit buffer at the pin.
+* The kit buffer takes KICK at the pin; the core sets the kick gate's level.
 XKICK kickg kick vdd vss sg13g2_buf_1
 
 * OUTPUT

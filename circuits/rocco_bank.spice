@@ -1,4 +1,4 @@
-.subckt rocco_bank dp dn t0 t1 t2 t3 vddc vss
+.subckt rocco_bank dp dn t0 t1 t2 t3 en vddc vss
 
 * FIXED PART
 * A crossed pair of 14 fF MIMs from dp to dn (28 fF differential, 56 fF per
@@ -133,15 +133,27 @@ XCWB3_8 b3_8 vss cparasitic c=2f
 * HOLD DRIVERS
 * One inverter per bit on vddc. The hold nodes carry no DC current and sit at
 * the differential virtual ground, so minimum devices with long L for low
-* leakage are enough.
+* leakage are enough. Units that are on are held at hlo, about 60 mV, rather
+* than at vss: their gates sit at VDD, which is the 1.32 V terminal limit at
+* fast, and the common-mode ripple of the drains took the inner nodes 16 mV
+* below vss in steady state and 47 mV at the kick.
 XIP0 h0 t0 vddc vddc sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XIN0 h0 t0 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XIN0 h0 t0 hlo vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XIP1 h1 t1 vddc vddc sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XIN1 h1 t1 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XIN1 h1 t1 hlo vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XIP2 h2 t2 vddc vddc sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XIN2 h2 t2 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XIN2 h2 t2 hlo vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XIP3 h3 t3 vddc vddc sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XIN3 h3 t3 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XIN3 h3 t3 hlo vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* HOLD LEVEL
+* Divider of about 10:1 from vddc, on only while enabled (en at VDD level), so
+* it draws no power-down current. The hold nodes draw no DC current; the
+* capacitor keeps hlo still against the ripple of the inner nodes.
+XRH1 vddc hlo vss rhigh w=0.5u l=80u b=0
+XRH2 hlo hx vss rhigh w=0.5u l=8u b=0
+XMH hx en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XCH hlo vss cap_cmim w=14u l=14u $ 0.3 pF
 
 * WIRE LOADS
 XCWDP dp vss cparasitic c=5f

@@ -26,7 +26,7 @@ The plan was reviewed before any design work, by reading and by hand calculation
      - Kit flip-flops and the kit clock gate cannot retime a 2.4 GHz clock at slow, and a single-ended gate skews the duty cycle.
      - high
      - Full-rate transistor-level gate on both phases ahead of the single-ended point, RELEASE synchronised by kit flip-flops on a divide-by-4 clock, driver with balanced edges.
-     - ``wake`` bench at every corner prints the narrowest CLK_OUT pulse and the swing after release. ``duty`` bench at every corner and 20 mismatch samples. The sweep of the CLK32-to-oscillator phase is not built yet (``phase_sweep``).
+     - ``wake`` bench at every corner: the narrowest CLK_OUT pulse after READY (row ``release_pulse``, at least 45 % of the period), runt pulses (row ``runts``, none) and the swing (row ``function``). ``duty`` bench at every corner and 20 mismatch samples. The sweep of the CLK32-to-oscillator phase is not built yet (``phase_sweep``).
    * - R4
      - The trim range has no corner margin. Code 0 falls under 2.50 GHz at slow and code 15 sits 2 MHz from 2.30 GHz at fast.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before any design work, by reading and by hand calculation
      - A reset in RUN stops the tank mid-period and the last gated pulse is a runt, and oscillator-domain flip-flops in an unknown state can open the gate before READY.
      - high
      - RST_N clears RELEASE at once, the analog blocks act on EN_A after at least 3 ns, the oscillator-domain synchroniser is cleared while EN_A is low and the gated clock rests low.
-     - ``wake`` bench prints the CLK_OUT pulses before READY. The whole-macro run with RST_N pulsed in RUN and a start with the oscillator-domain flip-flops set is not built yet (``reset_in_run``).
+     - ``wake`` bench at every corner counts the CLK_OUT pulses before READY (row ``pulses_before_ready``, none). The whole-macro run with RST_N pulsed in RUN and a start with the oscillator-domain flip-flops set is not built yet (``reset_in_run``).
    * - R7
      - Four CHARGE cycles cannot start the reference and charge VG at slow, so the kick fires with the pair off and the first clean edge comes after 1 us.
      - high
@@ -66,7 +66,7 @@ The plan was reviewed before any design work, by reading and by hand calculation
      - The gate enable comes from a kit flip-flop on the divide-by-4 clock and reaches the full-rate latches at a phase that moves with the corner, so the first CLK_OUT pulse can be a runt. A fall of EN_A in RUN does the same.
      - high
      - Two full-rate transistor flip-flops on the rising edge of c_n retime the enable after the kit flip-flops. They are cleared by the delayed enable, so a fall of EN_A also passes through them.
-     - ``wake`` bench prints the narrowest CLK_OUT pulse after release (``pulse_min_ps`` and its share of the period) at every corner. The reset-in-RUN case waits for ``reset_in_run``.
+     - ``wake`` bench at every corner, row ``release_pulse``: the narrowest CLK_OUT pulse after release as a share of the final period, at least 45 %. The reset-in-RUN case waits for ``reset_in_run``.
    * - S2
      - Gating CLK32 with the raw EN sends cut pulses to state flip-flops that are changing, when EN falls after the synchroniser has loaded ones or when STOP moves to OFF.
      - high

@@ -47,3 +47,14 @@ The wake bench at slow (`signoff sim signoff/rocco.toml wake`, schematic) gave a
 The squaring stages went from 1u to 2u and 2.5u NMOS, the driver from two stages with a taper of 4 to four stages with a taper near 2.4, the gate's series PMOS from 2u to 3u, and weak cross-coupled inverters now join t_p to t_n and c_p to c_n, so that each edge of one phase is pulled onto the opposite edge of the other. On the same buffer bench CLK_OUT now swings 98.9, 99.6 and 99.8 % of vdd with a duty cycle of 50.7, 49.6 and 50.0 % at slow, typical and fast.
 
 The same bench with a quiet tank showed that the first stage, with the old cross-coupling on its self-biased outputs, still ran as a relaxation oscillator at slow (rail to rail on c_n for the whole 40 ns), although it settled at typical. That cross-coupling was removed; the pairs on the driven t and c nodes take its place, and with a quiet tank c_n rests at a rail at all three corners.
+
+## Terminal voltage over 1.32 V at fast
+
+The first tank runs at all three corners (`signoff sim signoff/rocco.toml tank`, schematic) gave a largest pair voltage of 1.388 V at fast, code 15, and 1.375 V at code 0, against the 1.32 V limit; typical and slow were under it. A run of the tank bench at fast, code 15 only, with each term saved apart, found two causes, both gates driven to VDD, which at fast is the limit itself:
+
+- The bank switches. Their gates sit at VDD, and the inner nodes of the units that are on swing with the common-mode ripple of the drains around vss, 16 mV below it in steady state and 47 mV at the kick. Gate to inner node reached 1.331 V settled and 1.35 V at the kick.
+- The kick device. Its gate, driven by a kit buffer to VDD, rose to 1.38 V when the kick was released: the buffer's own kickback and the drain's fast swing coupled into it.
+
+Fixes: the units that are on are now held at about 60 mV rather than at vss, from a 10:1 divider on vddc that the delayed enable switches, so it draws nothing in power-down. Gate to inner node then stays at 1.27 V at fast. The kick gate is set by a divider at 0.93 VDD while KICK is high, with 30 fF on the gate to hold the kickback down, and an NMOS releases it.
+
+Two other kicks were tried on the way, and failed. An NMOS kick with its gate driven from VDDC stayed under the limit, but at slow its gate rose too slowly and it sank too little current: the tank at slow, code 15, did not start by the end of KICK. A kick through a 58 fF capacitor from the kit buffer also left the slow tank still: it gave only 10 mV of differential step, and the tank pumped the buffer's output to 1.6 V at fast. Both runs showed that at slow, code 15, the tank decays from a small step, so it needs the kick's large-signal start: the small-signal loop gain there is under 1.
