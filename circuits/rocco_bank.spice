@@ -148,12 +148,16 @@ XIN3 h3 t3 hlo vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=
 
 * HOLD LEVEL
 * Divider of about 10:1 from vddc, on only while enabled (en at VDD level), so
-* it draws no power-down current. The hold nodes draw no DC current; the
-* capacitor keeps hlo still against the ripple of the inner nodes.
-XRH1 vddc hlo vss rhigh w=0.5u l=80u b=0
-XRH2 hlo hx vss rhigh w=0.5u l=8u b=0
-XMH hx en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XCH hlo vss cap_cmim w=14u l=14u $ 0.3 pF
+* it draws no power-down current. The hold nodes draw no DC current, but
+* a code change dumps the inner nodes of the units that turn on into hlo. With
+* a 200 kohm divider and 0.3 pF, hlo rose for tens of ns after the step from
+* code 7 to 8, the switches stayed half on, and the tank at slow lost its
+* oscillation. About 1 kohm and 1 pF bring hlo back within a few ns, for about
+* 60 uA while running.
+XRH1 vddc hlo vss rppd w=0.5u l=19u b=0 $ about 10 kohm
+XRH2 hlo hx vss rppd w=0.5u l=1.6u b=0 $ about 1 kohm with the switch
+XMH hx en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ about 150 ohm on
+XCH hlo vss cap_cmim w=26u l=26u $ 1 pF
 
 * WIRE LOADS
 XCWDP dp vss cparasitic c=5f

@@ -58,3 +58,5 @@ The first tank runs at all three corners (`signoff sim signoff/rocco.toml tank`,
 Fixes: the units that are on are now held at about 60 mV rather than at vss, from a 10:1 divider on vddc that the delayed enable switches, so it draws nothing in power-down. Gate to inner node then stays at 1.27 V at fast. The kick gate is set by a divider at 0.93 VDD while KICK is high, with 30 fF on the gate to hold the kickback down, and an NMOS releases it.
 
 Two other kicks were tried on the way, and failed. An NMOS kick with its gate driven from VDDC stayed under the limit, but at slow its gate rose too slowly and it sank too little current: the tank at slow, code 15, did not start by the end of KICK. A kick through a 58 fF capacitor from the kit buffer also left the slow tank still: it gave only 10 mV of differential step, and the tank pumped the buffer's output to 1.6 V at fast. Both runs showed that at slow, code 15, the tank decays from a small step, so it needs the kick's large-signal start: the small-signal loop gain there is under 1.
+
+The first trim run after the hold level (`signoff sim signoff/rocco.toml trim`, all corners, schematic) failed at slow: the step from code 7 to code 8 was 3.5 % and codes 8 to 15 read uneven frequencies. The divider was 200 kohm with 0.3 pF. At a code change the inner nodes of the units that turn on dump their charge into hlo, which then stayed high for tens of ns; those switches stayed half on and the slow tank, whose small-signal loop gain at the high codes is near 1, lost its oscillation. The divider is now about 11 kohm with 1 pF, so hlo recovers within a few ns, for about 60 uA from VDDC while running (hlo 56, 61 and 68 mV at slow, typical and fast, from an operating point of the bank alone).
