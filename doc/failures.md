@@ -55,7 +55,7 @@ The first tank runs at all three corners (`signoff sim signoff/rocco.toml tank`,
 - The bank switches. Their gates sit at VDD, and the inner nodes of the units that are on swing with the common-mode ripple of the drains around vss, 16 mV below it in steady state and 47 mV at the kick. Gate to inner node reached 1.331 V settled and 1.35 V at the kick.
 - The kick device. Its gate, driven by a kit buffer to VDD, rose to 1.38 V when the kick was released: the buffer's own kickback and the drain's fast swing coupled into it.
 
-Fixes: the units that are on are now held at about 60 mV rather than at vss, from a 10:1 divider on vddc that the delayed enable switches, so it draws nothing in power-down. Gate to inner node then stays at 1.27 V at fast. The kick gate is set by a divider at 0.93 VDD while KICK is high, with 30 fF on the gate to hold the kickback down, and an NMOS releases it.
+Fixes: the units that are on are now held at about 60 mV rather than at vss, from a 10:1 divider on vddc that the delayed enable switches, so it draws nothing in power-down. Gate to inner node then stays at 1.27 V at fast. The kick gate is set by a divider at 0.93 VDD while KICK is high, with 30 fF on the gate to hold the kickback down, and an NMOS releases it; the kick device went from 2u to 6u (with its dummy) so that the lower gate still gives a step that starts the slow tank at code 15. The tank run after these fixes (`signoff sim signoff/rocco.toml tank`, all corners, schematic) gave a largest pair voltage of 1.200, 1.080 and 1.320 V at typical, slow and fast, each equal to VDD and each in the shutdown window, and an amplitude of at least 807 mV (slow, code 15).
 
 Two other kicks were tried on the way, and failed. An NMOS kick with its gate driven from VDDC stayed under the limit, but at slow its gate rose too slowly and it sank too little current: the tank at slow, code 15, did not start by the end of KICK. A kick through a 58 fF capacitor from the kit buffer also left the slow tank still: it gave only 10 mV of differential step, and the tank pumped the buffer's output to 1.6 V at fast. Both runs showed that at slow, code 15, the tank decays from a small step, so it needs the kick's large-signal start: the small-signal loop gain there is under 1.
 
