@@ -24,26 +24,26 @@ ROCCO is a 2.4 GHz clock oscillator macro for a crystal-less microcontroller on 
 
 ## Results
 
-Every figure below is from the schematic, every analog block on transistors, from `signoff sim signoff/rocco.toml BENCH` runs of the bench named in the last column, at the specification's corners: typical (tt, VDD 1.2 V, VDDC 0.6 V, 27 C), slow (ss, 1.08 V, 0.55 V, 0 C, passives wcs) and fast (ff, 1.32 V, 0.65 V, 85 C, passives bcs). No block is drawn yet, so no figure comes from an extracted layout. The CI's `signoff run` repeats every run and its report is the one that counts.
+Every figure below is from the schematic, every analog block on transistors, at the specification's corners: typical (tt, VDD 1.2 V, VDDC 0.6 V, 27 C), slow (ss, 1.08 V, 0.55 V, 0 C, passives wcs) and fast (ff, 1.32 V, 0.65 V, 85 C, passives bcs). They come from the `signoff run` of `.ci/run` on a clean clone, except the duty cycle at slow and fast, which the specification judges over mismatch samples at typical only, from `signoff sim signoff/rocco.toml duty --samples 0`. No block is drawn yet, so no figure comes from an extracted layout.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
 | function_typ (CLK_OUT at code 8) | 2.30 to 2.50 GHz | 2.377 GHz | | | wake |
 | function (CLK_OUT swing) | at least 90 % of VDD | 99.5 % | 98.8 % | 99.6 % | wake |
-| wake (EN to first clean edge) | at most 1000 ns | 589.4 ns | 590.0 ns | 588.9 ns | wake |
+| wake (EN to first clean edge) | at most 1000 ns | 588.5 ns | 590.4 ns | 588.5 ns | wake |
 | trim_low (lowest code 15) | at most 2.30 GHz | 2.168 GHz | 2.063 GHz | 2.286 GHz | trim |
 | trim_high (highest code 0) | at least 2.50 GHz | 2.669 GHz | 2.546 GHz | 2.812 GHz | trim |
 | trim_step | at most 2.0 % | 1.72 % | 1.76 % | 1.68 % | trim |
 | amplitude (differential, worst of codes 0 and 15) | at least 400 mV | 1054 mV | 807 mV | 956 mV | tank |
 | terminal_voltage | at most 1.32 V | 1.200 V | 1.080 V | 1.320 V | tank |
 | bias_startup (from EN_A) | at most 100 ns | 8.4 ns | 10.1 ns | 4.7 ns | bias |
-| pd_current | at most 2.0 uA | | | 1.14 uA | pd |
+| pd_current | at most 2.0 uA | | | 1.15 uA | pd |
 | active_power (worst of codes 0 and 15) | at most 5.0 mW | 4.04 mW | | | power |
-| duty | 45 to 55 % | 49.6 %, 20 mismatch samples 47.6 to 51.2 % | 49.4 % | 50.1 % | duty |
+| duty | 45 to 55 % | 20 mismatch samples, 47.6 to 51.0 % | 49.4 % | 50.1 % | duty |
 | release_pulse (narrowest pulse after READY) | at least 45 % of the period | 49.6 % | 47.9 % | 50.0 % | wake |
 | pulses_before_ready, runts | none | 0, 0 | 0, 0 | 0, 0 | wake |
 
-At every corner the largest terminal pair voltage equals VDD to within 0.2 mV and falls in the tank bench's shutdown window; which pair sets it was not isolated. The limit is VDD at fast. The last two rows are the project's own, from the design review (doc/design_review.rst). The rows of the phasor model and of the sequencer's own bench and flow are not built yet and stand in `signoff/pending`.
+At every corner the largest terminal pair voltage equals VDD to within 0.2 mV and falls in the tank bench's shutdown window; which pair sets it was not isolated. The limit is VDD at fast. The last two rows are the project's own, from the design review (Design review, in doc/). The rows of the phasor model and of the sequencer's own bench and flow are not built yet and stand in `signoff/pending`.
 
 The phasor model's window, from `make window`, solved at the design point that sized the core before any transistor run (pair 26u/0.2u at 0.42 V overdrive, C1 0.30 pF, L1 6 nH), beside the transistors' figures at typical:
 
@@ -67,7 +67,7 @@ make sim     # builds the sequencer and runs the wake bench at tt
 make test    # solver, measurement and gate-netlist tests
 ```
 
-`.ci/run` installs the Python packages of `requirements.txt`, builds everything, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`.ci/run` installs the Python packages of `requirements.txt`, builds everything, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On this machine the whole of it takes about 25 minutes, most of it the benches running in parallel.
 
 ## Sign-off
 
