@@ -28,8 +28,9 @@ XMF stap foot vss vss sg13_lv_nmos w=200u l=0.13u ng=20 as=33p ad=33p ps=231u pd
 * that is the 1.32 V terminal limit at fast, and the drain's swing and the
 * driver's kickback lifted the gate to 1.38 V. A divider sets the gate at
 * 0.93 VDD while kick is high, and 30 fF holds the kickback of the pull-down
-* and the drain's coupling to about 20 mV. The NMOS pull-down releases the
-* kick within about 50 ps. The dummy on dn matches the load of the device.
+* and the drain's coupling to a few mV. The NMOS pull-down releases the
+* kick at once rather than through the divider. The dummy on dn matches the
+* load of the device.
 XKIN kick_b kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XKIP kick_b kick vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XKPU kg_top kick_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ on while kick is high
