@@ -6,14 +6,14 @@
 * code 0 near 2.67 GHz and code 15 near 2.16 GHz at typical. The largest step,
 * at code 0, then stays near 1.7 % against the 2 % limit. Crossed, so each
 * drain sees one top and one bottom plate.
-XCF1 dp dn cap_cmim w=3.0u l=3.0u
-XCF2 dn dp cap_cmim w=3.0u l=3.0u
+XCF1 dp dn cap_cmim w=3.0u l=3.0u $ 14 fF, top plate on dp
+XCF2 dn dp cap_cmim w=3.0u l=3.0u $ 14 fF, top plate on dn
 
 * UNIT CELLS
 * Each unit is a 30 fF MIM on each side of a 10u/0.13u switch, so the switch
 * sits at the differential virtual ground (about 60 ohm on, unit Q near 70
 * at 2.4 GHz). Its inner nodes are held through 18 kohm, at vddc when off and
-* at vss when on. The hold resistors damp the tank only in off units, which
+* at hlo, about 60 mV, when on. The hold resistors damp the tank only in off units, which
 * flattens the loop gain over the codes and holds down the drain peak at code 0.
 * The MSB units are placed around the LSB in layout.
 

@@ -31,15 +31,15 @@ XMF stap foot vss vss sg13_lv_nmos w=200u l=0.13u ng=20 as=33p ad=33p ps=231u pd
 * and the drain's coupling to a few mV. The NMOS pull-down releases the
 * kick at once rather than through the divider. The dummy on dn matches the
 * load of the device.
-XKIN kick_b kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XKIP kick_b kick vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XKIN kick_b kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ inverts KICK for the pull-up and the release; drives two small gates
+XKIP kick_b kick vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ twice the NMOS for equal edges
 XKPU kg_top kick_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ on while kick is high
 XRK1 kg_top kg vss rhigh w=0.5u l=3.5u b=0 $ upper leg of the divider, with the PMOS
 XRK2 kg vss vss rhigh w=0.5u l=40u b=0 $ lower leg, about 12 uA while kick is high
 XKPD kg kick_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ fast release
 XCKG kg vss cap_cmim w=4.3u l=4.3u $ 30 fF
 XMK dp kg vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u $ at slow, narrower kicks left too small a step to start code 15
-XMKD dn vss vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+XMKD dn vss vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u $ dummy, same drain load on dn
 
 * WIRE LOADS
 XCWDP dp vss cparasitic c=8f

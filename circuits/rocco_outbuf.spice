@@ -56,14 +56,14 @@ XM3PN c_n t_n vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.5p ad=1.5p ps=10.6u pd
 * nodes cannot ring: with cross-coupling on the self-biased first stage
 * instead, the stage ran as a relaxation oscillator at slow whenever the tank
 * was quiet. With the tank quiet the pairs rest in one state.
-XMXTNP t_n t_p vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XMXTPP t_n t_p vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-XMXTNN t_p t_n vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XMXTPN t_p t_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-XMXCNP c_n c_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMXCPP c_n c_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMXCNN c_p c_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMXCPN c_p c_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMXTNP t_n t_p vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ a fifth of the 2u stage that drives t
+XMXTPP t_n t_p vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u $ twice the NMOS, trip point near vdd/2
+XMXTNN t_p t_n vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ a fifth of the 2u stage that drives t
+XMXTPN t_p t_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u $ twice the NMOS, trip point near vdd/2
+XMXCNP c_n c_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ a fifth of the 2.5u stage that drives c
+XMXCPP c_n c_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ twice the NMOS, trip point near vdd/2
+XMXCNN c_p c_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ a fifth of the 2.5u stage that drives c
+XMXCPN c_p c_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ twice the NMOS, trip point near vdd/2
 XCWCP c_p vss cparasitic c=5f
 XCWCN c_n vss cparasitic c=5f
 
@@ -218,10 +218,10 @@ XMKP gated gated_b vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.045p ad=0.045p 
 * so CLK_OUT spent much of each half period between the rails.
 XMD1N gated_b gated vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ light load on the latch
 XMD1P gated_b gated vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ light load on the latch
-XMD2N drv_1 gated_b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
-XMD2P drv_1 gated_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.72p ad=0.72p ps=5.4u pd=5.4u
-XMD3N drv_2 drv_1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-XMD3P drv_2 drv_1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+XMD2N drv_1 gated_b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u $ taper of 2.4 from the first stage
+XMD2P drv_1 gated_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.72p ad=0.72p ps=5.4u pd=5.4u $ twice the NMOS for balanced edges
+XMD3N drv_2 drv_1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ taper of 2.5
+XMD3P drv_2 drv_1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u $ twice the NMOS for balanced edges
 XMD4N clk_out drv_2 vss vss sg13_lv_nmos w=7u l=0.13u ng=1 as=2.1p ad=2.1p ps=14.6u pd=14.6u $ 60 fF in about 50 ps at slow
 XMD4P clk_out drv_2 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=1 as=4.2p ad=4.2p ps=28.6u pd=28.6u $ balanced against the NMOS
 XCWDRV1 drv_1 vss cparasitic c=2f
