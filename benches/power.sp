@@ -14,12 +14,21 @@ xm0 vdd0 vddc0 vdd_load 0 0 0 0 clk0 kicked_macro
 xm15 vdd15 vddc15 vdd_load vdd_load vdd_load vdd_load vdd_load clk15 kicked_macro
 
 * SEQUENCER
-* The kit-cell sequencer, clocked at 32 MHz by real edges with EN high, on its
-* own rail. Its outputs are loaded as in the macro by one kit buffer each.
-vseq vdd_seq 0 {vdd}
+* The kit-cell sequencer, clocked at 32 MHz by real edges, on its own rail
+* through 1 ohm. RST_N is released at 3 ns and EN rises at 10 ns, each through
+* a kit buffer as from the MCU's logic, so the state is defined and the window
+* below falls in CHARGE, where the counter toggles. Its outputs are loaded as
+* in the macro by one kit buffer each.
+vseq vdd_seq_src 0 {vdd}
+rseq vdd_seq_src vdd_seq 1
+cseq vdd_seq 0 100p
 vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 15.525n 31.25n)
+vrst rst_src 0 pwl(0 0 3n 0 3.1n {vdd})
+ven en_src 0 pwl(0 0 10n 0 10.1n {vdd})
 xbclk clk32 clk_src vdd_load 0 sg13g2_buf_1
-xseq clk32 vdd_load vdd_load en_a fastchg kick release ready vdd_seq 0 rocco_seq_gates
+xbrst rst_n rst_src vdd_load 0 sg13g2_buf_1
+xben en en_src vdd_load 0 sg13g2_buf_1
+xseq clk32 rst_n en en_a fastchg kick release ready vdd_seq 0 rocco_seq_gates
 xl0 l0 en_a vdd_load 0 sg13g2_buf_1
 xl1 l1 fastchg vdd_load 0 sg13g2_buf_1
 xl2 l2 kick vdd_load 0 sg13g2_buf_1
@@ -30,13 +39,13 @@ xl4 l4 ready vdd_load 0 sg13g2_buf_1
 * CLK32 periods.
 .control
 set num_threads=1
-save v(vdd0) v(vddc0) v(vdd15) v(vddc15) v(vdd_seq) vsup0#branch vcore0#branch vsup15#branch vcore15#branch vseq#branch
+save v(vdd0) v(vddc0) v(vdd15) v(vddc15) v(vdd_seq_src) vsup0#branch vcore0#branch vsup15#branch vcore15#branch vseq#branch
 tran 10p 250n 0 25p
 let timepoints = length(time)
 echo "timepoints = $&timepoints"
 let pw0 = -(v(vdd0) * vsup0#branch + v(vddc0) * vcore0#branch)
 let pw15 = -(v(vdd15) * vsup15#branch + v(vddc15) * vcore15#branch)
-let pwseq = -v(vdd_seq) * vseq#branch
+let pwseq = -v(vdd_seq_src) * vseq#branch
 meas tran p_c0 avg pw0 from=230n to=250n
 meas tran p_c15 avg pw15 from=230n to=250n
 meas tran p_seq avg pwseq from=187.5n to=250n
