@@ -42,10 +42,11 @@ gcm15p 0 xc15.xdut.dp cm_src 0 2m
 gcm15n 0 xc15.xdut.dn cm_src 0 2m
 
 * TERMINAL PAIRS
-* Largest magnitude over every terminal pair of the devices on the tank and
+* Largest magnitude over the terminal pairs of the devices on the tank and
 * bank nodes (pair, C1, C2, kick device and its dummy, footer, gate resistor,
 * coupling capacitors, bank unit 1 of each bit), bulks at vss. Units of one
-* bit see the same voltages.
+* bit see the same voltages. Left out: gate to bulk of the bank switches and
+* of the footer, whose gates the trim pins and the bias block hold at VDD.
 .subckt pair_voltages dp dn sp sn gate kickg stap foot inp inn
 + a0 b0 t0 h0 a1 b1 t1 h1 a2 b2 t2 h2 a3 b3 t3 h3 vpair vbulk vsource vinner
 bbulk vbulk 0 v=max(v(dp), v(dn))

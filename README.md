@@ -43,7 +43,7 @@ Every figure below is from the schematic, every analog block on transistors, at 
 | release_pulse (narrowest pulse after READY) | at least 45 % of the period | 49.6 % | 47.9 % | 50.0 % | wake |
 | pulses_before_ready, runts | none | 0, 0 | 0, 0 | 0, 0 | wake |
 
-At every corner the largest terminal pair voltage equals VDD to within 0.2 mV and falls in the tank bench's shutdown window; which pair sets it was not isolated. The limit is VDD at fast. The last two rows are the project's own, from the design review (Design review, in doc/). The rows of the phasor model and of the sequencer's own bench and flow are not built yet and stand in `signoff/pending`.
+At every corner the largest terminal pair voltage equals VDD to within 0.2 mV and falls in the tank bench's shutdown window; which pair sets it was not isolated. The limit is VDD at fast. The figure leaves out gate to bulk of the bank switches and the footer, whose gates sit at VDD; that gap stands in `signoff/pending` (gate_bulk_pairs). The last two rows are the project's own, from the design review (Design review, in doc/). The rows of the phasor model and of the sequencer's own bench and flow are not built yet and stand in `signoff/pending`.
 
 The phasor model's window, from `make window`, solved at the design point that sized the core before any transistor run (pair 26u/0.2u at 0.42 V overdrive, C1 0.30 pF, L1 6 nH), beside the transistors' figures at typical:
 
