@@ -43,7 +43,7 @@ Every figure below is from the schematic, every analog block on transistors, at 
 | release_pulse (narrowest pulse after READY) | at least 45 % of the period | 49.6 % | 47.9 % | 50.0 % | wake |
 | pulses_before_ready, runts | none | 0, 0 | 0, 0 | 0, 0 | wake |
 
-At every corner the largest terminal pair voltage equals VDD to within 0.2 mV and falls in the tank bench's shutdown window; which pair sets it was not isolated. The limit is VDD at fast. The figure leaves out gate to bulk of the bank switches and the footer, whose gates sit at VDD; that gap stands in `signoff/pending` (gate_bulk_pairs). The last two rows are the project's own, from the design review (Design review, in doc/). The rows of the phasor model and of the sequencer's own bench and flow are not built yet and stand in `signoff/pending`.
+At every corner the largest terminal pair voltage equals VDD to within 0.2 mV and falls in the tank bench's shutdown window; which pair sets it was not isolated. The limit is VDD at fast. The figure leaves out gate to bulk of the bank switches and the footer, whose gates sit at VDD; that gap stands in `signoff/pending` (gate_bulk_pairs). The last two lines of the table (three rows) are the project's own, from the design review (Design review, in doc/). The rows of the phasor model and of the sequencer's own bench and flow are not built yet and stand in `signoff/pending`.
 
 The phasor model's window, from `make window`, solved at the design point that sized the core before any transistor run (pair 26u/0.2u at 0.42 V overdrive, C1 0.30 pF, L1 6 nH), beside the transistors' figures at typical:
 
@@ -58,7 +58,7 @@ The phasor model's window, from `make window`, solved at the design point that s
 | tt, transistors | 0 | 2.669 | | 1.153 | 1.145 (whole run) | |
 | tt, transistors | 15 | 2.168 | | 1.054 | 1.104 (whole run) | |
 
-The transistor core moved from the model's point after its first runs (Design failures, "Pair widened after the first transistor runs"): the pair is 36u with C1 0.55 pF, and the trim bank was later narrowed and moved down. The model has not yet been moved to these sizes, so the two halves of the table are not a comparison; that comparison is the model_amplitude row, which is not built yet. The transistor rows come from the trim bench (frequency) and the tank bench (amplitude, drain peak); the whole macro at typical draws 4.04 mW at code 0 and 3.83 mW at code 15 in the power bench, VDD and VDDC together.
+The transistor core moved from the model's point after its first runs (Design failures, "Pair widened after the first transistor runs"): the pair is 36u with C1 0.55 pF, and the trim bank was later narrowed and moved down. The model has not yet been moved to these sizes, so the two halves of the table are not a comparison; that comparison is the model_amplitude row, which is not built yet. The transistor rows come from the trim bench (frequency) and the tank bench (amplitude, drain peak); in the power bench at typical the analog part draws 4.02 mW at code 0 and 3.83 mW at code 15, VDD and VDDC together, and the sequencer 0.017 mW, so 4.04 mW in all at the worst code.
 
 ## Commands
 
@@ -67,7 +67,7 @@ make sim     # builds the sequencer and runs the wake bench at tt
 make test    # solver, measurement and gate-netlist tests
 ```
 
-`.ci/run` installs the Python packages of `requirements.txt`, builds everything, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On this machine the whole of it takes about 25 minutes, most of it the benches running in parallel.
+`.ci/run` installs the Python packages of `requirements.txt`, builds everything, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On this machine the whole of it takes 25 to 27 minutes, most of it the benches running in parallel.
 
 ## Sign-off
 
