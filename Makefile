@@ -1,7 +1,7 @@
 PYTHON ?= python3
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all test tables window rtl gates sim check-gates clean
+.PHONY: all test tables window rtl gates sim check-gates layout clean
 
 all: rtl tables
 
@@ -35,6 +35,15 @@ window: tables
 
 test: rtl check-gates
 	$(PYTHON) -m pytest -q tests
+
+# LAYOUT
+# Each drawn block is a gdstk script that places kit PCells; no GDS is committed.
+LAYOUT_CELLS := $(patsubst layout/%.py,%,$(filter-out layout/pcell%.py,$(wildcard layout/*.py)))
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/pcell.py layout/pcell_klayout.py
+	$(PYTHON) layout/$*.py $@
 
 sim: rtl
 	signoff sim signoff/rocco.toml wake --corner tt
