@@ -9,10 +9,14 @@ XL2N sn stap rocco_ind l=12n
 
 * CORE AND TRIM
 XCORE dp dn sp sn stap vg kickg foot vdd vss rocco_core
-XBANK dp dn trim0 trim1 trim2 trim3 en_d vddc vss rocco_bank
+XBANK dp dn tg0 tg1 tg2 tg3 en_d vddc vss rocco_bank
 
 * BIAS
-XBIAS vg foot en_d en_a fastchg vdd vss rocco_bias
+XBIAS vg foot_req en_d en_a fastchg vdd vss rocco_bias
+
+* GATE DRIVE
+* Bank switch and footer gates, from a rail under VDD.
+XGATE tg0 tg1 tg2 tg3 foot trim0 trim1 trim2 trim3 foot_req vdd vss rocco_gate
 
 * KICK DRIVER
 * The kit buffer takes KICK at the pin; the core sets the kick gate's level.
