@@ -1,6 +1,5 @@
 * Generated from rtl/rocco_seq.sv by scripts/synth_seq.ys and scripts/gates_to_spice.py; do not edit
 .subckt rocco_seq_gates clk32 rst_n en en_a fastchg kick release_clk ready vdd vss
-Vtie_release_clk release_clk ready 0
 X048 014 en_sync vdd vss sg13g2_inv_1
 X049 015 count_2 vdd vss sg13g2_inv_1
 X050 016 count_3 vdd vss sg13g2_inv_1
@@ -69,4 +68,5 @@ X112 en_a gated_clk 000 rst_n vdd vss sg13g2_dfrbpq_1
 X113 fastchg gated_clk 001 rst_n vdd vss sg13g2_dfrbpq_1
 X114 kick gated_clk 002 rst_n vdd vss sg13g2_dfrbpq_1
 X115 ready gated_clk 003 rst_n vdd vss sg13g2_dfrbpq_1
+X116 release_clk ready vdd vss sg13g2_buf_1
 .ends rocco_seq_gates

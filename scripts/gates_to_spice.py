@@ -69,7 +69,8 @@ def write(top, ports, aliases, instances, pins):
              f".subckt {top}_gates {' '.join(ports)} vdd vss"]
     for port in ports:
         if port in aliases:
-            lines.append(f"Vtie_{port} {port} {resolve(port)} 0")
+            raise ValueError(f"port {port} is the same net as {resolve(port)}; "
+                             "buffer it in synthesis (insbuf) rather than joining ports")
     for cell, name, connections in instances:
         if cell not in pins:
             raise ValueError(f"cell {cell} is not in the kit's SPICE netlist")
