@@ -1,7 +1,7 @@
 PYTHON ?= python3
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all test tables window rtl gates sim check-gates layout clean
+.PHONY: all test tables window rtl gates sim check-gates layout crossings clean
 
 all: rtl tables
 
@@ -44,6 +44,10 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.py layout/pcell.py layout/pcell_klayout.py
 	$(PYTHON) layout/$*.py $@
+
+# Outside CI: every block's shortest bench at the crossings of the ranges.
+crossings: all layout
+	scripts/crossings.sh | tee build/crossings.txt
 
 sim: rtl
 	signoff sim signoff/rocco.toml wake --corner tt
