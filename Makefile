@@ -1,7 +1,7 @@
 PYTHON ?= python3
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all test tables window rtl gates sim check-gates layout crossings clean
+.PHONY: all test tables window rtl gates sim check-gates layout crossings phase-sweep reset-in-run clean
 
 all: rtl tables
 
@@ -48,6 +48,19 @@ build/layout/%.gds: layout/%.py layout/pcell.py layout/pcell_klayout.py
 # Outside CI: every block's shortest bench at the crossings of the ranges.
 crossings: all layout
 	scripts/crossings.sh | tee build/crossings.txt
+
+# Outside CI: RELEASE at 8 phases of the tank, and a reset in RUN.
+phase-sweep: rtl
+	mkdir -p build/sweeps
+	for corner in tt slow fast; do \
+	  signoff sim sweeps/rocco.toml phase --corner $$corner --at offset=0,1,2,3,4,5,6,7 || exit 1; \
+	done 2>&1 | tee build/sweeps/phase.txt
+
+reset-in-run: rtl
+	mkdir -p build/sweeps
+	for corner in tt slow fast; do \
+	  signoff sim sweeps/rocco.toml reset --corner $$corner || exit 1; \
+	done 2>&1 | tee build/sweeps/reset.txt
 
 sim: rtl
 	signoff sim signoff/rocco.toml wake --corner tt
