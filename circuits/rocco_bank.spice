@@ -1,134 +1,107 @@
 .subckt rocco_bank dp dn t0 t1 t2 t3 en vddc vss
+.param unit_side=4.55u fixed_side=1.2u $ MIM sides, UNIT_SIDE and FIXED_SIDE of the layout script
 
 * FIXED PART
-* A crossed pair of 14 fF MIMs from dp to dn (28 fF differential, 56 fF per
-* side) lowers the whole band, so that 15 LSBs span only the corner margins:
-* code 0 near 2.67 GHz and code 15 near 2.16 GHz at typical. The largest step,
-* at code 0, then stays near 1.7 % against the 2 % limit. Crossed, so each
+* On the drawn bank the plate strips and buses put about 8 fF from dp to dn
+* and about 13 fF from each of them to vss (extracted, typical), which does
+* the work that a 28 fF fixed pair did on the schematic. A small crossed pair
+* is kept, so the band can still be moved by one size. Crossed, so each
 * drain sees one top and one bottom plate.
-XCF1 dp dn cap_cmim w=3.0u l=3.0u $ 14 fF, top plate on dp
-XCF2 dn dp cap_cmim w=3.0u l=3.0u $ 14 fF, top plate on dn
+XCF1 dp dn cap_cmim w={fixed_side} l={fixed_side} $ 2.4 fF, top plate on dp
+XCF2 dn dp cap_cmim w={fixed_side} l={fixed_side} $ 2.4 fF, top plate on dn
 
 * UNIT CELLS
-* Each unit is a 30 fF MIM on each side of a 10u/0.13u switch, so the switch
+* Each unit is a 32 fF MIM on each side of a 10u/0.13u switch, so the switch
 * sits at the differential virtual ground (about 60 ohm on, unit Q near 70
-* at 2.4 GHz). Its inner nodes are held through 18 kohm, at vddc when off and
-* at hlo, about 60 mV, when on. The hold resistors damp the tank only in off units, which
-* flattens the loop gain over the codes and holds down the drain peak at code 0.
-* The MSB units are placed around the LSB in layout.
+* at 2.4 GHz). The MIM side of 4.55 um gives back the span that the drawn
+* inner nodes take from every off unit. Its inner nodes are held through
+* 18 kohm, at vddc when off and at hlo, about 60 mV, when on. The hold
+* resistors damp the tank only in off units, which flattens the loop gain
+* over the codes and holds down the drain peak at code 0. The MSB units are
+* placed around the LSB in layout.
 
 * bit 0
-XCP0_1 dp a0_1 cap_cmim w=4.4u l=4.4u
+XCP0_1 dp a0_1 cap_cmim w={unit_side} l={unit_side}
 XS0_1 a0_1 t0 b0_1 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.25p ad=2.25p ps=15.9u pd=15.9u
-XCN0_1 b0_1 dn cap_cmim w=4.4u l=4.4u
+XCN0_1 dn b0_1 cap_cmim w={unit_side} l={unit_side}
 XRA0_1 a0_1 h0 vss rhigh w=0.5u l=5.5u b=0
 XRB0_1 b0_1 h0 vss rhigh w=0.5u l=5.5u b=0
-XCWA0_1 a0_1 vss cparasitic c=2f
-XCWB0_1 b0_1 vss cparasitic c=2f
 
 * bit 1
-XCP1_1 dp a1_1 cap_cmim w=4.4u l=4.4u
+XCP1_1 dp a1_1 cap_cmim w={unit_side} l={unit_side}
 XS1_1 a1_1 t1 b1_1 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.25p ad=2.25p ps=15.9u pd=15.9u
-XCN1_1 b1_1 dn cap_cmim w=4.4u l=4.4u
+XCN1_1 dn b1_1 cap_cmim w={unit_side} l={unit_side}
 XRA1_1 a1_1 h1 vss rhigh w=0.5u l=5.5u b=0
 XRB1_1 b1_1 h1 vss rhigh w=0.5u l=5.5u b=0
-XCWA1_1 a1_1 vss cparasitic c=2f
-XCWB1_1 b1_1 vss cparasitic c=2f
-XCP1_2 dp a1_2 cap_cmim w=4.4u l=4.4u
+XCP1_2 dp a1_2 cap_cmim w={unit_side} l={unit_side}
 XS1_2 a1_2 t1 b1_2 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.25p ad=2.25p ps=15.9u pd=15.9u
-XCN1_2 b1_2 dn cap_cmim w=4.4u l=4.4u
+XCN1_2 dn b1_2 cap_cmim w={unit_side} l={unit_side}
 XRA1_2 a1_2 h1 vss rhigh w=0.5u l=5.5u b=0
 XRB1_2 b1_2 h1 vss rhigh w=0.5u l=5.5u b=0
-XCWA1_2 a1_2 vss cparasitic c=2f
-XCWB1_2 b1_2 vss cparasitic c=2f
 
 * bit 2
-XCP2_1 dp a2_1 cap_cmim w=4.4u l=4.4u
+XCP2_1 dp a2_1 cap_cmim w={unit_side} l={unit_side}
 XS2_1 a2_1 t2 b2_1 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.25p ad=2.25p ps=15.9u pd=15.9u
-XCN2_1 b2_1 dn cap_cmim w=4.4u l=4.4u
+XCN2_1 dn b2_1 cap_cmim w={unit_side} l={unit_side}
 XRA2_1 a2_1 h2 vss rhigh w=0.5u l=5.5u b=0
 XRB2_1 b2_1 h2 vss rhigh w=0.5u l=5.5u b=0
-XCWA2_1 a2_1 vss cparasitic c=2f
-XCWB2_1 b2_1 vss cparasitic c=2f
-XCP2_2 dp a2_2 cap_cmim w=4.4u l=4.4u
+XCP2_2 dp a2_2 cap_cmim w={unit_side} l={unit_side}
 XS2_2 a2_2 t2 b2_2 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.25p ad=2.25p ps=15.9u pd=15.9u
-XCN2_2 b2_2 dn cap_cmim w=4.4u l=4.4u
+XCN2_2 dn b2_2 cap_cmim w={unit_side} l={unit_side}
 XRA2_2 a2_2 h2 vss rhigh w=0.5u l=5.5u b=0
 XRB2_2 b2_2 h2 vss rhigh w=0.5u l=5.5u b=0
-XCWA2_2 a2_2 vss cparasitic c=2f
-XCWB2_2 b2_2 vss cparasitic c=2f
-XCP2_3 dp a2_3 cap_cmim w=4.4u l=4.4u
+XCP2_3 dp a2_3 cap_cmim w={unit_side} l={unit_side}
 XS2_3 a2_3 t2 b2_3 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.25p ad=2.25p ps=15.9u pd=15.9u
-XCN2_3 b2_3 dn cap_cmim w=4.4u l=4.4u
+XCN2_3 dn b2_3 cap_cmim w={unit_side} l={unit_side}
 XRA2_3 a2_3 h2 vss rhigh w=0.5u l=5.5u b=0
 XRB2_3 b2_3 h2 vss rhigh w=0.5u l=5.5u b=0
-XCWA2_3 a2_3 vss cparasitic c=2f
-XCWB2_3 b2_3 vss cparasitic c=2f
-XCP2_4 dp a2_4 cap_cmim w=4.4u l=4.4u
+XCP2_4 dp a2_4 cap_cmim w={unit_side} l={unit_side}
 XS2_4 a2_4 t2 b2_4 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.25p ad=2.25p ps=15.9u pd=15.9u
-XCN2_4 b2_4 dn cap_cmim w=4.4u l=4.4u
+XCN2_4 dn b2_4 cap_cmim w={unit_side} l={unit_side}
 XRA2_4 a2_4 h2 vss rhigh w=0.5u l=5.5u b=0
 XRB2_4 b2_4 h2 vss rhigh w=0.5u l=5.5u b=0
-XCWA2_4 a2_4 vss cparasitic c=2f
-XCWB2_4 b2_4 vss cparasitic c=2f
 
 * bit 3
-XCP3_1 dp a3_1 cap_cmim w=4.4u l=4.4u
+XCP3_1 dp a3_1 cap_cmim w={unit_side} l={unit_side}
 XS3_1 a3_1 t3 b3_1 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.25p ad=2.25p ps=15.9u pd=15.9u
-XCN3_1 b3_1 dn cap_cmim w=4.4u l=4.4u
+XCN3_1 dn b3_1 cap_cmim w={unit_side} l={unit_side}
 XRA3_1 a3_1 h3 vss rhigh w=0.5u l=5.5u b=0
 XRB3_1 b3_1 h3 vss rhigh w=0.5u l=5.5u b=0
-XCWA3_1 a3_1 vss cparasitic c=2f
-XCWB3_1 b3_1 vss cparasitic c=2f
-XCP3_2 dp a3_2 cap_cmim w=4.4u l=4.4u
+XCP3_2 dp a3_2 cap_cmim w={unit_side} l={unit_side}
 XS3_2 a3_2 t3 b3_2 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.25p ad=2.25p ps=15.9u pd=15.9u
-XCN3_2 b3_2 dn cap_cmim w=4.4u l=4.4u
+XCN3_2 dn b3_2 cap_cmim w={unit_side} l={unit_side}
 XRA3_2 a3_2 h3 vss rhigh w=0.5u l=5.5u b=0
 XRB3_2 b3_2 h3 vss rhigh w=0.5u l=5.5u b=0
-XCWA3_2 a3_2 vss cparasitic c=2f
-XCWB3_2 b3_2 vss cparasitic c=2f
-XCP3_3 dp a3_3 cap_cmim w=4.4u l=4.4u
+XCP3_3 dp a3_3 cap_cmim w={unit_side} l={unit_side}
 XS3_3 a3_3 t3 b3_3 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.25p ad=2.25p ps=15.9u pd=15.9u
-XCN3_3 b3_3 dn cap_cmim w=4.4u l=4.4u
+XCN3_3 dn b3_3 cap_cmim w={unit_side} l={unit_side}
 XRA3_3 a3_3 h3 vss rhigh w=0.5u l=5.5u b=0
 XRB3_3 b3_3 h3 vss rhigh w=0.5u l=5.5u b=0
-XCWA3_3 a3_3 vss cparasitic c=2f
-XCWB3_3 b3_3 vss cparasitic c=2f
-XCP3_4 dp a3_4 cap_cmim w=4.4u l=4.4u
+XCP3_4 dp a3_4 cap_cmim w={unit_side} l={unit_side}
 XS3_4 a3_4 t3 b3_4 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.25p ad=2.25p ps=15.9u pd=15.9u
-XCN3_4 b3_4 dn cap_cmim w=4.4u l=4.4u
+XCN3_4 dn b3_4 cap_cmim w={unit_side} l={unit_side}
 XRA3_4 a3_4 h3 vss rhigh w=0.5u l=5.5u b=0
 XRB3_4 b3_4 h3 vss rhigh w=0.5u l=5.5u b=0
-XCWA3_4 a3_4 vss cparasitic c=2f
-XCWB3_4 b3_4 vss cparasitic c=2f
-XCP3_5 dp a3_5 cap_cmim w=4.4u l=4.4u
+XCP3_5 dp a3_5 cap_cmim w={unit_side} l={unit_side}
 XS3_5 a3_5 t3 b3_5 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.25p ad=2.25p ps=15.9u pd=15.9u
-XCN3_5 b3_5 dn cap_cmim w=4.4u l=4.4u
+XCN3_5 dn b3_5 cap_cmim w={unit_side} l={unit_side}
 XRA3_5 a3_5 h3 vss rhigh w=0.5u l=5.5u b=0
 XRB3_5 b3_5 h3 vss rhigh w=0.5u l=5.5u b=0
-XCWA3_5 a3_5 vss cparasitic c=2f
-XCWB3_5 b3_5 vss cparasitic c=2f
-XCP3_6 dp a3_6 cap_cmim w=4.4u l=4.4u
+XCP3_6 dp a3_6 cap_cmim w={unit_side} l={unit_side}
 XS3_6 a3_6 t3 b3_6 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.25p ad=2.25p ps=15.9u pd=15.9u
-XCN3_6 b3_6 dn cap_cmim w=4.4u l=4.4u
+XCN3_6 dn b3_6 cap_cmim w={unit_side} l={unit_side}
 XRA3_6 a3_6 h3 vss rhigh w=0.5u l=5.5u b=0
 XRB3_6 b3_6 h3 vss rhigh w=0.5u l=5.5u b=0
-XCWA3_6 a3_6 vss cparasitic c=2f
-XCWB3_6 b3_6 vss cparasitic c=2f
-XCP3_7 dp a3_7 cap_cmim w=4.4u l=4.4u
+XCP3_7 dp a3_7 cap_cmim w={unit_side} l={unit_side}
 XS3_7 a3_7 t3 b3_7 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.25p ad=2.25p ps=15.9u pd=15.9u
-XCN3_7 b3_7 dn cap_cmim w=4.4u l=4.4u
+XCN3_7 dn b3_7 cap_cmim w={unit_side} l={unit_side}
 XRA3_7 a3_7 h3 vss rhigh w=0.5u l=5.5u b=0
 XRB3_7 b3_7 h3 vss rhigh w=0.5u l=5.5u b=0
-XCWA3_7 a3_7 vss cparasitic c=2f
-XCWB3_7 b3_7 vss cparasitic c=2f
-XCP3_8 dp a3_8 cap_cmim w=4.4u l=4.4u
+XCP3_8 dp a3_8 cap_cmim w={unit_side} l={unit_side}
 XS3_8 a3_8 t3 b3_8 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.25p ad=2.25p ps=15.9u pd=15.9u
-XCN3_8 b3_8 dn cap_cmim w=4.4u l=4.4u
+XCN3_8 dn b3_8 cap_cmim w={unit_side} l={unit_side}
 XRA3_8 a3_8 h3 vss rhigh w=0.5u l=5.5u b=0
 XRB3_8 b3_8 h3 vss rhigh w=0.5u l=5.5u b=0
-XCWA3_8 a3_8 vss cparasitic c=2f
-XCWB3_8 b3_8 vss cparasitic c=2f
 
 * HOLD DRIVERS
 * One inverter per bit on vddc. The hold nodes carry no DC current and sit at
@@ -159,8 +132,5 @@ XRH2 hlo hx vss rppd w=0.5u l=1.6u b=0 $ about 1 kohm with the switch
 XMH hx en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ about 150 ohm on
 XCH hlo vss cap_cmim w=26u l=26u $ 1 pF
 
-* WIRE LOADS
-XCWDP dp vss cparasitic c=5f
-XCWDN dn vss cparasitic c=5f
 
 .ends rocco_bank

@@ -1,0 +1,321 @@
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).parent))
+import pcell
+
+UNIT_SIDE = 4.55  # unit MIM side (um), unit_side of the bank netlist
+FIXED_SIDE = 1.2  # fixed crossed pair MIM side (um), fixed_side of the netlist
+HOLD_SIDE = 26.0  # hlo MIM side (um), 1 pF
+
+# LAYERS
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+TOPVIA1, TOPVIA2 = (125, 0), (133, 0)
+PIN_DATATYPE, TEXT_DATATYPE = 2, 25
+
+# FLOORPLAN
+# Row bits of the common-centroid array, bottom row first. The centre holds
+# the LSB, bit 1 and bit 2 sit symmetric about it and the MSB's eight units
+# surround them, so every bit's centroid is the array centre.
+GRID = [[3, 3, 2, 3, 3],
+        [2, 1, 0, 1, 2],
+        [3, 3, 2, 3, 3]]
+COLUMN_BITS = [(3, 2), (3, 1), (2, 0), (1, 3), (2, 3)]  # left and right line pair of each column
+
+CAP_GAP = 3.5  # switch centre to unit MIM edge
+PITCH_X = 2 * (CAP_GAP + UNIT_SIDE + 0.6) + 1.0
+PITCH_Y = max(7.4, UNIT_SIDE + 3.0)
+CAP_Y = 2.5 - UNIT_SIDE / 2
+LINE_X = {"t_left": -1.2, "h_left": -0.6, "h_right": 0.6, "t_right": 1.2}
+BUS_TOP, BUS_PITCH = -3.2, 0.6
+BUS_ORDER = ["t3", "h3", "t2", "h2", "t1", "h1", "t0", "h0"]
+
+top = gdstk.Cell("rocco_bank")
+library = gdstk.Library()
+
+
+def box(layer, x0, y0, x1, y1):
+    top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                            layer=layer[0], datatype=layer[1]))
+
+
+def square(layer, x, y, side):
+    box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def place(cell, x, y, rotation=0):
+    top.add(gdstk.Reference(cell, (x, y), rotation=rotation))
+
+
+def stack(x, y, low, high, pad=0.5):
+    """Vias from metal low to metal high at (x, y), with pads on every level."""
+    for level in range(low, high + 1):
+        if level <= 4:
+            square(METAL[level], x, y, pad if level == 1 else max(pad, 0.4))
+    for level in range(low, high):
+        square(VIA[level], x, y, 0.19)
+
+
+def pin(layer_number, name, x0, y0, x1, y1):
+    box((layer_number, PIN_DATATYPE), x0, y0, x1, y1)
+    top.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer_number,
+                        texttype=TEXT_DATATYPE))
+
+
+def layer_box(cell, layer):
+    boxes = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
+    return (min(b[0][0] for b in boxes), min(b[0][1] for b in boxes),
+            max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
+
+
+def make(device, name, **params):
+    cell = pcell.make(device, name, Path(sys.argv[1]).parent / "pcells", **params)
+    library.add(cell)
+    return cell
+
+
+unit_cap = make("cmim", "bank_unit_cap", w=f"{UNIT_SIDE}u", l=f"{UNIT_SIDE}u")
+fixed_cap = make("cmim", "bank_fixed_cap", w=f"{FIXED_SIDE}u", l=f"{FIXED_SIDE}u")
+hold_cap = make("cmim", "bank_hold_cap", w=f"{HOLD_SIDE}u", l=f"{HOLD_SIDE}u")
+switch = make("nmos", "bank_switch", w="10u", l="0.13u", ng="2")
+hold_res = make("rhigh", "bank_hold_res", w="0.5u", l="5.5u")
+inverter_n = make("nmos", "bank_inv_n", w="0.5u", l="0.5u", ng="1")
+inverter_p = make("pmos", "bank_inv_p", w="0.5u", l="0.5u", ng="1")
+level_switch = make("nmos", "bank_level_switch", w="4u", l="0.13u", ng="1")
+level_top = make("rppd", "bank_level_top", w="0.5u", l="19u")
+level_bottom = make("rppd", "bank_level_bottom", w="0.5u", l="1.6u")
+well_tap = make("ntap1", "bank_well_tap", w="1u", l="1u")
+
+unit_plate = layer_box(unit_cap, METAL[6])  # top plate inside the MIM
+
+
+# UNIT CELL
+# Switch centred on x with its active from y to y + 5. The drain (middle
+# finger) is a on the dp side, both outer fingers are b on the dn side. Odd
+# columns are mirrored (dp side on the right), so neighbouring columns face
+# each other with plates of the same net and dp never runs beside dn.
+def unit(x, y, side, mirror):
+    place(switch, x - 0.66, y)
+
+    # gate
+    box(GATPOLY, x - 0.32, y + 5.18, x + 0.32, y + 5.52)
+    box(CONT, x - 0.08, y + 5.27, x + 0.08, y + 5.43)
+    box(METAL[1], x - 0.2, y + 5.22, x + 0.2, y + 5.48)
+    box(VIA[1], x - 0.095, y + 5.255, x + 0.095, y + 5.445)
+    line = x + LINE_X[f"t_{side}"]
+    box(METAL[2], min(line - 0.15, x - 0.15), y + 5.2, max(line + 0.15, x + 0.15), y + 5.5)
+    box(VIA[2], line - 0.095, y + 5.255, line + 0.095, y + 5.445)
+
+    # drain to a, outer fingers joined below the active to b
+    box(METAL[1], x - 0.105, y + 2.355, x + 0.105, y + 2.645)
+    box(VIA[1], x - 0.095, y + 2.405, x + 0.095, y + 2.595)
+    box(METAL[1], x + mirror * 0.41, y + 2.355, x + mirror * 0.62, y + 2.645)
+    box(VIA[1], x + mirror * 0.42, y + 2.405, x + mirror * 0.61, y + 2.595)
+    for finger in (-0.59, 0.43):
+        box(METAL[1], x + finger, y - 0.5, x + finger + 0.16, y)
+    box(METAL[1], x - 0.59, y - 0.5, x + 0.59, y - 0.28)
+    box(METAL[2], x - mirror * 2.95, y + 2.35, x + mirror * 0.145, y + 2.65)
+    box(METAL[2], x + mirror * 0.37, y + 2.35, x + mirror * 2.95, y + 2.65)
+
+    # bottom plates down to the straps
+    for sign in (-1, 1):
+        stack(x + sign * 2.7, y + 2.5, 2, 4)
+        square(VIA[4], x + sign * 2.7, y + 2.5, 0.19)
+        box(METAL[5], x + sign * 2.45, y + 2.25, x + sign * 2.95, y + 2.75)
+    place(unit_cap, x - CAP_GAP - UNIT_SIDE, y + CAP_Y)
+    place(unit_cap, x + CAP_GAP, y + CAP_Y)
+
+    # hold resistors: top ends on a and b, bottom ends on the hold strap
+    for sign in (-1, 1):
+        body = x + sign * 1.85
+        place(hold_res, body - 0.25, y)
+        box(VIA[1], body - 0.095, y + 5.685, body + 0.095, y + 5.875)
+        box(METAL[2], body - 0.15, y + 2.35, body + 0.15, y + 5.925)
+        box(VIA[1], body - 0.095, y - 0.375, body + 0.095, y - 0.185)
+    box(METAL[2], x - 2.0, y - 0.43, x + 2.0, y - 0.13)
+    hold = x + LINE_X[f"h_{side}"]
+    box(VIA[2], hold - 0.095, y - 0.375, hold + 0.095, y - 0.185)
+
+
+def bus_y(name):
+    return BUS_TOP - BUS_PITCH * BUS_ORDER.index(name)
+
+
+# ARRAY
+array_top = (len(GRID) - 1) * PITCH_Y + 5.52
+for row, bits in enumerate(GRID):
+    for column, bit in enumerate(bits):
+        unit(column * PITCH_X, row * PITCH_Y, "left" if COLUMN_BITS[column][0] == bit else "right",
+             1 if column % 2 == 0 else -1)
+
+# column lines down to the bus
+for column, (left_bit, right_bit) in enumerate(COLUMN_BITS):
+    x = column * PITCH_X
+    for key, bit in (("t_left", left_bit), ("h_left", left_bit), ("h_right", right_bit), ("t_right", right_bit)):
+        name = f"{key[0]}{bit}"
+        xl = x + LINE_X[key]
+        box(METAL[3], xl - 0.15, bus_y(name) - 0.15, xl + 0.15, array_top + 0.1)
+        square(VIA[2], xl, bus_y(name), 0.19)
+
+columns = len(COLUMN_BITS)
+array_left = -CAP_GAP - UNIT_SIDE - 0.6
+array_right = (columns - 1) * PITCH_X + CAP_GAP + UNIT_SIDE + 0.6
+
+# PLATE STRIPS AND BUSES
+# Each column's dp and dn top plates are joined by a TopMetal1 strip, and the
+# strips meet two TopMetal2 buses above the array, dn on the outer one.
+strip_low = CAP_Y + unit_plate[1]
+fixed_y = array_top + 3.0  # fixed MIM bottom edge
+dp_bus = (fixed_y + FIXED_SIDE + 2.0, fixed_y + FIXED_SIDE + 6.0)
+dn_bus = (dp_bus[1] + 6.0, dp_bus[1] + 10.0)
+strip_x = {}
+for column in range(columns):
+    x = column * PITCH_X
+    left = (x - CAP_GAP - UNIT_SIDE + unit_plate[0], x - CAP_GAP - UNIT_SIDE + unit_plate[2])
+    right = (x + CAP_GAP + unit_plate[0], x + CAP_GAP + unit_plate[2])
+    strip_x[("dp", column)], strip_x[("dn", column)] = (left, right) if column % 2 == 0 else (right, left)
+for (net, column), (x0, x1) in strip_x.items():
+    centre = (x0 + x1) / 2
+    if net == "dp":
+        bus = dp_bus
+        box(METAL[6], x0, strip_low, x1, bus[1])
+    else:
+        # narrowed under the dp bus to keep the crossing small
+        bus = dn_bus
+        box(METAL[6], x0, strip_low, x1, dp_bus[0] - 1.0)
+        box(METAL[6], centre - 1.0, dp_bus[0] - 1.5, centre + 1.0, dp_bus[1] + 1.5)
+        box(METAL[6], x0, dp_bus[1] + 1.0, x1, bus[1])
+    for y in (bus[0] + 1.0, bus[1] - 1.0):
+        square(TOPVIA2, centre, y, 0.9)
+box(METAL[7], min(x[0] for (net, _), x in strip_x.items() if net == "dp"), dp_bus[0],
+    max(x[1] for (net, _), x in strip_x.items() if net == "dp"), dp_bus[1])
+box(METAL[7], min(x[0] for (net, _), x in strip_x.items() if net == "dn"), dn_bus[0],
+    max(x[1] for (net, _), x in strip_x.items() if net == "dn"), dn_bus[1])
+box(METAL[7], strip_x[("dp", 0)][0], dp_bus[0], strip_x[("dp", 0)][1], dn_bus[1])
+pin(134, "dp", strip_x[("dp", 0)][0], dn_bus[0], strip_x[("dp", 0)][1], dn_bus[1])
+pin(134, "dn", strip_x[("dn", columns - 1)][0], dn_bus[0], strip_x[("dn", columns - 1)][1], dn_bus[1])
+
+# FIXED CROSSED PAIR
+# One MIM under the dp strip of the second column and one under the dn strip
+# of the fourth, mirror images about the array centre, each bottom plate
+# carried on Metal5 to the strip of the other net in its column.
+for net, other, column in (("dp", "dn", 1), ("dn", "dp", columns - 2)):
+    x0, x1 = strip_x[(net, column)]
+    left = (x0 + x1) / 2 - FIXED_SIDE / 2
+    place(fixed_cap, left, fixed_y)
+    t0, t1 = strip_x[(other, column)]
+    tap = (t0 + t1) / 2
+    box(METAL[5], min(tap - 1.0, left), fixed_y + 0.5, max(tap + 1.0, left + FIXED_SIDE), fixed_y + 2.5)
+    square(TOPVIA1, tap, fixed_y + 1.5, 0.42)
+
+# SUBSTRATE TIES
+# A ring round the whole block and a strip between the array and the bus.
+ring_left, ring_right = array_left - 3.5, array_right + 3.5
+ring_bottom = -43.0
+ring_top = array_top + 1.0
+tap_width = 0.78
+horizontal_tap = make("ptap1", "bank_tap_horizontal", w=f"{tap_width}u",
+                      l=f"{round(ring_right - ring_left - 2 * tap_width - 0.6, 2)}u")
+vertical_tap = make("ptap1", "bank_tap_vertical", w=f"{tap_width}u",
+                    l=f"{round(ring_top - ring_bottom + tap_width, 2)}u")
+separator_y = -2.2
+place(vertical_tap, ring_left, ring_bottom)
+place(vertical_tap, ring_right - tap_width, ring_bottom)
+for y in (ring_bottom, separator_y, ring_top):
+    place(horizontal_tap, ring_left + tap_width + 0.3, y + tap_width, rotation=-math.pi / 2)
+    box(METAL[1], ring_left + 0.14, y + 0.14, ring_right - 0.14, y + 0.64)
+    box(PSD, ring_left - 0.03, y - 0.03, ring_right + 0.03, y + tap_width + 0.03)
+pin(8, "vss", ring_left + 0.14, ring_bottom + 0.14, ring_left + 4.0, ring_bottom + 0.64)
+
+# BUS
+bus_left, bus_right = -1.5, (columns - 1) * PITCH_X + 1.5
+for name in BUS_ORDER:
+    box(METAL[2], bus_left, bus_y(name) - 0.15, bus_right, bus_y(name) + 0.15)
+
+# HOLD INVERTERS
+# NMOS below, PMOS above in one well, gates joined in poly. Sources on the hlo
+# and vddc rails; the input line runs on to its pin at the bottom edge.
+inverter_y = -12.7
+inverter_x = [3.0 + 3.0 * bit for bit in range(4)]  # between the first two columns' lines
+hlo_rail = (inverter_y - 1.1, inverter_y - 0.7)
+vddc_rail = (inverter_y + 3.4, inverter_y + 4.0)
+for bit, x in enumerate(inverter_x):
+    y = inverter_y
+    place(inverter_n, x, y)
+    place(inverter_p, x, y + 2.0)
+    place(well_tap, x, y + 3.2)
+    box(GATPOLY, x + 0.34, y + 0.68, x + 0.84, y + 1.82)
+    box(CONT, x + 0.51, y + 1.17, x + 0.67, y + 1.33)
+    box(METAL[1], x + 0.44, y + 1.09, x + 0.74, y + 1.41)
+    stack(x + 0.59, y + 1.25, 1, 3, pad=0.3)
+    box(METAL[3], x + 0.44, ring_bottom, x + 0.74, bus_y(f"t{bit}") + 0.15)
+    square(VIA[2], x + 0.59, bus_y(f"t{bit}"), 0.19)
+    pin(30, f"t{bit}", x + 0.44, ring_bottom, x + 0.74, ring_bottom + 0.6)
+
+    box(METAL[1], x + 0.95, y, x + 1.11, y + 2.5)
+    box(METAL[1], x + 0.95, y + 0.75, x + 1.65, y + 1.05)
+    stack(x + 1.45, y + 0.9, 1, 3, pad=0.3)
+    box(METAL[3], x + 1.3, y + 0.75, x + 1.6, bus_y(f"h{bit}") + 0.15)
+    square(VIA[2], x + 1.45, bus_y(f"h{bit}"), 0.19)
+
+    box(METAL[1], x + 0.07, hlo_rail[1], x + 0.23, y)
+    box(METAL[1], x + 0.07, y + 2.5, x + 0.23, vddc_rail[1])
+box(NWELL, inverter_x[0] - 0.31, inverter_y + 1.69, inverter_x[-1] + 1.49, inverter_y + 4.44)
+
+# HOLD LEVEL
+# vddc - level_top - hlo - level_bottom - hx - level_switch - vss, and the
+# 1 pF MIM from hlo to vss.
+top_x = inverter_x[-1] + 4.0
+place(level_top, top_x, inverter_y + 1.9, rotation=-math.pi / 2)
+box(METAL[1], inverter_x[0] - 0.5, vddc_rail[0], top_x - 0.13, vddc_rail[1])
+box(METAL[1], top_x - 0.43, inverter_y + 1.42, top_x - 0.13, vddc_rail[1])
+box(METAL[1], top_x + 19.13, hlo_rail[0], top_x + 19.43, inverter_y + 1.88)
+bottom_x = top_x + 22.0
+place(level_bottom, bottom_x, hlo_rail[1] + 0.3, rotation=-math.pi / 2)
+box(METAL[1], inverter_x[0], hlo_rail[0], bottom_x - 0.13, hlo_rail[1])
+
+switch_x, switch_y = bottom_x + 4.0, -15.5
+place(level_switch, switch_x, switch_y)
+box(METAL[1], bottom_x + 1.73, hlo_rail[1] - 0.1, switch_x + 0.23, hlo_rail[1] + 0.2)
+box(GATPOLY, switch_x + 0.205, switch_y + 4.18, switch_x + 0.605, switch_y + 4.58)
+box(CONT, switch_x + 0.325, switch_y + 4.3, switch_x + 0.485, switch_y + 4.46)
+box(METAL[1], switch_x + 0.205, switch_y + 4.23, switch_x + 0.605, switch_y + 4.53)
+stack(switch_x + 0.405, switch_y + 4.38, 1, 3, pad=0.3)
+box(METAL[3], switch_x + 0.255, ring_bottom, switch_x + 0.555, switch_y + 4.53)
+pin(30, "en", switch_x + 0.255, ring_bottom, switch_x + 0.555, ring_bottom + 0.6)
+level_tap = make("ptap1", "bank_level_tap", w="0.78u", l="4u")
+place(level_tap, switch_x + 1.4, switch_y)
+box(METAL[1], switch_x + 0.58, switch_y + 0.2, switch_x + 2.04, switch_y + 0.5)
+box(METAL[1], switch_x + 1.54, ring_bottom + 0.14, switch_x + 2.04, switch_y + 0.5)
+
+cap_x, cap_y = switch_x + 7.0, ring_bottom + 3.0
+place(hold_cap, cap_x, cap_y)
+hlo_stack = (cap_x - 2.5, cap_y + HOLD_SIDE - 1.35)
+box(METAL[2], bottom_x - 0.9, hlo_rail[0], hlo_stack[0] + 0.25, hlo_rail[1])
+box(VIA[1], bottom_x - 0.7, hlo_rail[0] + 0.105, bottom_x - 0.51, hlo_rail[1] - 0.105)
+box(METAL[2], hlo_stack[0] - 0.25, hlo_stack[1] - 0.25, hlo_stack[0] + 0.25, hlo_rail[1])
+stack(hlo_stack[0], hlo_stack[1], 2, 4)
+square(VIA[4], *hlo_stack, 0.19)
+box(METAL[5], hlo_stack[0] - 0.9, hlo_stack[1] - 0.65, hlo_stack[0] + 1.1, hlo_stack[1] + 0.65)
+square(TOPVIA1, *hlo_stack, 0.42)
+box(METAL[6], hlo_stack[0] - 0.9, hlo_stack[1] - 0.85, cap_x + 0.5, hlo_stack[1] + 0.85)
+ground_stack = (cap_x - 2.0, cap_y)
+box(METAL[5], ground_stack[0] - 0.3, cap_y - 0.6, cap_x, cap_y + 1.0)
+stack(ground_stack[0], ground_stack[1], 1, 4)
+square(VIA[4], *ground_stack, 0.19)
+box(METAL[1], ground_stack[0] - 0.25, ring_bottom + 0.14, ground_stack[0] + 0.25, ground_stack[1])
+
+# vddc up to its pin
+vddc_x = inverter_x[0] - 0.3
+stack(vddc_x, sum(vddc_rail) / 2, 1, 3, pad=0.3)
+box(METAL[3], vddc_x - 0.15, ring_bottom, vddc_x + 0.15, sum(vddc_rail) / 2 + 0.15)
+pin(30, "vddc", vddc_x - 0.15, ring_bottom, vddc_x + 0.15, ring_bottom + 0.6)
+
+library.add(top)
+Path(sys.argv[1]).parent.mkdir(parents=True, exist_ok=True)
+library.write_gds(sys.argv[1])
