@@ -6,6 +6,8 @@
 * conductance costs a third of the loop gain and n is set near 0.3.
 XM1 dp gate sp vss sg13_lv_nmos w=36u l=0.2u ng=4 as=6.75p ad=6.75p ps=46.5u pd=46.5u
 XM2 dn gate sn vss sg13_lv_nmos w=36u l=0.2u ng=4 as=6.75p ad=6.75p ps=46.5u pd=46.5u
+XMD1 vss vss vss vss sg13_lv_nmos w=9u l=0.2u ng=1 as=2.7p ad=2.7p ps=18.6u pd=18.6u $ end dummy of the pair array, one finger
+XMD2 vss vss vss vss sg13_lv_nmos w=9u l=0.2u ng=1 as=2.7p ad=2.7p ps=18.6u pd=18.6u $ end dummy at the other end
 
 * gate isolation
 * About 3 kohm between the gates and the VG capacitor. In the common mode the
@@ -40,13 +42,5 @@ XKPD kg kick_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd
 XCKG kg vss cap_cmim w=4.3u l=4.3u $ 30 fF
 XMK dp kg vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u $ at slow, narrower kicks left too small a step to start code 15
 XMKD dn vss vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u $ dummy, same drain load on dn
-
-* WIRE LOADS
-XCWDP dp vss cparasitic c=8f
-XCWDN dn vss cparasitic c=8f
-XCWSP sp vss cparasitic c=5f
-XCWSN sn vss cparasitic c=5f
-XCWG gate vss cparasitic c=5f
-XCWT stap vss cparasitic c=10f
 
 .ends rocco_core
