@@ -16,8 +16,8 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 
 * TRIM LINES
-* Driven at 0.93 VDD through 1 kohm, the level and impedance of the macro's
-* trim drivers.
+* Driven at 0.93 VDD through 1 kohm, near the level and output resistance of
+* the macro's gate drivers.
 vt0 t0_src 0 {vtrim*bit0}
 vt1 t1_src 0 {vtrim*bit1}
 vt2 t2_src 0 {vtrim*bit2}

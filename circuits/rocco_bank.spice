@@ -130,7 +130,7 @@ XIN3 h3 t3 hlo vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=
 XRH1 vddc hlo vss rppd w=0.5u l=19u b=0 $ about 10 kohm
 XRH2 hlo hx vss rppd w=0.5u l=1.6u b=0 $ about 1 kohm with the switch
 XMH hx en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ about 150 ohm on
-XCH hlo vss cap_cmim w=26u l=26u $ 1 pF
+XCH hlo vss cap_cmim w=60u l=11.25u $ 1 pF, long and low to fit under the hold level row
 
 
 .ends rocco_bank

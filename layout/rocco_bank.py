@@ -9,7 +9,7 @@ import pcell
 
 UNIT_SIDE = 4.55  # unit MIM side (um), unit_side of the bank netlist
 FIXED_SIDE = 1.2  # fixed crossed pair MIM side (um), fixed_side of the netlist
-HOLD_SIDE = 26.0  # hlo MIM side (um), 1 pF
+HOLD_WIDTH, HOLD_LENGTH = 60.0, 11.25  # hlo MIM (um), 1 pF
 
 # LAYERS
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -81,7 +81,7 @@ def make(device, name, **params):
 
 unit_cap = make("cmim", "bank_unit_cap", w=f"{UNIT_SIDE}u", l=f"{UNIT_SIDE}u")
 fixed_cap = make("cmim", "bank_fixed_cap", w=f"{FIXED_SIDE}u", l=f"{FIXED_SIDE}u")
-hold_cap = make("cmim", "bank_hold_cap", w=f"{HOLD_SIDE}u", l=f"{HOLD_SIDE}u")
+hold_cap = make("cmim", "bank_hold_cap", w=f"{HOLD_WIDTH}u", l=f"{HOLD_LENGTH}u")
 switch = make("nmos", "bank_switch", w="10u", l="0.13u", ng="2")
 hold_res = make("rhigh", "bank_hold_res", w="0.5u", l="5.5u")
 inverter_n = make("nmos", "bank_inv_n", w="0.5u", l="0.5u", ng="1")
@@ -216,7 +216,8 @@ for net, other, column in (("dp", "dn", 1), ("dn", "dp", columns - 2)):
 # SUBSTRATE TIES
 # A ring round the whole block and a strip between the array and the bus.
 ring_left, ring_right = array_left - 3.5, array_right + 3.5
-ring_bottom = -43.0
+hold_top = -17.0  # hlo MIM top edge, under the hold level row
+ring_bottom = hold_top - HOLD_LENGTH - 3.0
 ring_top = array_top + 1.0
 tap_width = 0.78
 horizontal_tap = make("ptap1", "bank_tap_horizontal", w=f"{tap_width}u",
@@ -293,18 +294,18 @@ place(level_tap, switch_x + 1.4, switch_y)
 box(METAL[1], switch_x + 0.58, switch_y + 0.2, switch_x + 2.04, switch_y + 0.5)
 box(METAL[1], switch_x + 1.54, ring_bottom + 0.14, switch_x + 2.04, switch_y + 0.5)
 
-cap_x, cap_y = switch_x + 7.0, ring_bottom + 3.0
+cap_x, cap_y = 0.0, hold_top - HOLD_LENGTH
 place(hold_cap, cap_x, cap_y)
-hlo_stack = (cap_x - 2.5, cap_y + HOLD_SIDE - 1.35)
-box(METAL[2], bottom_x - 0.9, hlo_rail[0], hlo_stack[0] + 0.25, hlo_rail[1])
+hlo_stack = (cap_x + HOLD_WIDTH + 2.6, hold_top - 1.15)
 box(VIA[1], bottom_x - 0.7, hlo_rail[0] + 0.105, bottom_x - 0.51, hlo_rail[1] - 0.105)
+box(METAL[2], bottom_x - 0.9, hlo_rail[0], hlo_stack[0] + 0.25, hlo_rail[1])
 box(METAL[2], hlo_stack[0] - 0.25, hlo_stack[1] - 0.25, hlo_stack[0] + 0.25, hlo_rail[1])
 stack(hlo_stack[0], hlo_stack[1], 2, 4)
 square(VIA[4], *hlo_stack, 0.19)
-box(METAL[5], hlo_stack[0] - 0.9, hlo_stack[1] - 0.65, hlo_stack[0] + 1.1, hlo_stack[1] + 0.65)
+box(METAL[5], hlo_stack[0] - 1.0, hlo_stack[1] - 0.65, hlo_stack[0] + 1.0, hlo_stack[1] + 0.65)
 square(TOPVIA1, *hlo_stack, 0.42)
-box(METAL[6], hlo_stack[0] - 0.9, hlo_stack[1] - 0.85, cap_x + 0.5, hlo_stack[1] + 0.85)
-ground_stack = (cap_x - 2.0, cap_y)
+box(METAL[6], cap_x + HOLD_WIDTH - 1.0, hlo_stack[1] - 0.9, hlo_stack[0] + 1.0, hlo_stack[1] + 0.8)
+ground_stack = (cap_x - 1.5, cap_y + 0.2)
 box(METAL[5], ground_stack[0] - 0.3, cap_y - 0.6, cap_x, cap_y + 1.0)
 stack(ground_stack[0], ground_stack[1], 1, 4)
 square(VIA[4], *ground_stack, 0.19)
