@@ -13,12 +13,13 @@ ccore vddc 0 100p
 * EN_A high from the operating point, so the bias starts settled. It drops
 * for 1.5 ns at the start to clear the release flip-flops, as the power-down
 * before every wake does, while en_d holds the analog blocks on. RELEASE
-* rises at 80 ns plus a fraction of the period at code 8, as the 32 MHz
-* domain can release it at any phase of the tank.
+* rises at 80 ns plus offset half periods at code 8. Eight offsets span the
+* divide-by-4 clock that samples it, as the 32 MHz domain can release it at
+* any phase of that clock and of the tank.
 .param offset=0 period=0.42n
 ven en_a_src 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 2n 0 2.05n {vdd})
 vkick kick_src 0 pwl(0 0 5n 0 5.1n {vdd} 36.35n {vdd} 36.45n 0)
-vrel release_src 0 pwl(0 0 {80n + offset*period/8} 0 {80.1n + offset*period/8} {vdd})
+vrel release_src 0 pwl(0 0 {80n + offset*period/2} 0 {80.1n + offset*period/2} {vdd})
 xben_a en_a en_a_src vdd 0 sg13g2_buf_1
 xbfast fastchg 0 vdd 0 sg13g2_buf_1
 xbkick kick kick_src vdd 0 sg13g2_buf_1
