@@ -3,7 +3,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 
 .PHONY: all test tables window rtl gates sim check-gates layout crossings phase-sweep reset-in-run clean
 
-all: rtl tables
+all: rtl tables layout
 
 rtl: build/rtl/rocco_seq.vvp
 
