@@ -3,10 +3,11 @@
 
 * FIXED PART
 * On the drawn bank the plate strips and buses put about 8 fF from dp to dn
-* and about 13 fF from each of them to vss (extracted, typical), which does
-* the work that a 28 fF fixed pair did on the schematic. A small crossed pair
-* is kept, so the band can still be moved by one size. Crossed, so each
-* drain sees one top and one bottom plate.
+* and 12 to 15 fF from each of them to vss, and the drawn inner nodes add to
+* every off unit. With a 28 fF fixed pair the extracted bank sat 25 fF
+* (differential) above the schematic at code 0, so the pair is cut to a
+* small one, kept so that the band can still be moved by one size. Crossed,
+* so each drain sees one top and one bottom plate.
 XCF1 dp dn cap_cmim w={fixed_side} l={fixed_side} $ 2.4 fF, top plate on dp
 XCF2 dn dp cap_cmim w={fixed_side} l={fixed_side} $ 2.4 fF, top plate on dn
 
