@@ -98,7 +98,8 @@ unit_plate = layer_box(unit_cap, METAL[6])  # top plate inside the MIM
 # Switch centred on x with its active from y to y + 5. The drain (middle
 # finger) is a on the dp side, both outer fingers are b on the dn side. Odd
 # columns are mirrored (dp side on the right), so neighbouring columns face
-# each other with plates of the same net and dp never runs beside dn.
+# each other with plates of the same net. Side by side at 2.8 um, dp and dn
+# strips had put 16.5 fF between the drains.
 def unit(x, y, side, mirror):
     place(switch, x - 0.66, y)
 
