@@ -60,3 +60,24 @@ Fixes: the units that are on are now held at about 60 mV rather than at vss, fro
 Two other kicks were tried on the way, and failed. An NMOS kick with its gate driven from VDDC stayed under the limit, but at slow its gate rose too slowly and it sank too little current: the tank at slow, code 15, did not start by the end of KICK. A kick through a 58 fF capacitor from the kit buffer also left the slow tank still: it gave only 10 mV of differential step, and the tank pumped the buffer's output to 1.6 V at fast. Both runs showed that at slow, code 15, the tank decays from a small step, so it needs the kick's large-signal start: the small-signal loop gain there is under 1.
 
 The first trim run after the hold level (`signoff sim signoff/rocco.toml trim`, all corners, schematic) failed at slow: the step from code 7 to code 8 was 3.5 % and codes 8 to 15 read uneven frequencies. The divider was 200 kohm with 0.3 pF. At a code change the inner nodes of the units that turn on dump their charge into hlo, which then stayed high for tens of ns; those switches stayed half on and the slow tank, whose small-signal loop gain at the high codes is near 1, lost its oscillation. The divider is now about 11 kohm with 1 pF, so hlo recovers within a few ns, for about 60 uA from VDDC while running (hlo 56, 61 and 68 mV at slow, typical and fast, from an operating point of the bank alone).
+
+## Tank device gates at the terminal limit
+
+The terminal-voltage row counts gate to bulk of every device on the tank and bank nodes. The bank switches and the footer had their gates driven to VDD, which at fast is 1.32 V, the limit itself, and a run at fast, code 15, saw the trim gate lines at 1.324 V settled and 1.337 V at the kick release from the switches' own coupling. Any ripple on a gate held at VDD fails the row. The bank switch gates and the footer gate now come from kit buffers on a rail at 0.93 VDD (rocco_gate), a switched divider with a 2 pF MIM that is on whenever the bias asks for the footer and off in power-down. An operating point of the analog macro (`signoff sim`, schematic) puts the rail at 1.114, 1.003 and 1.222 V at typical, slow and fast, and at 1 mV with EN_A low.
+
+## Drawn core
+
+- The C2 top plate was open at the first extraction. The kit's PCell insets TopMetal1 by 0.36 um inside a 23.4 um MIM but only 0.1 um inside a 19.1 um one, so a strap that overlapped C1's plate by 0.1 um missed C2's. The strap now reaches 0.8 um into the plate.
+- DRC found pSD.b, EXTB.b, EXTB.c and Sal.b at the two-segment rhigh of the kick divider. In that PCell the segment spacing is the pitch, so 1 um left a 0.5 um gap. It is now 2 um.
+- DRC found V3.b1 and V4.b1. Via arrays larger than 3 by 3 need a wider spacing, so Via2 to Via4 arrays now use 0.29 um.
+- The drawn core adds about 31 fF to each drain against the schematic with no wire loads (the estimate had been 8 fF). About 12 fF is drain to own source beside C1, 8 to 9 fF drain to vss, and about 5 fF the larger drains of the single-finger pair units. The bank was re-centred with this figure in hand.
+- The first planted fault, a 5 by 23 um Metal3 stub on dn, added 6.5 fF and read 1.06 % at typical, too close to the limit to be a fair test. The planted slip is now a one-sided Metal3 and Metal4 strap under C2 that adds about 20 fF.
+
+## Drawn bank
+
+- The first layout coupled dp to dn with 16.5 fF, because the dn strip of one column ran 2.8 um from the dp strip of the next. Mirroring the odd columns, widening the bus gap to 6 um and narrowing the dn strips where they cross the dp bus brought it to 8.0 fF.
+- At the old sizes the extracted bank added 24.6 fF differential at code 0, which would have put code 0 at slow near 2.47 GHz, under the 2.50 GHz limit. The unit MIM went from 4.4 to 4.55 um a side and the fixed crossed pair from 3.0 to 1.2 um, which a trim run at fast on the extracted bank puts at 2.284 GHz for code 15 and 2.819 GHz for code 0.
+- LVS found h2 shorted to t2, because the hold inverters sat under the bit lines of the first column on Metal3. They were moved between the line groups of the first two columns.
+- DRC found pSD.b at the ring corners (the pSD of crossing ptap PCells ended 0.24 um apart) and an M1.b notch at a PMOS source extension. One pSD rectangle now covers each ring strip, and the extension runs into the rail.
+- LVS found the hold-level switch's ptap reaching vss only through the substrate. A Metal1 line now joins it to the ring.
+- DRC found TV1.d on the hlo tab, which was drawn from the bounding box of the MIM's TopMetal1, 0.045 um wider than the MIM. The tab is now drawn from the via position.
