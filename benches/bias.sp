@@ -36,6 +36,10 @@ XMVT vt_probe vt_probe 0 0 sg13_lv_nmos w=1.4u l=0.2u ng=1 as=0.5p ad=0.5p ps=3.
 Vslice core slice_drain 0
 XMSLICE slice_drain gate 0 0 sg13_lv_nmos w=1.4u l=0.2u ng=1 as=0.5p ad=0.5p ps=3.5u pd=3.5u
 
+* This bench reads no oscillation, so it keeps the gear integration that
+* its figures were first taken with.
+.options method=gear
+
 .control
 set num_threads=1
 save v(vg) v(foot) v(en_a) v(en_d) v(fastchg) v(vdd) v(xbias.ref_source) v(xbias.replica) v(vt_probe) i(vdd) i(vslice)

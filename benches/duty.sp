@@ -1,4 +1,4 @@
-* ROCCO CLK_OUT duty cycle from a kicked start, gate released, code 8
+* ROCCO CLK_OUT duty cycle from a kicked start at the settled bias, gate released, code 8
 .include $ROOT/circuits/rocco_analog.spice
 .include $ROOT/benches/kicked.spice
 
@@ -9,7 +9,7 @@ xm vdd_src vddc_src vdd_src 0 0 0 vdd_src clk_out kicked_macro
 .control
 set num_threads=1
 save clk_out
-tran 10p 250n 0 25p
+tran 5p 30n 0 5p
 wrdata duty.txt v(clk_out)
 .endc
 .end

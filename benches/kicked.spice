@@ -5,14 +5,17 @@ rcore vddc_src vddc 1
 ccore vddc 0 100p
 
 * SEQUENCE
-* CHARGE from 10 ns, KICK from 160 ns, RELEASE from 200 ns, as the sequencer
-* orders them but without its 32 MHz steps.
-ven en_a_src 0 pwl(0 0 10n 0 10.1n {vdd} 1u {vdd})
-vfast fastchg_src 0 pwl(0 0 10n 0 10.1n {vdd} 160n {vdd} 160.1n 0)
-vkick kick_src 0 pwl(0 0 160n 0 160.1n {vdd} 191.25n {vdd} 191.35n 0)
-vrel release_src 0 pwl(0 0 200n 0 200.1n {vdd} 1u {vdd})
+* The operating point holds EN_A high and FASTCHG low, the state at the end
+* of CHARGE, so the bias starts settled. EN_A drops from 0.5 to 2 ns to clear
+* the release flip-flops, as the power-down before every wake does, while
+* en_d holds the analog blocks on. KICK is shorter than the sequencer's
+* 31.25 ns because L1's current reaches the kick device's current within a
+* few ns. RELEASE rises once the flip-flops are out of reset.
+ven en_a_src 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 2n 0 2.05n {vdd})
+vkick kick_src 0 pwl(0 0 0.5n 0 0.6n {vdd} 4n {vdd} 4.1n 0)
+vrel release_src 0 pwl(0 0 3n 0 3.1n {vdd})
 xben_a en_a en_a_src vdd 0 sg13g2_buf_1
-xbfast fastchg fastchg_src vdd 0 sg13g2_buf_1
+xbfast fastchg 0 vdd 0 sg13g2_buf_1
 xbkick kick kick_src vdd 0 sg13g2_buf_1
 xbrel release release_src vdd 0 sg13g2_buf_1
 

@@ -30,6 +30,10 @@ xroot clk_root clk_out vdd_mcu 0 sg13g2_buf_4
 cwire clk_out 0 30f
 xready_load ready_mcu ready vdd_mcu 0 sg13g2_buf_1
 
+* This bench reads no oscillation, so it keeps the gear integration that
+* its figures were first taken with.
+.options method=gear
+
 * Averages over ten CLK32 periods after 100 ns, when the power-up transient has gone.
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-* ROCCO active power at codes 0 and 15, and the sequencer's share
+* ROCCO active power at codes 0 and 15 from a kicked start, and the sequencer's share
 .include $ROOT/circuits/rocco_analog.spice
 .include $ROOT/circuits/rocco_seq_gates.spice
 .include $ROOT/benches/kicked.spice
@@ -15,19 +15,19 @@ xm15 vdd15 vddc15 vdd_load vdd_load vdd_load vdd_load vdd_load clk15 kicked_macr
 
 * SEQUENCER
 * The kit-cell sequencer, clocked at 32 MHz by real edges, on its own rail
-* through 1 ohm. RST_N is released at 3 ns and EN rises at 10 ns, each through
-* a kit buffer as from the MCU's logic, so the state is defined and the window
-* below falls in CHARGE, where the counter toggles. Its outputs are loaded as
-* in the macro by one kit buffer each.
+* through 1 ohm. EN is high and RST_N low in the operating point, so every
+* flip-flop starts reset. RST_N is released at 0.5 ns and CLK32 rises first
+* at 1 ns, so CHARGE, where the counter toggles, starts at the third edge
+* (63.5 ns). Every input arrives through a kit buffer as from the MCU's
+* logic, and every output is loaded as in the macro by one kit buffer.
 vseq vdd_seq_src 0 {vdd}
 rseq vdd_seq_src vdd_seq 1
 cseq vdd_seq 0 100p
-vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 15.525n 31.25n)
-vrst rst_src 0 pwl(0 0 3n 0 3.1n {vdd})
-ven en_src 0 pwl(0 0 10n 0 10.1n {vdd})
+vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 15.525n 31.25n)
+vrst rst_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
 xbclk clk32 clk_src vdd_load 0 sg13g2_buf_1
 xbrst rst_n rst_src vdd_load 0 sg13g2_buf_1
-xben en en_src vdd_load 0 sg13g2_buf_1
+xben en vdd_load vdd_load 0 sg13g2_buf_1
 xseq clk32 rst_n en en_a fastchg kick release ready vdd_seq 0 rocco_seq_gates
 xl0 l0 en_a vdd_load 0 sg13g2_buf_1
 xl1 l1 fastchg vdd_load 0 sg13g2_buf_1
@@ -35,24 +35,26 @@ xl2 l2 kick vdd_load 0 sg13g2_buf_1
 xl3 l3 release vdd_load 0 sg13g2_buf_1
 xl4 l4 ready vdd_load 0 sg13g2_buf_1
 
-* The analog part is averaged over the last 20 ns, the sequencer over two
-* CLK32 periods.
+* The analog part is averaged over the last 10 ns, the sequencer over one
+* CLK32 period inside CHARGE.
 .control
 set num_threads=1
-save v(vdd0) v(vddc0) v(vdd15) v(vddc15) v(vdd_seq_src) vsup0#branch vcore0#branch vsup15#branch vcore15#branch vseq#branch
-tran 10p 250n 0 25p
+save v(vdd0) v(vddc0) v(vdd15) v(vddc15) v(vdd_seq_src) vsup0#branch vcore0#branch vsup15#branch vcore15#branch vseq#branch fastchg
+tran 5p 102n 0 5p
 let timepoints = length(time)
 echo "timepoints = $&timepoints"
 let pw0 = -(v(vdd0) * vsup0#branch + v(vddc0) * vcore0#branch)
 let pw15 = -(v(vdd15) * vsup15#branch + v(vddc15) * vcore15#branch)
 let pwseq = -v(vdd_seq_src) * vseq#branch
-meas tran p_c0 avg pw0 from=230n to=250n
-meas tran p_c15 avg pw15 from=230n to=250n
-meas tran p_seq avg pwseq from=187.5n to=250n
+meas tran t_charge when v(fastchg)=0.6 rise=1
+meas tran p_c0 avg pw0 from=92n to=102n
+meas tran p_c15 avg pw15 from=92n to=102n
+meas tran p_seq avg pwseq from=70n to=101.25n
+let t_charge_ns = t_charge * 1e9
 let p_c0_mw = 1e3 * p_c0
 let p_c15_mw = 1e3 * p_c15
 let p_seq_mw = 1e3 * p_seq
 let p_total_mw = (p_c0_mw + p_c15_mw + abs(p_c0_mw - p_c15_mw)) / 2 + p_seq_mw
-print p_c0_mw p_c15_mw p_seq_mw p_total_mw
+print t_charge_ns p_c0_mw p_c15_mw p_seq_mw p_total_mw
 .endc
 .end

@@ -3,7 +3,7 @@
 from measure import waveform
 from measure.common import report, run_dir, run_post, supply
 
-WINDOW = 30e-9  # end of the run, well after release
+WINDOW = 12e-9  # end of the run, once the amplitude has settled
 
 
 def figures(time, clock, vdd):

@@ -7,7 +7,7 @@ from measure.common import report, run_dir, run_post, supply
 from measure.waveform import MeasureError
 
 CODES = 16
-MEASURE_WINDOW = 10e-9  # last part of each code's segment, after the tank settles
+MEASURE_WINDOW = 8e-9  # last half of each code's segment, after the tank settles
 
 
 def code_segments(time, bits, vdd):

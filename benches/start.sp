@@ -1,0 +1,95 @@
+* ROCCO core start-up from a 1 mV differential step, kick held off, codes 0 and 15
+.include $ROOT/circuits/rocco_analog.spice
+
+* One macro per code on its own supplies. EN_A is high and FASTCHG, KICK and
+* RELEASE low, so the operating point holds the bias settled and the tank quiet.
+.subckt start_code vdd_src vddc_src trim_src
+rsup vdd_src vdd 1
+csup vdd 0 100p
+rcore vddc_src vddc 1
+ccore vddc 0 100p
+xbt0 trim0 trim_src vdd 0 sg13g2_buf_1
+xbt1 trim1 trim_src vdd 0 sg13g2_buf_1
+xbt2 trim2 trim_src vdd 0 sg13g2_buf_1
+xbt3 trim3 trim_src vdd 0 sg13g2_buf_1
+xben_a en_a vdd vdd 0 sg13g2_buf_1
+xbfast fastchg 0 vdd 0 sg13g2_buf_1
+xbkick kick 0 vdd 0 sg13g2_buf_1
+xbrel release 0 vdd 0 sg13g2_buf_1
+xdut vddc vdd 0 trim0 trim1 trim2 trim3 en_a fastchg kick release clk_out rocco_analog
+xroot clk_root clk_out vdd 0 sg13g2_buf_4
+cwire clk_out 0 30f
+.ends start_code
+
+vsup vdd_src 0 {vdd}
+vcore vddc_src 0 {vcore}
+vhi hi 0 {vdd}
+xc0 vdd_src vddc_src 0 start_code
+xc15 vdd_src vddc_src hi start_code
+
+* DIFFERENTIAL STEP
+* Equal and opposite charge into the drains over 20 ps, so the inductors
+* start with no current. A first short run with these charges calibrates
+* each code to a 1 mV first peak, because the tank capacitance follows the
+* code and the corner.
+.param charge_c0=0.3f charge_c15=0.45f
+istep0 xc0.xdut.dn xc0.xdut.dp pwl(0 0 5p {charge_c0/15p} 15p {charge_c0/15p} 20p 0)
+istep15 xc15.xdut.dn xc15.xdut.dp pwl(0 0 5p {charge_c15/15p} 15p {charge_c15/15p} 20p 0)
+
+.control
+set num_threads=1
+save xc0.xdut.dp xc0.xdut.dn xc15.xdut.dp xc15.xdut.dn xc0.xdut.vg xc15.xdut.vg xc0.xdut.xbias.replica xc15.xdut.xbias.replica
+* CALIBRATION
+tran 5p 0.3n 0 5p
+foreach code 0 15
+  let diff{$code} = v(xc{$code}.xdut.dp) - v(xc{$code}.xdut.dn)
+  meas tran calibration_c{$code} max diff{$code} from=0 to=0.3n
+end
+let charge_c0 = 0.3e-15 * 1e-3 / calibration_c0
+let charge_c15 = 0.45e-15 * 1e-3 / calibration_c15
+alterparam charge_c0 = $&charge_c0
+alterparam charge_c15 = $&charge_c15
+reset
+
+* GROWTH
+tran 5p 150n 0 5p
+let timepoints = length(time)
+echo "timepoints = $&timepoints"
+
+foreach code 0 15
+  let diff{$code} = v(xc{$code}.xdut.dp) - v(xc{$code}.xdut.dn)
+  let amp{$code} = abs(diff{$code})
+  meas tran vg_op_c{$code} find v(xc{$code}.xdut.vg) at=0
+  meas tran vg_10n_c{$code} find v(xc{$code}.xdut.vg) at=10n
+  meas tran replica_op_c{$code} find v(xc{$code}.xdut.xbias.replica) at=0
+  meas tran peak1_c{$code} max diff{$code} from=0 to=0.3n
+  meas tran t_grow_c{$code} when amp{$code}=0.4 cross=1
+end
+
+* FIGURES
+* A failed operating point falls back to a short transient from zero, which
+* leaves VG far from the replica and still moving, so the figure is printed
+* only when the bias held still and the step was the row's 1 mV. The drift
+* and offset are sums over both codes.
+let peak1_c0_mv = peak1_c0 * 1e3
+let peak1_c15_mv = peak1_c15 * 1e3
+let vg_drift_mv = 1e3 * (abs(vg_10n_c0 - vg_op_c0) + abs(vg_10n_c15 - vg_op_c15))
+let vg_offset_mv = 1e3 * (abs(vg_op_c0 - replica_op_c0) + abs(vg_op_c15 - replica_op_c15))
+let t_grow_c0_ns = t_grow_c0 * 1e9
+let t_grow_c15_ns = t_grow_c15 * 1e9
+echo "peak1_c0_mv = $&peak1_c0_mv"
+echo "peak1_c15_mv = $&peak1_c15_mv"
+echo "vg_drift_mv = $&vg_drift_mv"
+echo "vg_offset_mv = $&vg_offset_mv"
+echo "t_grow_c0_ns = $&t_grow_c0_ns"
+echo "t_grow_c15_ns = $&t_grow_c15_ns"
+let step_ok = (peak1_c0_mv ge 0.9) * (peak1_c0_mv le 1.1) * (peak1_c15_mv ge 0.9) * (peak1_c15_mv le 1.1)
+let bias_ok = (vg_drift_mv lt 1) * (vg_offset_mv lt 1)
+if step_ok * bias_ok
+  let t_grow_ns = (t_grow_c0_ns + t_grow_c15_ns + abs(t_grow_c0_ns - t_grow_c15_ns)) / 2
+  echo "t_grow_ns = $&t_grow_ns"
+else
+  echo "start: no figure, the step or the operating point is off"
+end
+.endc
+.end

@@ -1,0 +1,50 @@
+"""Figures of the outbuf bench: settling of the self-biased first stage after enable."""
+
+import numpy as np
+
+from measure import waveform
+from measure.common import report, run_dir, run_post, supply
+from measure.waveform import MeasureError
+
+TOLERANCE = 0.02
+FINAL_WINDOW = 2e-9  # the final level is the median over the end of the record
+HOLD = 20e-9  # a stage still moving this close to the end has not settled
+
+
+def settle_time(time, value, tolerance=TOLERANCE, hold=HOLD):
+    """Time from which value stays within tolerance of its final level, and that level."""
+    _, tail = waveform.window(time, value, time[-1] - FINAL_WINDOW, None)
+    final = float(np.median(tail))
+    outside = np.nonzero(np.abs(value - final) > tolerance)[0]
+    if not len(outside):
+        return float(time[0]), final
+    last = outside[-1]
+    if last + 1 >= len(time):
+        raise MeasureError("still outside its tolerance at the end of the record")
+    settled = float(time[last + 1])
+    if time[-1] - settled < hold:
+        raise MeasureError(f"moves until {settled * 1e9:.1f} ns, within {hold * 1e9:.0f} ns of the end: never settles")
+    return settled, final
+
+
+def figures(time, data, vdd):
+    rises = waveform.crossings(time, data["en_a"], vdd / 2, "rise")
+    if len(rises) != 1:
+        raise MeasureError(f"en_a rises {len(rises)} times, expected once")
+    found = {}
+    for name in ("s_p", "s_n"):
+        settled, final = settle_time(time, data[name])
+        found[f"{name}_final_v"] = final
+        found[f"{name}_settle_ns"] = (settled - rises[0]) * 1e9
+    found["t_settle_ns"] = max(found["s_p_settle_ns"], found["s_n_settle_ns"])
+    return found
+
+
+def main():
+    time, data = waveform.load(run_dir() / "outbuf.txt", ["s_p", "s_n", "en_a"])
+    for name, value in figures(time, data, supply()).items():
+        report(name, value)
+
+
+if __name__ == "__main__":
+    run_post("outbuf", main)
