@@ -58,9 +58,7 @@ phase-sweep: rtl
 
 reset-in-run: rtl
 	mkdir -p build/sweeps
-	for corner in tt slow fast; do \
-	  signoff sim sweeps/rocco.toml reset --corner $$corner || exit 1; \
-	done 2>&1 | tee build/sweeps/reset.txt
+	signoff sim sweeps/rocco.toml reset --corner tt,slow,fast 2>&1 | tee build/sweeps/reset.txt
 
 sim: rtl
 	signoff sim signoff/rocco.toml wake --corner tt

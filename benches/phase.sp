@@ -15,11 +15,12 @@ ccore vddc 0 100p
 * before every wake does, while en_d holds the analog blocks on. RELEASE
 * rises at 80 ns plus offset half periods at code 8. Eight offsets span the
 * divide-by-4 clock that samples it, as the 32 MHz domain can release it at
-* any phase of that clock and of the tank.
+* any phase of that clock and of the tank. At 100 ns, plus the same offset,
+* EN_A and RELEASE fall together, as a reset in RUN makes them.
 .param offset=0 period=0.42n
-ven en_a_src 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 2n 0 2.05n {vdd})
+ven en_a_src 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 2n 0 2.05n {vdd} {100n + offset*period/2} {vdd} {100.05n + offset*period/2} 0)
 vkick kick_src 0 pwl(0 0 5n 0 5.1n {vdd} 36.35n {vdd} 36.45n 0)
-vrel release_src 0 pwl(0 0 {80n + offset*period/2} 0 {80.1n + offset*period/2} {vdd})
+vrel release_src 0 pwl(0 0 {80n + offset*period/2} 0 {80.1n + offset*period/2} {vdd} {100n + offset*period/2} {vdd} {100.05n + offset*period/2} 0)
 xben_a en_a en_a_src vdd 0 sg13g2_buf_1
 xbfast fastchg 0 vdd 0 sg13g2_buf_1
 xbkick kick kick_src vdd 0 sg13g2_buf_1
@@ -43,8 +44,9 @@ cwire clk_out 0 30f
 
 .control
 set num_threads=1
-save v(clk_out) v(release)
-tran 5p 110n 0 5p
+save v(clk_out) v(release) v(en_a) v(xdut.xout.release_2) v(xdut.xout.retime_1) v(xdut.xout.enable) v(xdut.xout.q_set) v(xdut.xout.lr_xb) v(xdut.xout.c_n) v(xdut.xout.enable_b) v(xdut.xout.ls_x)
+tran 5p 118n 0 5p
 wrdata phase.txt v(clk_out) v(release)
+wrdata debug.txt v(en_a) v(xdut.xout.release_2) v(xdut.xout.retime_1) v(xdut.xout.enable) v(xdut.xout.q_set) v(xdut.xout.lr_xb) v(xdut.xout.c_n) v(xdut.xout.enable_b) v(xdut.xout.ls_x)
 .endc
 .end

@@ -158,17 +158,21 @@ XMRBSNP1 RB_so en_d_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=
 XMRBSNP2 enable RB_s RB_so vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMRBSNN1 enable RB_s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMRBSNN2 enable en_d_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMRBSFN enable_b enable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMRBSFP enable_b enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMRBSFN enable_b enable vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u $ also drives the set latch, see there
+XMRBSFP enable_b enable vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3.0u pd=3.0u $ raises LS_x within one low phase at ss
 XMRBSKN enable_b c_p RB_s vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMRBSKP enable_b c_n RB_s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * CLOCK GATE
+* Closing the gate needs LS_x to rise through the transmission gate within
+* one low phase of c_n. With 0.5u devices fed by the flip-flop's 0.3u
+* feedback inverter it took three low phases at ss, and q_set then fell
+* while c_n was high and cut that pulse to a third of the period.
 * The gate passes c_n. The set latch is transparent while c_n is low, the
 * reset latch while c_n is high, and takes the set latch's output, so the
 * reset side follows half a period later and every pulse is whole.
-XMLSTN enable_b c_p LS_x vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ passes 2.75 GHz at ss
-XMLSTP enable_b c_n LS_x vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMLSTN enable_b c_p LS_x vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ passes 2.75 GHz at ss
+XMLSTP enable_b c_n LS_x vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u $ carries the rising LS_x that closes the gate
 XMLSIN q_set LS_x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives the gate and the reset latch
 XMLSIP q_set LS_x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ drives the gate and the reset latch
 XMLSFN LS_f q_set vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ feedback only

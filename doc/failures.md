@@ -81,3 +81,7 @@ The terminal-voltage row counts gate to bulk of every device on the tank and ban
 - DRC found pSD.b at the ring corners (the pSD of crossing ptap PCells ended 0.24 um apart) and an M1.b notch at a PMOS source extension. One pSD rectangle now covers each ring strip, and the extension runs into the rail.
 - LVS found the hold-level switch's ptap reaching vss only through the substrate. A Metal1 line now joins it to the ring.
 - DRC found TV1.d on the hlo tab, which was drawn from the bounding box of the MIM's TopMetal1, 0.045 um wider than the MIM. The tab is now drawn from the via position.
+
+## Short last pulse when the gate closes at slow
+
+The reset run at slow (`make reset-in-run`, schematic) gave a narrowest CLK_OUT pulse of 42.0 % of the period against the 45 % that the design review asks, where typical and fast gave 49.4 and 49.9 %. The short pulse was the last one before the gate closed after RST_N. The phase bench, extended to drop EN_A and RELEASE together at eight phases, showed it at slow at every phase (33.6 to 35.9 %, extracted core and bank). Saving the gate's nodes showed the cause. To close the gate, LS_x must rise through the set latch's transmission gate within one low phase of c_n. Fed by the retiming flip-flop's 0.3u feedback inverter through 0.5u devices, it reached only 0.6 to 0.8 V in each low phase, and the keeper pulled it back each time c_n rose. It took three low phases, and q_set then fell while c_n was high, which cut that pulse short. Opening the gate needs a falling LS_x, which the NMOS paths carry well, so the wake and phase benches had not shown it. The feedback inverter went to 0.6u and 1.2u and the transmission gate to 1u and 1.5u. The same bench at slow then gave 48.5 % at every phase.
