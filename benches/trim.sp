@@ -1,4 +1,4 @@
-* ROCCO trim range, 16 codes in one run
+* ROCCO trim range, 16 codes each from its own operating point
 .include $ROOT/circuits/rocco_analog.spice
 
 * SUPPLIES
@@ -10,14 +10,17 @@ rcore vddc_src vddc 1
 ccore vddc 0 100p
 
 * SEQUENCE
-* The operating point holds EN_A high and FASTCHG low, the state at the end
-* of CHARGE, so the bias starts settled. KICK from 0.5 to 4 ns, code 0 to
-* 25 ns, then codes 1 to 15 for 16 ns each.
+* One run per code, each from the operating point at that code with EN_A
+* high and FASTCHG low, the state at the end of CHARGE, so the bias starts
+* settled. KICK from 0.5 to 4 ns. A code change within one run would move
+* the switch gate rail, whose recovery still shifted code 8 by 0.3 % after
+* 16 ns, so every code starts from its own operating point.
+.param code=0
 vkick kick_src 0 pwl(0 0 0.5n 0 0.6n {vdd} 4n {vdd} 4.1n 0)
-vt0 t0_src 0 pulse(0 {vdd} 25n 100p 100p 15.9n 32n)
-vt1 t1_src 0 pulse(0 {vdd} 41n 100p 100p 31.9n 64n)
-vt2 t2_src 0 pulse(0 {vdd} 73n 100p 100p 63.9n 128n)
-vt3 t3_src 0 pulse(0 {vdd} 137n 100p 100p 127.9n 256n)
+vt0 t0_src 0 {vdd*(code - 2*floor(code/2))}
+vt1 t1_src 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vt2 t2_src 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vt3 t3_src 0 {vdd*floor(code/8)}
 xben_a en_a vdd vdd 0 sg13g2_buf_1
 xbfast fastchg 0 vdd 0 sg13g2_buf_1
 xbkick kick kick_src vdd 0 sg13g2_buf_1
@@ -36,7 +39,11 @@ bdiff diff 0 v=v(xdut.dp)-v(xdut.dn)
 .control
 set num_threads=1
 save diff trim0 trim1 trim2 trim3
-tran 5p 265n 0 5p
-wrdata trim.txt v(diff) v(trim0) v(trim1) v(trim2) v(trim3)
+foreach value 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $value
+  reset
+  tran 5p 24n 0 5p
+  wrdata trim_{$value}.txt v(diff) v(trim0) v(trim1) v(trim2) v(trim3)
+end
 .endc
 .end

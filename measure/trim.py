@@ -7,32 +7,42 @@ from measure.common import report, run_dir, run_post, supply
 from measure.waveform import MeasureError
 
 CODES = 16
-MEASURE_WINDOW = 8e-9  # last half of each code's segment, after the tank settles
+MEASURE_WINDOW = 8e-9  # end of each code's run, after the kick has settled
 
 
-def code_segments(time, bits, vdd):
-    """(code, start, end) of every stretch where the trim bits hold one code."""
-    code = np.zeros(len(time), int)
+def record_code(bits, vdd):
+    """The one code that the trim bits hold over a whole record."""
+    code = np.zeros(len(bits[0]), int)
     for weight, bit in enumerate(bits):
         code += (bit > vdd / 2).astype(int) << weight
-    change = np.nonzero(np.diff(code))[0] + 1
-    starts = np.concatenate(([0], change))
-    ends = np.concatenate((change, [len(time)]))
-    return [(int(code[s]), time[s], time[e - 1]) for s, e in zip(starts, ends)]
+    held = np.unique(code)
+    if len(held) != 1:
+        raise MeasureError(f"trim bits change within one record: codes {list(held)}")
+    return int(held[0])
 
 
-def code_frequencies(time, diff, bits, vdd):
-    """Frequency of each code over the last MEASURE_WINDOW of its last stretch."""
+def code_frequency(time, diff):
+    """Frequency over the last MEASURE_WINDOW, and its drift between the window's halves."""
+    end = time[-1]
+    t, v = waveform.window(time, diff, end - MEASURE_WINDOW, end)
+    frequency = waveform.frequency(t, v, 0.0)
+    early = waveform.frequency(*waveform.window(time, diff, end - MEASURE_WINDOW, end - MEASURE_WINDOW / 2), 0.0)
+    late = waveform.frequency(*waveform.window(time, diff, end - MEASURE_WINDOW / 2, end), 0.0)
+    return frequency, abs(late - early) / frequency
+
+
+def code_frequencies(records, vdd):
+    """Frequency and drift of each code from its (time, diff, bits) record, in code order."""
     found = {}
-    for code, start, end in code_segments(time, bits, vdd):
-        if end - start < 1.5 * MEASURE_WINDOW:
-            continue
-        t, v = waveform.window(time, diff, end - MEASURE_WINDOW, end)
-        found[code] = waveform.frequency(t, v, 0.0)
+    for number, (time, diff, bits) in enumerate(records):
+        code = record_code(bits, vdd)
+        if code != number:
+            raise MeasureError(f"record {number} holds code {code}")
+        found[code] = code_frequency(time, diff)
     missing = [c for c in range(CODES) if c not in found]
     if missing:
-        raise MeasureError(f"codes {missing} have no settled stretch")
-    return [found[c] for c in range(CODES)]
+        raise MeasureError(f"codes {missing} have no record")
+    return [found[c][0] for c in range(CODES)], [found[c][1] for c in range(CODES)]
 
 
 def figures(frequencies):
@@ -48,15 +58,18 @@ def figures(frequencies):
 
 def main():
     names = ["diff", "trim0", "trim1", "trim2", "trim3"]
-    time, data = waveform.load(run_dir() / "trim.txt", names)
-    bits = [data[f"trim{k}"] for k in range(4)]
-    frequencies = code_frequencies(time, data["diff"], bits, supply())
+    records = []
+    for code in range(CODES):
+        time, data = waveform.load(run_dir() / f"trim_{code}.txt", names)
+        records.append((time, data["diff"], [data[f"trim{k}"] for k in range(4)]))
+    frequencies, drifts = code_frequencies(records, supply())
     for code, value in enumerate(frequencies):
         report(f"f_code{code}_ghz", value / 1e9, digits=5)
     for name, value in figures(frequencies).items():
         report(name, value)
-    code0_end = code_segments(time, bits, supply())[0][2]
-    report("steps_per_cycle", waveform.steps_per_cycle(time, np.mean(frequencies), code0_end - 20e-9, time[-1]))
+    report("drift_max_pct", 100 * max(drifts))
+    time = records[8][0]
+    report("steps_per_cycle", waveform.steps_per_cycle(time, frequencies[8], time[-1] - MEASURE_WINDOW, time[-1]))
 
 
 if __name__ == "__main__":

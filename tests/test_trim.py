@@ -8,24 +8,43 @@ VDD = 1.2
 SEGMENT = 20e-9
 
 
-def record(frequencies, points=40):
-    """Sine of each code's frequency for SEGMENT, with the trim bits beside it."""
-    times, diffs, bits = [], [], []
-    phase = 0.0
+def records(frequencies, points=40, drift=0.0):
+    """One record per code: a sine of that code's frequency with its trim bits."""
+    found = []
     for code, f in enumerate(frequencies):
         t = np.linspace(0, SEGMENT, int(SEGMENT * f * points), endpoint=False)
-        times.append(code * SEGMENT + t)
-        diffs.append(np.sin(phase + 2 * np.pi * f * t))
-        phase += 2 * np.pi * f * SEGMENT
-        bits.append(np.array([[VDD * ((code >> k) & 1)] * len(t) for k in range(4)]))
-    return np.concatenate(times), np.concatenate(diffs), list(np.concatenate(bits, axis=1))
+        phase = 2 * np.pi * f * (t + drift * t**2 / (2 * SEGMENT))
+        bits = [np.full(len(t), VDD * ((code >> k) & 1)) for k in range(4)]
+        found.append((t, np.sin(phase), bits))
+    return found
 
 
 def test_each_code_frequency_found():
     wanted = [2.70e9 - k * 0.035e9 for k in range(16)]
-    time, diff, bits = record(wanted)
-    found = trim.code_frequencies(time, diff, bits, VDD)
+    found, drifts = trim.code_frequencies(records(wanted), VDD)
     assert found == pytest.approx(wanted, rel=1e-4)
+    assert max(drifts) < 1e-4
+
+
+def test_drifting_code_is_reported():
+    wanted = [2.70e9 - k * 0.035e9 for k in range(16)]
+    _, drifts = trim.code_frequencies(records(wanted, drift=0.01), VDD)
+    assert min(drifts) == pytest.approx(0.01 * 4e-9 / SEGMENT, rel=0.2)
+
+
+def test_record_of_the_wrong_code_fails():
+    wanted = [2.70e9 - k * 0.035e9 for k in range(16)]
+    found = records(wanted)
+    found[3], found[5] = found[5], found[3]
+    with pytest.raises(MeasureError, match="record 3 holds code 5"):
+        trim.code_frequencies(found, VDD)
+
+
+def test_bits_changing_within_a_record_fail():
+    found = records([2.5e9] * 16)
+    found[2][2][1][5:] = 0.0  # code 2 drops its bit 1
+    with pytest.raises(MeasureError, match="change"):
+        trim.code_frequencies(found, VDD)
 
 
 def test_figures_of_known_codes():
@@ -48,6 +67,5 @@ def test_largest_step_in_either_direction(order):
 
 def test_missing_code_fails():
     wanted = [2.7e9 - k * 0.035e9 for k in range(15)]
-    time, diff, bits = record(wanted)
     with pytest.raises(MeasureError, match="15"):
-        trim.code_frequencies(time, diff, bits, VDD)
+        trim.code_frequencies(records(wanted), VDD)
