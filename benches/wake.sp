@@ -47,16 +47,10 @@ xdut vddc vdd 0 trim0 trim1 trim2 trim3 en_a fastchg kick release clk_out rocco_
 xroot clk_root clk_out vdd 0 sg13g2_buf_4
 cwire clk_out 0 30f
 
-* The run spends its first 400 ns with the tank quiet, so the step is left to
-* the truncation error rather than held at 5 ps. A tight trtol with a charge
-* tolerance far under the tank's keeps an oscillation within the known-answer
-* tank test's bounds.
-.options trtol=0.3 chgtol=1e-18
-
 .control
 set num_threads=1
 save v(clk_out) v(en) v(ready)
-tran 10p 640n 0 25p
+tran 5p 640n 0 5p
 wrdata wake.txt v(clk_out) v(en) v(ready)
 .endc
 .end
