@@ -4,15 +4,17 @@ Some records are too long for CI or cover cases that the three sign-off corners 
 
 ## Release against the tank phase
 
-`make phase-sweep` runs the phase bench (sweeps/rocco.toml) at tt, slow and fast. The analog macro starts from an operating point at code 8, the kick starts the tank, and RELEASE rises at 80 ns plus k half periods (0.21 ns) for k = 0 to 7. The eight offsets span one period of the divide-by-4 clock whose kit flip-flops sample RELEASE, so they meet that clock and the tank at every phase. Before the kick, EN_A drops for 1.5 ns to clear the release flip-flops, as every power-down does, while the delayed enable holds the analog blocks on.
+`make phase-sweep` runs the phase bench (sweeps/rocco.toml) at tt, slow and fast. The analog macro starts from an operating point at code 8, with the extracted core and bank, and the kick starts the tank. RELEASE rises at 80 ns plus k half periods (0.21 ns) for k = 0 to 7. The eight offsets span one period of the divide-by-4 clock whose kit flip-flops sample RELEASE, so they meet that clock and the tank at every phase. At 100 ns plus the same offset, EN_A and RELEASE fall together, as a reset in RUN makes them, and the gate closes. Before the kick, EN_A drops for 1.5 ns to clear the release flip-flops, as every power-down does, while the delayed enable holds the analog blocks on.
 
-| corner | narrowest CLK_OUT pulse after RELEASE | pulses before RELEASE | runts | RELEASE to first pulse |
+| corner | narrowest CLK_OUT pulse, release to stop | pulses before RELEASE | runts | RELEASE to first pulse |
 |---|---|---|---|---|
-| tt | 49.48 % of the period | 0 | 0 | 3.25 to 4.67 ns |
-| slow | 47.07 % | 0 | 0 | 4.92 to 7.27 ns |
-| fast | 49.89 % | 0 | 0 | 3.22 to 4.55 ns |
+| tt | 49.46 % of the period | 0 | 0 | 3.51 to 5.01 ns |
+| slow | 48.49 % | 0 | 0 | 4.57 to 6.59 ns |
+| fast | 49.82 % | 0 | 0 | 3.19 to 4.61 ns |
 
-At each corner the time to the first pulse falls by one offset step and then jumps back by a period of the divide-by-4 clock where RELEASE crosses its sampling edge. At slow the jump between offsets 2 and 3 is 2.35 ns, a little over that period, as a late RELEASE missed one edge. The pulse widths do not move with the offset, so RELEASE at the sampling edge gives no short pulse. The 24 runs (trapezoidal integration, 5 ps steps) took 9 minutes of wall time and 44 CPU minutes. A first sweep in steps of one eighth of the tank period stayed within one sampling period and is not counted.
+At each corner the time to the first pulse falls by one offset step and jumps back by a period of the divide-by-4 clock where RELEASE crosses its sampling edge, and the pulse widths do not move with the offset. The 24 runs (trapezoidal integration, 5 ps steps) took 9 minutes of wall time and about 45 CPU minutes.
+
+The first sweeps are not counted. One stepped in eighths of a tank period and stayed within one sampling period. The next one ended at 110 ns without the stop. When the stop was added, the last pulse at slow was a third of the period, until the clock gate was mended (Design failures, "Short last pulse when the gate closes at slow").
 
 ## Reset in RUN
 
