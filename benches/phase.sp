@@ -44,9 +44,8 @@ cwire clk_out 0 30f
 
 .control
 set num_threads=1
-save v(clk_out) v(release) v(en_a) v(xdut.xout.release_2) v(xdut.xout.retime_1) v(xdut.xout.enable) v(xdut.xout.q_set) v(xdut.xout.lr_xb) v(xdut.xout.c_n) v(xdut.xout.enable_b) v(xdut.xout.ls_x)
+save v(clk_out) v(release)
 tran 5p 118n 0 5p
 wrdata phase.txt v(clk_out) v(release)
-wrdata debug.txt v(en_a) v(xdut.xout.release_2) v(xdut.xout.retime_1) v(xdut.xout.enable) v(xdut.xout.q_set) v(xdut.xout.lr_xb) v(xdut.xout.c_n) v(xdut.xout.enable_b) v(xdut.xout.ls_x)
 .endc
 .end
