@@ -38,7 +38,7 @@ The first tank run at typical gave a largest pair voltage of 1.343 V at code 15,
 
 The first trim runs on the schematic (`signoff sim signoff/rocco.toml trim`, all three corners) gave a largest step of 2.15, 2.19 and 2.11 % at typical, slow and fast, each between codes 0 and 1, against the 2 % limit. The band was wider than the corners need: 2.79 to 2.17 GHz at typical, with code 0 at slow 6.6 % above 2.50 GHz while code 15 at fast sat 0.3 % under 2.30 GHz. With a binary bank of equal units, the step is largest at code 0, where the tank capacitance is smallest, and it grows with the span. The fix narrows the span to what the corners need and moves the band down: the unit MIM went from 4.65 um to 4.4 um a side (33 to 30 fF), and a fixed crossed pair of 14 fF MIMs from drain to drain was added to the bank, aiming at 2.67 to 2.16 GHz at typical and a largest step near 1.7 %.
 
-The re-run of the trim bench on all three corners after the fix gave 2.672 to 2.168 GHz at typical, code 0 at 2.552 GHz at slow, code 15 at 2.287 GHz at fast and a largest step of 1.76 % at slow (schematic).
+The re-run of the trim bench on all three corners after the fix gave 2.672 to 2.168 GHz at typical, code 0 at 2.552 GHz at slow, code 15 at 2.287 GHz at fast and a largest step of 1.76 % at slow (schematic). These figures came from second-order gear at 25 ps, which reads an oscillation several per cent low (Design failures, "Integration that damped the tank"). With trapezoidal integration at 5 ps the same bank read 2.859 to 2.215 GHz at typical and a largest step of 2.22 %, over the limit, with the gate rail already in place (trim bench, schematic). The bank was centred again with the drawn blocks (Drawn bank).
 
 ## CLK_OUT swing and duty cycle at slow
 
@@ -57,9 +57,9 @@ The first tank runs at all three corners (`signoff sim signoff/rocco.toml tank`,
 
 Fixes: the units that are on are now held at about 60 mV rather than at vss, from a 10:1 divider on vddc that the delayed enable switches, so it draws nothing in power-down. Gate to inner node then stays at 1.27 V at fast. The kick gate is set by a divider at 0.93 VDD while KICK is high, with 30 fF on the gate to hold the kickback down, and an NMOS releases it; the kick device went from 2u to 6u (with its dummy) so that the lower gate still gives a step that starts the slow tank at code 15. The tank run after these fixes (`signoff sim signoff/rocco.toml tank`, all corners, schematic) gave a largest pair voltage of 1.200, 1.080 and 1.320 V at typical, slow and fast, each equal to VDD and each in the shutdown window, and an amplitude of at least 807 mV (slow, code 15).
 
-Two other kicks were tried on the way, and failed. An NMOS kick with its gate driven from VDDC stayed under the limit, but at slow its gate rose too slowly and it sank too little current: the tank at slow, code 15, did not start by the end of KICK. A kick through a 58 fF capacitor from the kit buffer also left the slow tank still: it gave only 10 mV of differential step, and the tank pumped the buffer's output to 1.6 V at fast. Both runs showed that at slow, code 15, the tank decays from a small step, so it needs the kick's large-signal start: the small-signal loop gain there is under 1.
+Two other kicks were tried on the way, and failed. An NMOS kick with its gate driven from VDDC stayed under the limit, but at slow its gate rose too slowly and it sank too little current: the tank at slow, code 15, did not start by the end of KICK. A kick through a 58 fF capacitor from the kit buffer also left the slow tank still: it gave only 10 mV of differential step, and the tank pumped the buffer's output to 1.6 V at fast. We read both runs then as showing that at slow, code 15, the tank decays from a small step and needs the kick's large-signal start, and the kick device was widened to 6u for that reason. That reading was wrong. It came from gear's own damping at 25 ps, and with trapezoidal integration at 5 ps the start bench grows the slow tank at code 15 from a 1 mV step to 400 mV in 51 ns with no kick. The two kicks may have failed for the same artefact, and they were not run again.
 
-The first trim run after the hold level (`signoff sim signoff/rocco.toml trim`, all corners, schematic) failed at slow: the step from code 7 to code 8 was 3.5 % and codes 8 to 15 read uneven frequencies. The divider was 200 kohm with 0.3 pF. At a code change the inner nodes of the units that turn on dump their charge into hlo, which then stayed high for tens of ns; those switches stayed half on and the slow tank, whose small-signal loop gain at the high codes is near 1, lost its oscillation. The divider is now about 11 kohm with 1 pF, so hlo recovers within a few ns, for about 60 uA from VDDC while running (hlo 56, 61 and 68 mV at slow, typical and fast, from an operating point of the bank alone).
+The first trim run after the hold level (`signoff sim signoff/rocco.toml trim`, all corners, schematic) failed at slow: the step from code 7 to code 8 was 3.5 % and codes 8 to 15 read uneven frequencies. The divider was 200 kohm with 0.3 pF. At a code change the inner nodes of the units that turn on dump their charge into hlo, which then stayed high for tens of ns; those switches stayed half on and the slow tank lost its oscillation in that gear run (the loop gain near 1 that we read then was gear's damping, so the loss may partly be the same artefact). The divider is now about 11 kohm with 1 pF, so hlo recovers within a few ns, for about 60 uA from VDDC while running (hlo 56, 61 and 68 mV at slow, typical and fast, from an operating point of the bank alone).
 
 ## Tank device gates at the terminal limit
 
@@ -85,3 +85,12 @@ The terminal-voltage row counts gate to bulk of every device on the tank and ban
 ## Short last pulse when the gate closes at slow
 
 The reset run at slow (`make reset-in-run`, schematic) gave a narrowest CLK_OUT pulse of 42.0 % of the period against the 45 % that the design review asks, where typical and fast gave 49.4 and 49.9 %. The short pulse was the last one before the gate closed after RST_N. The phase bench, extended to drop EN_A and RELEASE together at eight phases, showed it at slow at every phase (33.6 to 35.9 %, extracted core and bank). Saving the gate's nodes showed the cause. To close the gate, LS_x must rise through the set latch's transmission gate within one low phase of c_n. Fed by the retiming flip-flop's 0.3u feedback inverter through 0.5u devices, it reached only 0.6 to 0.8 V in each low phase, and the keeper pulled it back each time c_n rose. It took three low phases, and q_set then fell while c_n was high, which cut that pulse short. Opening the gate needs a falling LS_x, which the NMOS paths carry well, so the wake and phase benches had not shown it. The feedback inverter went to 0.6u and 1.2u and the transmission gate to 1u and 1.5u. The same bench at slow then gave 48.5 % at every phase.
+
+## Integration that damped the tank
+
+Every bench used second-order gear, whose own damping at the benches' 25 ps steps is of the order of the tank's growth rate. On a linear LC tank with a known negative conductance, gear at 25 ps read the frequency 3.2 to 5.2 % low between 2.1 and 2.8 GHz, and it slowed the growth of the slow tank at code 15 from 8.6 to 66 ns. Trapezoidal integration at a fixed 5 ps step reads that tank within 0.064 % in frequency and 0.2 % in growth rate, and every oscillator bench now uses it (tests/test_integration.py checks each bench's own options and steps). The bias and power-down benches read no oscillation and keep gear.
+
+- The operating point of the start bench did not converge at slow with trapezoidal integration and the default tolerances: gmin stepping, source stepping and the transient fallback all failed, ending in "timestep too small". abstol of 1e-11 and vntol of 1e-5 let it converge.
+- The wake bench with adaptive steps under tight truncation control ran past 45 minutes. A fixed 5 ps step takes 13.5 minutes at typical.
+- A fixed 0.3 fC step charge gave a first peak of 1.14 mV at fast rather than 1 mV. The start bench now scales the charge for each code and corner from a short first run.
+- Within one trim run, a code change moved the gate rail, and code 8 still read 0.43 % high 16 ns after the change. The trim bench now runs every code from its own operating point. The trim code is a static pin in use.
