@@ -100,8 +100,14 @@ unit_plate = layer_box(unit_cap, METAL[6])  # top plate inside the MIM
 # columns are mirrored (dp side on the right), so neighbouring columns face
 # each other with plates of the same net. Side by side at 2.8 um, dp and dn
 # strips had put 16.5 fF between the drains.
-def unit(x, y, side, mirror):
+def unit(x, y, side, mirror, names=None):
     place(switch, x - 0.66, y)
+
+    # inner node names, for the benches' probes
+    if names:
+        for name, sign in zip(names, (-1, 1)):
+            top.add(gdstk.Label(name, (x + sign * mirror * 1.5, y + 2.5), layer=METAL[2][0],
+                                texttype=TEXT_DATATYPE))
 
     # gate
     box(GATPOLY, x - 0.32, y + 5.18, x + 0.32, y + 5.52)
@@ -149,10 +155,13 @@ def bus_y(name):
 
 # ARRAY
 array_top = (len(GRID) - 1) * PITCH_Y + 5.52
+labelled = set()
 for row, bits in enumerate(GRID):
     for column, bit in enumerate(bits):
+        names = None if bit in labelled else (f"a{bit}_1", f"b{bit}_1")
+        labelled.add(bit)
         unit(column * PITCH_X, row * PITCH_Y, "left" if COLUMN_BITS[column][0] == bit else "right",
-             1 if column % 2 == 0 else -1)
+             1 if column % 2 == 0 else -1, names)
 
 # column lines down to the bus
 for column, (left_bit, right_bit) in enumerate(COLUMN_BITS):
