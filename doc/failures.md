@@ -94,3 +94,7 @@ Every bench used second-order gear, whose own damping at the benches' 25 ps step
 - The wake bench with adaptive steps under tight truncation control ran past 45 minutes. A fixed 5 ps step takes 13.5 minutes at typical.
 - A fixed 0.3 fC step charge gave a first peak of 1.14 mV at fast rather than 1 mV. The start bench now scales the charge for each code and corner from a short first run.
 - Within one trim run, a code change moved the gate rail, and code 8 still read 0.43 % high 16 ns after the change. The trim bench now runs every code from its own operating point. The trim code is a static pin in use.
+
+## Tank bench on the extracted bank
+
+The first tank run on the extracted bank stopped at its operating point at fast with a singular matrix at xbank.b1_1. The bench probes the inner nodes of each bit's first unit by their schematic names, and the extracted netlist had only generated names for them, so each probe made a new floating node. The bank layout now labels those nodes (a0_1 to b3_1) in the top cell, as the core does for gate and kg.
