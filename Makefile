@@ -45,7 +45,7 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py layout/pcell.py layout/pcell_klayout.py
 	$(PYTHON) layout/$*.py $@
 
-# Outside CI: every block's shortest bench at the crossings of the ranges.
+# Outside CI: the shortest benches, tank and trim at the crossings of the ranges.
 crossings: all layout
 	scripts/crossings.sh | tee build/crossings.txt
 
