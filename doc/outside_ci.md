@@ -18,8 +18,12 @@ The first sweeps are not counted. One stepped in eighths of a tank period and st
 
 ## Reset in RUN
 
-`make reset-in-run` runs the reset bench (sweeps/rocco.toml): the whole macro at code 8 with the sequencer co-simulated in Icarus. The oscillator-domain flip-flops start set, as after a supply ramp. EN rises at 10 ns, and once the macro is in RUN the MCU resets it: RST_N and EN fall at 640 ns, RST_N returns at 670 ns and EN at 740 ns, and the macro wakes a second time. The run lasts 1.4 us, about 30 minutes of wall time at one corner.
+`make reset-in-run` runs the reset bench (sweeps/rocco.toml): the whole macro at code 8 with the sequencer co-simulated in Icarus, and the core and bank extracted. The oscillator-domain flip-flops start set, as after a supply ramp. EN rises at 10 ns, and once the macro is in RUN the MCU resets it: RST_N and EN fall at 640 ns, RST_N returns at 670 ns and EN at 740 ns, and the macro wakes a second time. The run lasts 1.4 us, about 40 minutes of wall time with the three corners in parallel.
 
 | corner | narrowest CLK_OUT pulse | pulses between EN and READY | runts | whole pulses after READY falls | EN to second READY |
 |---|---|---|---|---|---|
-| tt | 49.42 % of the period | 0 | 0 | 3 | 604.8 ns |
+| tt | 49.53 % of the period | 0 | 0 | 3 | 604.8 ns |
+| slow | 48.53 % | 0 | 0 | 4 | 604.9 ns |
+| fast | 49.92 % | 0 | 0 | 3 | 604.8 ns |
+
+The first run of this bench, on the schematic before the clock gate was mended, gave 42.0 % at slow for the last pulse after the reset (Design failures, "Short last pulse when the gate closes at slow"). The runs above are on the mended circuit.
