@@ -21,10 +21,12 @@ XBFAST fastchg fast_pulse drive 0 sg13g2_buf_2
 XBIAS vg foot en_d en_a fastchg vdd 0 rocco_bias
 
 * LOADS
-* core gate node through its isolation resistor, footer, en_d wire
+* core gate node through its isolation resistor, the gate drive with the
+* footer behind it, en_d wire
 XRISO vg gate 0 rppd w=1u l=11.5u b=0
 XCGATE gate 0 cparasitic c=150f
-XMFOOT 0 foot 0 0 sg13_lv_nmos w=200u l=0.13u ng=20 as=33p ad=33p ps=231u pd=231u
+XGATE tg0 tg1 tg2 tg3 foot_gate 0 0 0 0 foot vdd 0 rocco_gate
+XMFOOT 0 foot_gate 0 0 sg13_lv_nmos w=200u l=0.13u ng=20 as=33p ad=33p ps=231u pd=231u
 XCFOOT foot 0 cparasitic c=10f
 XCEND en_d 0 cparasitic c=20f
 
