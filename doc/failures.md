@@ -98,3 +98,7 @@ Every bench used second-order gear, whose own damping at the benches' 25 ps step
 ## Tank bench on the extracted bank
 
 The first tank run on the extracted bank stopped at its operating point at fast with a singular matrix at xbank.b1_1. The bench probes the inner nodes of each bit's first unit by their schematic names, and the extracted netlist had only generated names for them, so each probe made a new floating node. The bank layout now labels those nodes (a0_1 to b3_1) in the top cell, as the core does for gate and kg.
+
+## No oscillation at slow, hot and low supply
+
+`make crossings` (extracted core and bank) found that at ss, 85 C, VDD 1.08 V, VDDC 0.55 V with the passives at wcs, code 15 does not sustain oscillation: the tank bench reads 23 mV differential 40 ns after the kick and the start bench's 1 mV step never reaches 400 mV. Code 15 has the smallest tank resistance, and there the pair's gm is lowest. The slow corner at 0 C starts in 51 ns, so temperature alone takes the loop gain under 1. More bias current cannot be the fix, because the drain peak at ss, 0 C with the high supplies already reads 1.319 V against the 1.32 V limit. This is not mended. It stands in signoff/pending.

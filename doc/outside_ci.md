@@ -2,6 +2,33 @@
 
 Some records are too long for CI or cover cases that the three sign-off corners leave out. They run from make targets, and their results are kept here with the run that made them. Every figure on this page comes from the schematic unless it says otherwise.
 
+## Crossings of the ranges
+
+`make crossings` runs the shortest bench of each block, and the tank and trim benches, at five corners that the three sign-off corners leave out (crossings/corners.toml), with the extracted core and bank. The configurations in crossings/ include the sign-off configurations and their locked limits unchanged, so every row reads as in sign-off. The whole run took 47 minutes of wall time and 208 CPU minutes.
+
+| crossing | process | VDD, VDDC | temperature | passives |
+|---|---|---|---|---|
+| slow_cold_high | ss | 1.32 V, 0.65 V | 0 C | wcs |
+| fast_hot_low | ff | 1.08 V, 0.55 V | 85 C | bcs |
+| slow_hot_low | ss | 1.08 V, 0.55 V | 85 C | wcs |
+| slow_passives_bcs | ss | 1.08 V, 0.55 V | 0 C | bcs |
+| fast_passives_wcs | ff | 1.32 V, 0.65 V | 85 C | wcs |
+
+| row | limit | worst crossing | worst figure | result |
+|---|---|---|---|---|
+| trim_low | at most 2.30 GHz | fast_hot_low | 2.255 GHz | met |
+| trim_high | at least 2.50 GHz | slow_hot_low | 2.535 GHz | met |
+| trim_step | at most 2.0 % | fast_passives_wcs | 1.833 % | met |
+| amplitude | at least 400 mV | slow_hot_low | 23 mV at code 15 | missed |
+| terminal_voltage | at most 1.32 V | slow_cold_high | 1.319 V, drain peak at code 0 | met, 1 mV margin |
+| core_startup | at most 100 ns | slow_hot_low | never reaches 400 mV at code 15 | missed |
+| bias_startup | at most 100 ns | slow_passives_bcs | 21.6 ns | met |
+| buffer_stability | at most 50 ns | slow_passives_bcs | 6.5 ns | met |
+| core_balance | at most 1 % | fast_hot_low | 0.065 % | met |
+| bank_dnl | at most 0.5 LSB | slow_passives_bcs | 0.062 LSB over 20 samples at each crossing | met |
+
+At slow_hot_low, code 15 does not sustain oscillation. The kick leaves 23 mV after 40 ns, and a 1 mV step never grows to 400 mV, while code 0 settles at 786 mV. The start bench gives no figure there, so the row fails rather than read zero. The other crossings grow code 15 to 400 mV in 25.8 to 64.7 ns. Code 15 is the lowest frequency, where the inductor's fixed series resistance gives the smallest tank resistance, and at ss and 85 C with the resistors at wcs the pair's gm is lowest. More bias current would restore the loop gain there, but the drain peak at slow_cold_high already reads 1.319 V, because the threshold voltage is highest there and the amplitude of a voltage-biased pair grows with it. A fixed bias current cannot meet both. The case stands in signoff/pending (crossing_slow_hot_low) until the bias is shaped with temperature or the amplitude is regulated. Note also that the trim bench reads a frequency at slow_hot_low code 15 from the ring that the kick leaves, although that ring decays, so its trim figures at that crossing are no proof of oscillation.
+
 ## Release against the tank phase
 
 `make phase-sweep` runs the phase bench (sweeps/rocco.toml) at tt, slow and fast. The analog macro starts from an operating point at code 8, with the extracted core and bank, and the kick starts the tank. RELEASE rises at 80 ns plus k half periods (0.21 ns) for k = 0 to 7. The eight offsets span one period of the divide-by-4 clock whose kit flip-flops sample RELEASE, so they meet that clock and the tank at every phase. At 100 ns plus the same offset, EN_A and RELEASE fall together, as a reset in RUN makes them, and the gate closes. Before the kick, EN_A drops for 1.5 ns to clear the release flip-flops, as every power-down does, while the delayed enable holds the analog blocks on.
