@@ -9,6 +9,7 @@ from measure.waveform import MeasureError
 TOLERANCE = 0.02
 FINAL_WINDOW = 2e-9  # the final level is the median over the end of the record
 HOLD = 20e-9  # a stage still moving this close to the end has not settled
+MIN_RECORD = 60e-9  # after enable; an unsettled stage is then reported as settling no earlier than the end
 
 
 def settle_time(time, value, tolerance=TOLERANCE, hold=HOLD):
@@ -20,10 +21,10 @@ def settle_time(time, value, tolerance=TOLERANCE, hold=HOLD):
         return float(time[0]), final
     last = outside[-1]
     if last + 1 >= len(time):
-        raise MeasureError("still outside its tolerance at the end of the record")
+        return None, final
     settled = float(time[last + 1])
     if time[-1] - settled < hold:
-        raise MeasureError(f"moves until {settled * 1e9:.1f} ns, within {hold * 1e9:.0f} ns of the end: never settles")
+        return None, final
     return settled, final
 
 
@@ -31,9 +32,17 @@ def figures(time, data, vdd):
     rises = waveform.crossings(time, data["en_a"], vdd / 2, "rise")
     if len(rises) != 1:
         raise MeasureError(f"en_a rises {len(rises)} times, expected once")
-    found = {}
+    # A stage that still moves near the end of the record has not settled.
+    # Its time is reported as the whole record after enable, a lower bound,
+    # so the figure fails rather than going missing.
+    if time[-1] - rises[0] < MIN_RECORD:
+        raise MeasureError(f"record ends {(time[-1] - rises[0]) * 1e9:.1f} ns after enable, {MIN_RECORD * 1e9:.0f} ns needed")
+    found = {"unsettled": 0}
     for name in ("s_p", "s_n"):
         settled, final = settle_time(time, data[name])
+        if settled is None:
+            found["unsettled"] += 1
+            settled = float(time[-1])
         found[f"{name}_final_v"] = final
         found[f"{name}_settle_ns"] = (settled - rises[0]) * 1e9
     found["t_settle_ns"] = max(found["s_p_settle_ns"], found["s_n_settle_ns"])

@@ -33,18 +33,26 @@ def test_slower_output_sets_the_figure_in_either_order(order):
     assert outbuf.figures(time, data, VDD)["t_settle_ns"] == pytest.approx(2 * np.log(0.6 / 0.02), abs=0.02)
 
 
-def test_ringing_to_the_end_fails():
+def test_ringing_to_the_end_reads_the_whole_record():
     ring = lambda t: 0.6 + 0.1 * np.sin(2 * np.pi * 370e6 * t)
     time, data = record(ring, settling(1e-9))
-    with pytest.raises(MeasureError, match="settle|end"):
+    figures = outbuf.figures(time, data, VDD)
+    assert figures["unsettled"] == 1
+    assert figures["t_settle_ns"] == pytest.approx(75.0, abs=0.01)
+
+
+def test_short_record_fails():
+    time, data = record(settling(1e-9), settling(1e-9), end=50e-9)
+    with pytest.raises(MeasureError, match="needed"):
         outbuf.figures(time, data, VDD)
 
 
-def test_late_relaxation_fails():
+def test_late_relaxation_reads_the_whole_record():
     late = lambda t: np.where(t < 70e-9, 0.6, 0.2)
     time, data = record(settling(1e-9), late)
-    with pytest.raises(MeasureError, match="never settles"):
-        outbuf.figures(time, data, VDD)
+    figures = outbuf.figures(time, data, VDD)
+    assert figures["unsettled"] == 1
+    assert figures["t_settle_ns"] == pytest.approx(75.0, abs=0.01)
 
 
 def test_missing_enable_fails():

@@ -11,41 +11,52 @@ ROCCO is a 2.4 GHz clock oscillator macro for a crystal-less microcontroller on 
    |   rocco_core: pair, C1 drain to |          | rocco_bias: constant-gm     |
    |   source, C2 between sources,   |    VG    | reference, replica, VG      |
    |   gates through 3 kohm to VG <--+----------+ filter, fast charge, kick,  |
-   SP----------------------------- SN          | footer drive, EN_A delay    |
+   SP----------------------------- SN          | footer request, EN_A delay  |
    |                               |           +-----------------------------+
- L2p  L2n  2 x 12 nH, Q 10         |
-   +-----+-----+-------------------+            rocco_seq (SystemVerilog, CLK32)
-         | footer (rocco_core)                   EN, RST_N -> EN_A FASTCHG KICK RELEASE READY
-        VSS
+ L2p  L2n  2 x 12 nH, Q 10         |            rocco_gate: rail at 0.93 VDD for
+   +-----+-----+-------------------+            the bank switch and footer gates
+         | footer (rocco_core)
+        VSS                                     rocco_seq (SystemVerilog, CLK32)
+                                                 EN, RST_N -> EN_A FASTCHG KICK RELEASE READY
    DP, DN --Cc--> rocco_outbuf: self-biased inverters, weakly cross-coupled
                   -> full-rate clock gate on both phases -> driver -> CLK_OUT
                   RELEASE -> divide-by-4 synchroniser -> two full-rate flip-flops -> gate enable
 ```
 
+The core (rocco_core) and the trim bank (rocco_bank) are drawn, and every macro bench simulates their extracted netlists. The other blocks are schematics with estimated wire loads.
+
 ## Results
 
-Every figure below is from the schematic, every analog block on transistors, at the specification's corners: typical (tt, VDD 1.2 V, VDDC 0.6 V, 27 C), slow (ss, 1.08 V, 0.55 V, 0 C, passives wcs) and fast (ff, 1.32 V, 0.65 V, 85 C, passives bcs). They come from the `signoff run` of `.ci/run` on a clean clone, except the duty cycle at slow and fast, which the specification judges over mismatch samples at typical only, from `signoff sim signoff/rocco.toml duty --samples 0`. No block is drawn yet, so no figure comes from an extracted layout.
+Every figure in this table comes from the `signoff run` of `.ci/run` on a clean clone at commit 8fe6e31, every analog block on transistors, with the core and the trim bank extracted from their layouts and the other blocks as schematics with estimated wire loads. The corners are typical (tt, VDD 1.2 V, VDDC 0.6 V, 27 C), slow (ss, 1.08 V, 0.55 V, 0 C, passives wcs) and fast (ff, 1.32 V, 0.65 V, 85 C, passives bcs). The start figures at tt and fast come from the same run, and the one at slow from `signoff sim signoff/rocco.toml start --corner slow`, because that run timed out in CI at its old 16 minutes.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| function_typ (CLK_OUT at code 8) | 2.30 to 2.50 GHz | 2.377 GHz | | | wake |
-| function (CLK_OUT swing) | at least 90 % of VDD | 99.5 % | 98.8 % | 99.6 % | wake |
-| wake (EN to first clean edge) | at most 1000 ns | 588.5 ns | 590.4 ns | 588.5 ns | wake |
-| trim_low (lowest code 15) | at most 2.30 GHz | 2.168 GHz | 2.063 GHz | 2.286 GHz | trim |
-| trim_high (highest code 0) | at least 2.50 GHz | 2.669 GHz | 2.546 GHz | 2.812 GHz | trim |
-| trim_step | at most 2.0 % | 1.72 % | 1.76 % | 1.68 % | trim |
-| amplitude (differential, worst of codes 0 and 15) | at least 400 mV | 1054 mV | 807 mV | 956 mV | tank |
-| terminal_voltage | at most 1.32 V | 1.200 V | 1.080 V | 1.320 V | tank |
-| bias_startup (from EN_A) | at most 100 ns | 8.4 ns | 10.1 ns | 4.7 ns | bias |
-| pd_current | at most 2.0 uA | | | 1.15 uA | pd |
-| active_power (worst of codes 0 and 15) | at most 5.0 mW | 4.04 mW | | | power |
-| duty | 45 to 55 % | 20 mismatch samples, 47.6 to 51.0 % | 49.4 % | 50.1 % | duty |
-| release_pulse (narrowest pulse after READY) | at least 45 % of the period | 49.6 % | 47.9 % | 50.0 % | wake |
+| function_typ (CLK_OUT at code 8) | 2.30 to 2.50 GHz | 2.335 GHz | | | wake |
+| function (CLK_OUT swing) | at least 90 % of VDD | 99.51 % | 98.84 % | 99.61 % | wake |
+| wake (EN to first clean edge) | at most 1000 ns | 589.4 ns | 590.4 ns | 588.3 ns | wake |
+| trim_low (code 15) | at most 2.30 GHz | 2.147 GHz | 2.053 GHz | 2.252 GHz | trim |
+| trim_high (code 0) | at least 2.50 GHz | 2.635 GHz | 2.533 GHz | 2.758 GHz | trim |
+| trim_step | at most 2.0 % | 1.736 % | 1.795 % | 1.695 % | trim |
+| amplitude (differential, worse of codes 0 and 15) | at least 400 mV | 991 mV | 668 mV | 987 mV | tank |
+| terminal_voltage | at most 1.32 V | 1.172 V | 1.073 V | 1.307 V | tank |
+| core_startup (1 mV to 400 mV, worse code) | at most 100 ns | 30.5 ns | SLOW_START | 27.9 ns | start |
+| bias_startup (from EN_A) | at most 100 ns | | 10.13 ns (worst) | 4.75 ns (best) | bias |
+| buffer_stability | at most 50 ns | | 8.05 ns (worst) | 1.59 ns (best) | outbuf |
+| pd_current | at most 2.0 uA | | | 1.176 uA | pd |
+| active_power (worse of codes 0 and 15) | at most 5.0 mW | 4.005 mW | | | power |
+| duty (20 mismatch samples at each corner) | 45 to 55 % | 48.43 to 51.43 % | missed, see below | 49.37 to 51.21 % | duty |
+| release_pulse (narrowest pulse after READY) | at least 45 % of the period | | 48.66 % (worst) | | wake |
 | pulses_before_ready, runts | none | 0, 0 | 0, 0 | 0, 0 | wake |
 
-At every corner the largest terminal pair voltage equals VDD to within 0.2 mV and falls in the tank bench's shutdown window; which pair sets it was not isolated. The limit is VDD at fast. The figure leaves out gate to bulk of the bank switches and the footer, whose gates sit at VDD; that gap stands in `signoff/pending` (gate_bulk_pairs). The last two lines of the table (three rows) are the project's own, from the design review (Design review, in doc/). The rows of the phasor model and of the sequencer's own bench and flow are not built yet and stand in `signoff/pending`.
+The terminal figure at fast is set by the group of gate pairs at the release of the kick. The drain peak is 1.121 V at code 0 and 1.128 V at code 15 there (tank bench at fast, extracted). The bank switch and footer gates run from a rail at 0.93 VDD, so no gate of a tank device sits at the limit.
 
-The phasor model's window, from `make window`, solved at the design point that sized the core before any transistor run (pair 26u/0.2u at 0.42 V overdrive, C1 0.30 pF, L1 6 nH), beside the transistors' figures at typical:
+At slow, 15 of the 20 duty samples read 46.7 to 54.2 %. Sample 17 reads 44.84 %, samples 7, 19 and 20 give a CLK_OUT at a half or a quarter of the tank frequency, and sample 10 gives no clock in the 30 ns record. The cause is not found yet. The row stands in `signoff/pending` with these figures.
+
+Code 8 reads 2.3349 GHz in the trim bench and 2.335 GHz in the wake bench at typical, which agree within 0.01 %.
+
+The runs kept outside CI are in doc/outside_ci.md (Runs outside CI): `make crossings` at five crossings of the specification's ranges, `make phase-sweep` and `make reset-in-run`. At ss, 85 C with the low supplies, code 15 does not sustain oscillation. That case stands in `signoff/pending` (crossing_slow_hot_low). At ss, 0 C with the high supplies the drain peak reads 1.319 V, met by 1 mV.
+
+The phasor model's window, from `make window`, solved at the design point that sized the core before any transistor run (pair 26u/0.2u at 0.42 V overdrive, C1 0.30 pF, L1 6 nH):
 
 | corner | code | f (GHz) | loop gain | differential amplitude (V) | drain peak (V) | core power (mW) |
 |---|---|---|---|---|---|---|
@@ -55,19 +66,36 @@ The phasor model's window, from `make window`, solved at the design point that s
 | tt | 15 | 2.170 | 1.41 | 0.858 | 1.029 | 2.97 |
 | fast | 0 | 2.790 | 1.79 | 1.122 | 1.211 | 2.58 |
 | fast | 15 | 2.287 | 1.31 | 0.939 | 1.119 | 2.74 |
-| tt, transistors | 0 | 2.669 | | 1.153 | 1.145 (whole run) | |
-| tt, transistors | 15 | 2.168 | | 1.054 | 1.104 (whole run) | |
 
-The transistor core moved from the model's point after its first runs (Design failures, "Pair widened after the first transistor runs"): the pair is 36u with C1 0.55 pF, and the trim bank was later narrowed and moved down. The model has not yet been moved to these sizes, so the two halves of the table are not a comparison; that comparison is the model_amplitude row, which is not built yet. The transistor rows come from the trim bench (frequency) and the tank bench (amplitude, drain peak); in the power bench at typical the analog part draws 4.02 mW at code 0 and 3.83 mW at code 15, VDD and VDDC together, and the sequencer 0.017 mW, so 4.04 mW in all at the worst code.
+The transistor core moved from the model's point after its first runs (Design failures, "Pair widened after the first transistor runs"): the pair is 36u with C1 0.55 pF. The model has not yet been moved to these sizes, so this table is not a comparison with the transistors. That comparison is the model_amplitude row, which is not built yet.
+
+## Layout
+
+The core and the trim bank are gdstk scripts in layout/ that place the kit's PCells, each made by KLayout one at a time (layout/pcell.py), and draw their own wiring. `make layout` writes the GDS into build/layout/. Each has its own sign-off configuration of kind analog with its locked row, and both end SIGNOFF PASS in the CI run above.
+
+| block | size | row | tt | slow | fast |
+|---|---|---|---|---|---|
+| rocco_core | 82.1 x 79.1 um | core_balance, at most 1 % | 0.057 % | 0.055 % | 0.062 % |
+| rocco_bank | 97.6 x 72.1 um | bank_dnl, at most 0.5 LSB, 20 samples at tt | 0.032 to 0.058 LSB | | |
+
+The pair is one common-centroid row of 9u/0.2u units with end dummies, and the core is symmetric under a half turn about its centre, which gives both drains the same wiring without crossing the axis. The bank's 15 units form a 3 by 5 common-centroid array with the LSB at the centre and the MSB's eight units around it. The inductors stay outside the core at its pins. The drawn core adds about 31 fF to each drain and the drawn bank 36 fF differential at code 0, and the bank was centred again with those figures.
+
+The specification asks for a script of our own that measures LU.b and the wide-metal spacing rules. Both are rules of the kit's KLayout deck that signoff's drc runs on each drawn block, and the project writes no check that signoff makes, so no such script is written. The item stands in `signoff/pending` (own_rule_scripts).
+
+![core](doc/rocco_core_layout.png) ![bank](doc/rocco_bank_layout.png)
 
 ## Commands
 
 ```
-make sim     # builds the sequencer and runs the wake bench at tt
-make test    # solver, measurement and gate-netlist tests
+make all           # sequencer, device tables and layouts
+make test          # solver, measurement, integration and gate-netlist tests
+make sim           # the wake bench at tt
+make crossings     # outside CI: the short benches at the crossings of the ranges
+make phase-sweep   # outside CI: release and stop at 8 phases of the sampling clock
+make reset-in-run  # outside CI: a reset in RUN and a second wake-up
 ```
 
-`.ci/run` installs the Python packages of `requirements.txt`, builds everything, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On this machine the whole of it takes 25 to 27 minutes, most of it the benches running in parallel.
+`.ci/run` installs the Python packages of `requirements.txt`, builds everything, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The run on a clean clone at 8fe6e31 took 44 minutes of wall time and 312 CPU minutes on this 8-core machine, over the 30 minutes that CI aims at. That overrun stands in `signoff/pending` (ci_time).
 
 ## Sign-off
 
@@ -75,17 +103,20 @@ The project needs the `signoff` command, which runs the benches at the typical, 
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/, run by `signoff` at each corner, with scripts from measure/ where ngspice's meas can't give the figure. The wall times are from `signoff sim` runs of this project on this machine with 6 to 10 simulations running at once, so a run alone is faster; steps per cycle are ngspice's accepted time points per oscillator period, over the window that the bench measures, at typical. Each bench's `minutes` in signoff/rocco.toml is about twice its wall time under that load or more.
+Each bench is a plain ngspice deck in benches/, run by `signoff` at each corner, with scripts from measure/ where ngspice's meas can't give the figure. Every oscillator bench uses trapezoidal integration at a fixed 5 ps step, which tests/test_integration.py checks on a linear LC tank with a known negative conductance (within 0.1 % in frequency and 5 % in growth). The bias and power-down benches read no oscillation and keep gear. The wall times below are from the CI run above, with the benches running in parallel on 8 cores, so a run alone is faster. Each bench's `minutes` is about twice its wall time there.
 
-| bench | what it runs | wall time | steps per cycle | minutes |
-|---|---|---|---|---|
-| wake | whole macro at code 8, sequencer in Icarus through d_cosim, 640 ns | 19 min | 135 | 45 |
-| tank | codes 0 and 15 from power-down through kick, a common-mode kick and shutdown, 450 ns | 16 min | 39,500 time points in 450 ns, both codes in one run; not counted per cycle | 40 |
-| trim | 16 codes in one run, 630 ns | 7 to 11 min | 40 | 25 |
-| bias | bias block alone from EN_A, 700 ns | under 1 min | no oscillator | 5 |
-| pd | whole macro with the sequencer as kit cells, EN low, CLK32 running, 412 ns | 3 to 4 min | no oscillator | 10 |
-| power | codes 0 and 15 from a kicked start, and the kit-cell sequencer on its own rail, 250 ns | 17 to 19 min | 20,900 time points in 250 ns, two macros in one run; not counted per cycle | 45 |
-| duty | code 8 from a kicked start with the gate released, 250 ns, 20 mismatch samples at typical | 3 min a sample | 67 | 10 |
+| bench | what it runs | wall time in CI | minutes |
+|---|---|---|---|
+| wake | whole macro at code 8, sequencer in Icarus through d_cosim, 640 ns from EN | 21 to 28 min | 60 |
+| tank | codes 0 and 15 through the enable, then from the end of CHARGE through the kick, a common-mode kick and shutdown | 15 to 17 min | 40 |
+| trim | 16 codes, each from its own operating point, 24 ns | 15 to 18 min | 40 |
+| start | codes 0 and 15, bias from an operating point, a 1 mV charge step, kick held off, 150 ns | 12.5 to 13 min, and over 16 min at slow | 40 |
+| power | codes 0 and 15 from a kicked start, and the kit-cell sequencer on its own rail | 19 min | 45 |
+| duty | code 8 from a kicked start with the gate released, 30 ns, 20 samples at each corner | up to 81 s a sample | 8 |
+| pd | whole macro with the sequencer as kit cells, EN low, CLK32 running | 4.3 min | 10 |
+| outbuf | output block alone, inputs AC-coupled to a quiet tank | under 1 min | 4 |
+| bias | bias block alone from EN_A | under 1 min | 5 |
+| core, bank | the drawn blocks' own AC benches (rocco_core.toml, rocco_bank.toml) | seconds | 5 |
 
 ## Layout of the repository
 
@@ -96,6 +127,9 @@ Each bench is a plain ngspice deck in benches/, run by `signoff` at each corner,
 | benches/ | ngspice decks |
 | measure/ | waveform measurements run after the benches |
 | model/ | the phasor solver and the amplitude window |
-| scripts/ | device tables from ngspice sweeps, synthesis, gate-netlist export |
+| scripts/ | device tables from ngspice sweeps, synthesis, gate-netlist export, layout pictures, the crossing run |
+| layout/ | gdstk scripts of the drawn core and bank, and the PCell maker |
+| crossings/, sweeps/ | configurations run outside CI |
+| tests/ | tests, and tests/faults/ with the planted faults |
 | signoff/ | sign-off configuration, the specification's limits, open items |
-| doc/ | design review, design failures |
+| doc/ | design review, design failures, runs outside CI, layout pictures |

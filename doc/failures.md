@@ -102,3 +102,11 @@ The first tank run on the extracted bank stopped at its operating point at fast 
 ## No oscillation at slow, hot and low supply
 
 `make crossings` (extracted core and bank) found that at ss, 85 C, VDD 1.08 V, VDDC 0.55 V with the passives at wcs, code 15 does not sustain oscillation: the tank bench reads 23 mV differential 40 ns after the kick and the start bench's 1 mV step never reaches 400 mV. Code 15 has the smallest tank resistance, and there the pair's gm is lowest. The slow corner at 0 C starts in 51 ns, so temperature alone takes the loop gain under 1. More bias current cannot be the fix, because the drain peak at ss, 0 C with the high supplies already reads 1.319 V against the 1.32 V limit. This is not mended. It stands in signoff/pending.
+
+## Runs of the first whole CI on the extracted blocks
+
+The clean-clone CI run at 8fe6e31 (44 minutes) ended SIGNOFF FAIL for three reasons, each mended or listed:
+
+- The start bench at slow did not finish within its 16 minutes. The bench minutes had been set from schematic runs, and the extracted core with eight or more simulations in parallel runs about twice as slow. Every long bench now has about twice its CI wall time.
+- The planted outbuf fault was not counted as caught, because the outbuf measurement exited with an error when a stage never settled, and a run with no value is not a failing row. An unsettled stage is now reported as settling no earlier than the end of the record (75 ns after enable, a lower bound), so the row fails with a figure.
+- The duty row at slow under mismatch failed in 5 of 20 samples (see the README). That is not diagnosed yet and stands in signoff/pending.
