@@ -39,7 +39,7 @@ Every figure in this table comes from the `signoff run` of `.ci/run` on a clean 
 | trim_step | at most 2.0 % | 1.736 % | 1.795 % | 1.695 % | trim |
 | amplitude (differential, worse of codes 0 and 15) | at least 400 mV | 991 mV | 668 mV | 987 mV | tank |
 | terminal_voltage | at most 1.32 V | 1.172 V | 1.073 V | 1.307 V | tank |
-| core_startup (1 mV to 400 mV, worse code) | at most 100 ns | 30.5 ns | SLOW_START | 27.9 ns | start |
+| core_startup (1 mV to 400 mV, worse code) | at most 100 ns | 30.5 ns | 94.3 ns | 27.9 ns | start |
 | bias_startup (from EN_A) | at most 100 ns | | 10.13 ns (worst) | 4.75 ns (best) | bias |
 | buffer_stability | at most 50 ns | | 8.05 ns (worst) | 1.59 ns (best) | outbuf |
 | pd_current | at most 2.0 uA | | | 1.176 uA | pd |
@@ -48,7 +48,7 @@ Every figure in this table comes from the `signoff run` of `.ci/run` on a clean 
 | release_pulse (narrowest pulse after READY) | at least 45 % of the period | | 48.66 % (worst) | | wake |
 | pulses_before_ready, runts | none | 0, 0 | 0, 0 | 0, 0 | wake |
 
-The terminal figure at fast is set by the group of gate pairs at the release of the kick. The drain peak is 1.121 V at code 0 and 1.128 V at code 15 there (tank bench at fast, extracted). The bank switch and footer gates run from a rail at 0.93 VDD, so no gate of a tank device sits at the limit.
+The start figure at slow is met with little margin: on the schematic it was 51 ns, and the drawn core's added capacitance lowers the loop gain at code 15. It took 13.4 minutes alone. The terminal figure at fast is set by the group of gate pairs at the release of the kick. The drain peak is 1.121 V at code 0 and 1.128 V at code 15 there (tank bench at fast, extracted). The bank switch and footer gates run from a rail at 0.93 VDD, so no gate of a tank device sits at the limit.
 
 At slow, 15 of the 20 duty samples read 46.7 to 54.2 %. Sample 17 reads 44.84 %, samples 7, 19 and 20 give a CLK_OUT at a half or a quarter of the tank frequency, and sample 10 gives no clock in the 30 ns record. The cause is not found yet. The row stands in `signoff/pending` with these figures.
 
