@@ -40,7 +40,7 @@ xl4 l4 ready vdd_load 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(vdd0) v(vddc0) v(vdd15) v(vddc15) v(vdd_seq_src) vsup0#branch vcore0#branch vsup15#branch vcore15#branch vseq#branch fastchg
-tran 5p 102n 0 5p
+tran 6p 102n 0 6p
 let timepoints = length(time)
 echo "timepoints = $&timepoints"
 let pw0 = -(v(vdd0) * vsup0#branch + v(vddc0) * vcore0#branch)

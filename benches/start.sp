@@ -36,11 +36,23 @@ xc15 vdd_src vddc_src hi start_code
 istep0 xc0.xdut.dn xc0.xdut.dp pwl(0 0 5p {charge_c0/15p} 15p {charge_c0/15p} 20p 0)
 istep15 xc15.xdut.dn xc15.xdut.dp pwl(0 0 5p {charge_c15/15p} 15p {charge_c15/15p} 20p 0)
 
+* END OF THE RECORD
+* A peak holder on each code's differential swing (bench elements, 10 ps to
+* follow a peak, 1 ms to forget it). The growth run stops once both codes
+* have passed 0.4 V, so only a slow corner runs the whole 150 ns.
+bhold0 0 hold0 i=0.1*max(0, abs(v(xc0.xdut.dp)-v(xc0.xdut.dn))-v(hold0))
+chold0 hold0 0 1p
+rhold0 hold0 0 1g
+bhold15 0 hold15 i=0.1*max(0, abs(v(xc15.xdut.dp)-v(xc15.xdut.dn))-v(hold15))
+chold15 hold15 0 1p
+rhold15 hold15 0 1g
+bboth both 0 v=min(v(hold0), v(hold15))
+
 .control
 set num_threads=1
-save xc0.xdut.dp xc0.xdut.dn xc15.xdut.dp xc15.xdut.dn xc0.xdut.vg xc15.xdut.vg xc0.xdut.xbias.replica xc15.xdut.xbias.replica
+save both xc0.xdut.dp xc0.xdut.dn xc15.xdut.dp xc15.xdut.dn xc0.xdut.vg xc15.xdut.vg xc0.xdut.xbias.replica xc15.xdut.xbias.replica
 * CALIBRATION
-tran 5p 0.3n 0 5p
+tran 6p 0.3n 0 6p
 foreach code 0 15
   let diff{$code} = v(xc{$code}.xdut.dp) - v(xc{$code}.xdut.dn)
   meas tran calibration_c{$code} max diff{$code} from=0 to=0.3n
@@ -52,7 +64,8 @@ alterparam charge_c15 = $&charge_c15
 reset
 
 * GROWTH
-tran 5p 150n 0 5p
+stop when v(both) > 0.41
+tran 6p 150n 0 6p
 let timepoints = length(time)
 echo "timepoints = $&timepoints"
 

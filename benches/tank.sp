@@ -114,7 +114,7 @@ set num_threads=1
 save core_all edge_all bank_all gates_all bulk0 source0 inner0 bulk15 source15 inner15 diff0 cm0 diff15 cm15
 
 * ENABLE RUN
-tran 5p 60n 0 5p
+tran 6p 60n 0 6p
 let timepoints_enable = length(time)
 echo "timepoints_enable = $&timepoints_enable"
 foreach group core edge bank gates
@@ -133,7 +133,7 @@ end
 * negative, read the masked record; minima read each kept window apart.
 alterparam enabled=1
 reset
-tran 5p 125n 0 5p
+tran 6p 125n 0 6p
 let timepoints_kick = length(time)
 echo "timepoints_kick = $&timepoints_kick"
 let keep = (time lt 86.9e-9) + (time gt 93e-9)

@@ -12,11 +12,16 @@ ccore vddc 0 100p
 * SEQUENCE
 * One run per code, each from the operating point at that code with EN_A
 * high and FASTCHG low, the state at the end of CHARGE, so the bias starts
-* settled. KICK from 0.5 to 4 ns. A code change within one run would move
-* the switch gate rail, whose recovery still shifted code 8 by 0.3 % after
-* 16 ns, so every code starts from its own operating point.
+* settled. A code change within one run would move the switch gate rail,
+* whose recovery still shifted code 8 by 0.3 % after 16 ns, so every code
+* starts from its own operating point. The frequency is a figure of the
+* settled tank, so no kick: equal and opposite charge of 0.35 pC into the
+* drains at 0.5 ns starts the tank near its settled swing (about 0.8 V
+* differential at slow), where the kick left 80 mV and the slow tank took
+* 25 ns or more to grow.
 .param code=0
-vkick kick_src 0 pwl(0 0 0.5n 0 0.6n {vdd} 4n {vdd} 4.1n 0)
+vkick kick_src 0 0
+istep xdut.dn xdut.dp pwl(0 0 0.5n 0 0.51n 7m 0.55n 7m 0.56n 0)
 vt0 t0_src 0 {vdd*(code - 2*floor(code/2))}
 vt1 t1_src 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vt2 t2_src 0 {vdd*(floor(code/4) - 2*floor(code/8))}
@@ -42,7 +47,7 @@ save diff trim0 trim1 trim2 trim3
 foreach value 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $value
   reset
-  tran 5p 24n 0 5p
+  tran 6p 16n 0 6p
   wrdata trim_{$value}.txt v(diff) v(trim0) v(trim1) v(trim2) v(trim3)
 end
 .endc

@@ -50,7 +50,7 @@ cwire clk_out 0 30f
 .control
 set num_threads=1
 save v(clk_out) v(en) v(ready)
-tran 5p 640n 0 5p
+tran 6p 640n 0 6p
 wrdata wake.txt v(clk_out) v(en) v(ready)
 .endc
 .end

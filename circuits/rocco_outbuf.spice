@@ -210,22 +210,26 @@ XMDON1 dummy_nor c_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p 
 XMDON2 dummy_nor vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * output latch
-XMQP gated pull_up_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ sets the rising edge
-XMQN gated pull_down vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ sets the falling edge
+XMQP gated pull_up_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ sets the rising edge into the doubled first driver stage
+XMQN gated pull_down vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u $ sets the falling edge, half the PMOS
 XMQR gated en_d_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ holds CLK_OUT low in power-down
 XMKN gated gated_b vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u $ keeper, weaker than the gate
 XMKP gated gated_b vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u $ keeper, weaker than the gate
 
 * DRIVER
-* Four stages with a taper near 2.4 into about 60 fF (buffer input, 30 fF of
-* wire, own drains). Two stages with a taper of 4 gave 105 ps edges at slow,
-* so CLK_OUT spent much of each half period between the rails.
-XMD1N gated_b gated vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ light load on the latch
-XMD1P gated_b gated vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ light load on the latch
-XMD2N drv_1 gated_b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u $ taper of 2.4 from the first stage
-XMD2P drv_1 gated_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.72p ad=0.72p ps=5.4u pd=5.4u $ twice the NMOS for balanced edges
-XMD3N drv_2 drv_1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ taper of 2.5
-XMD3P drv_2 drv_1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u $ twice the NMOS for balanced edges
+* Four stages into about 60 fF (buffer input, 30 fF of wire, own drains).
+* Two stages with a taper of 4 gave 105 ps edges at slow, so CLK_OUT spent
+* much of each half period between the rails. The first three stages are
+* twice the width that a taper of 2.4 asks: each takes 60 to 80 ps at slow,
+* and with 0.5u/1u and 1.2u/2.4u devices their mismatch moved the rising
+* and falling edges of CLK_OUT apart by up to 26 ps, 6 % of the period
+* (duty sigma 2.5 % over 20 samples at slow; 1.5 % at twice the width).
+XMD1N gated_b gated vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ twice the taper's width, for mismatch
+XMD1P gated_b gated vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ twice the NMOS for balanced edges
+XMD2N drv_1 gated_b vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.72p ad=0.72p ps=5.4u pd=5.4u $ taper of 2.4, at twice the width
+XMD2P drv_1 gated_b vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 as=1.44p ad=1.44p ps=10.2u pd=10.2u $ twice the NMOS for balanced edges
+XMD3N drv_2 drv_1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u $ taper of 2.5, at twice the width
+XMD3P drv_2 drv_1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u $ twice the NMOS for balanced edges
 XMD4N clk_out drv_2 vss vss sg13_lv_nmos w=7u l=0.13u ng=1 as=2.1p ad=2.1p ps=14.6u pd=14.6u $ 60 fF in about 50 ps at slow
 XMD4P clk_out drv_2 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=1 as=4.2p ad=4.2p ps=28.6u pd=28.6u $ balanced against the NMOS
 XCWDRV1 drv_1 vss cparasitic c=2f

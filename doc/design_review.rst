@@ -85,7 +85,7 @@ The plan was reviewed before any design work, by reading and by hand calculation
    * - C1
      - Second-order gear at the benches' steps damps and slows an oscillation: a 2.06 GHz tank at 25 ps decays with 11.5 ns, frequencies read 0.3 to 0.7 % low, and the tank at slow, code 15, seemed not to start by itself.
      - high
-     - Every oscillator bench uses trapezoidal integration with 5 ps steps, proven on a linear LC tank with a known negative conductance.
+     - Every oscillator bench uses trapezoidal integration at a fixed 6 ps step (5 ps for the output block's bench), proven on a linear LC tank with a known negative conductance.
      - ``tests/test_integration.py`` runs that tank from 2.1 to 2.8 GHz with each oscillator bench's own options and steps, read from the deck and the configuration: frequency within 0.1 %, growth rate within 5 %.
    * - C2
      - A start-up bench can measure the simulator: a step through ``.ic`` loads the inductors, and a bias settled by a CHARGE transient lets its residue grow first.
@@ -95,7 +95,7 @@ The plan was reviewed before any design work, by reading and by hand calculation
    * - C3
      - The duty row sampled mismatch at typical only, and the added benches would take CI past 30 minutes.
      - high
-     - Duty runs 20 samples at each corner. The power, duty, tank, start, trim and phase benches start from an operating point.
+     - Duty runs 20 samples at each corner. The power, duty, tank, start, trim and phase benches start from an operating point. The duty and trim benches start the tank near its settled swing with a differential charge, the start bench stops once both codes have passed 0.4 V, the benches use 6 ps steps and the KLU solver, and the three configurations run side by side. At slow under mismatch the duty cycle then read 44.99 to 55.32 %, set by the mismatch of the driver's first stages; they were doubled in width.
      - Row ``duty`` at every corner. The timed ``.ci/run``, with each bench's wall time in the README.
    * - C4
      - Gate to bulk of the bank switches, the footer and the kick device was left out of the terminal figure, and the trim gate lines reached 1.337 V at fast.

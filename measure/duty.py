@@ -3,7 +3,7 @@
 from measure import waveform
 from measure.common import report, run_dir, run_post, supply
 
-WINDOW = 12e-9  # end of the run, once the amplitude has settled
+WINDOW = 10e-9  # end of the run, once the gate is open and the amplitude settled
 
 
 def figures(time, clock, vdd):

@@ -7,7 +7,7 @@ from measure.common import report, run_dir, run_post, supply
 from measure.waveform import MeasureError
 
 CODES = 16
-MEASURE_WINDOW = 8e-9  # end of each code's run, after the kick has settled
+MEASURE_WINDOW = 8e-9  # end of each code's run, once the charge start has settled
 
 
 def record_code(bits, vdd):

@@ -38,10 +38,17 @@ def load(path, names):
     for k in range(1, len(names)):
         if not np.allclose(data[:, 2 * k], time, rtol=0, atol=1e-15):
             raise MeasureError(f"{path}: time column of {names[k]} differs")
-    if np.any(np.diff(time) <= 0):
+    if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time is not increasing")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite value")
+    # At a source's breakpoint off the step grid ngspice may take steps
+    # shorter than the printed precision, so a few rows share one time.
+    # The last row at each time stands for it.
+    last = np.append(np.diff(time) > 0, True)
+    data, time = data[last], time[last]
+    if len(time) < 3:
+        raise MeasureError(f"{path}: fewer than 3 distinct times")
     return time, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
 
 

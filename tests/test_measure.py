@@ -119,6 +119,20 @@ def test_load_two_vectors(tmp_path):
     assert list(data["a"]) == [1, 3, 5] and list(data["b"]) == [2, 4, 6]
 
 
+def test_rows_at_one_time_keep_the_last(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1\n1e-9 2\n1e-9 3\n1e-9 4\n2e-9 5\n")
+    time, data = waveform.load(path, ["v"])
+    assert list(time) == [0, 1e-9, 2e-9] and list(data["v"]) == [1, 4, 5]
+
+
+def test_time_going_back_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1\n2e-9 2\n1e-9 3\n3e-9 4\n")
+    with pytest.raises(MeasureError, match="not increasing"):
+        waveform.load(path, ["v"])
+
+
 def test_duty_without_a_period():
     t = np.linspace(0, 1e-9, 100)
     with pytest.raises(MeasureError):

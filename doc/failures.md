@@ -103,10 +103,40 @@ The first tank run on the extracted bank stopped at its operating point at fast 
 
 `make crossings` (extracted core and bank) found that at ss, 85 C, VDD 1.08 V, VDDC 0.55 V with the passives at wcs, code 15 does not sustain oscillation: the tank bench reads 23 mV differential 40 ns after the kick and the start bench's 1 mV step never reaches 400 mV. Code 15 has the smallest tank resistance, and there the pair's gm is lowest. The slow corner at 0 C starts in 51 ns, so temperature alone takes the loop gain under 1. More bias current cannot be the fix, because the drain peak at ss, 0 C with the high supplies already reads 1.319 V against the 1.32 V limit. This is not mended. It stands in signoff/pending.
 
+Later runs of the start bench's deck at that crossing, cut to 40 ns with the growth of each code's swing fitted over 5 to 40 ns (extracted core and bank, 6 ps steps), put figures on the loop gain. Code 15 decays with a time constant of 36 ns there, and grows with 15.2 ns at slow (0 C). Three changes were tried:
+
+1. A reference resistor 10 % shorter, which raises the pair's current by about 23 %: code 15 still decays, with 75 ns.
+2. The bank switch and footer gate rail at 0.985 VDD rather than 0.93 VDD, for less switch resistance at code 15: it decays with 59 ns.
+3. The footer gate alone at VDD: it decays with 41 ns.
+
+VDDC at 0.65 V rather than 0.55 V, with nothing else changed, turns the decay into growth with 92 ns. The headroom of the pair at the low VDDC is therefore the strongest lever, and more current is a weak one, because it also raises the gate and the sources. The drain's DC level is VDDC less about 20 mV, the sources sit near 50 mV, and the gate at 0.72 V at that crossing. Lowering the pair's overdrive (a wider pair at the same current) or regulating the amplitude, so the bias can be raised without the cold, high-supply drain peak, would change the drawn core and the band. The row stands in signoff/pending with its best figure, a decay with 75 ns (the first change), and none of the three changes is kept.
+
 ## Runs of the first whole CI on the extracted blocks
 
 The clean-clone CI run at 8fe6e31 (44 minutes) ended SIGNOFF FAIL for three reasons, each mended or listed:
 
 - The start bench at slow did not finish within its 16 minutes. The bench minutes had been set from schematic runs, and the extracted core with eight or more simulations in parallel runs about twice as slow. Every long bench now has about twice its CI wall time.
 - The planted outbuf fault was not counted as caught, because the outbuf measurement exited with an error when a stage never settled, and a run with no value is not a failing row. An unsettled stage is now reported as settling no earlier than the end of the record (75 ns after enable, a lower bound), so the row fails with a figure.
-- The duty row at slow under mismatch failed in 5 of 20 samples (see the README). That is not diagnosed yet and stands in signoff/pending.
+- The duty row at slow under mismatch failed in 5 of 20 samples. The cause and fix are in the next section.
+
+## Duty cycle at slow under mismatch
+
+The clean-clone CI run at 8fe6e31 read the duty cycle at slow in 20 mismatch samples (extracted core and bank) as 44.84 to 54.16 % in 16 of them, a CLK_OUT at a half or a quarter of the tank frequency in three, and no clock at all in one. Saving the tank and the buffer's nodes in sample 10 showed the first cause: the kick left 80 mV across the tank, which then grew with a time constant near 11 ns and reached the swing at which the first stage toggles the squaring stages (about 0.65 V differential at slow) only after 25 ns, so the gate had not opened by the end of the 30 ns record. The bench now starts the tank near its settled swing with a differential charge at the kick's release, and reads the last 10 ns of 26 ns.
+
+With every sample clocking, the spread remained: 44.99 to 55.32 %, sigma 2.5 %, two samples outside the limits (`signoff sim signoff/rocco.toml duty --corner slow --samples 20`, extracted core and bank). The duty cycle at each node of the buffer over the 20 samples gave c_n 52.1 % with sigma 0.8, the gate's output the same with sigma 1.0, and CLK_OUT sigma 2.5: the driver's first three stages set most of the spread. Each takes 60 to 80 ps at slow, and in one sample the mismatch of the 0.5u/1u and 1.2u/2.4u devices made the path of a rising edge 26 ps slower than that of a falling one, 6 % of the period. The kit draws each device's threshold offset with a sigma inversely proportional to the square root of its area, and its length offset as a fixed 2 nm. Longer devices (1.5 times the length and width) left CLK_OUT at 65 % in one sample, because the ratio of the PMOS and NMOS delays moved. Twice the width in the first three stages gave sigma 1.56 %, three times 1.47 % with the mean moved to 51.5 %, and twice the width with the latch's output devices at 1.5 times gave sigma 1.48 % and 46.9 to 53.1 %. That last is the design now: the same 20 samples at slow read 46.79 to 53.24 %, sigma 1.54 % (duty bench, extracted core and bank, 6 ps steps).
+
+
+## CI over 30 minutes
+
+The clean-clone CI run at 8fe6e31 took 44 minutes, and the run at 3d39be5 35 minutes, against 30. The folders of the first run showed that the benches start longest first on 8 cores, and that the single power run (19 minutes) started late and ended last, with the three wake runs (21 to 28 minutes each) the longest. The cost of every oscillator bench is its number of fixed time steps times the macro's size, so the changes cut steps:
+
+- Every oscillator bench but the output block's moved from 5 to 6 ps steps. The known-answer test then reads the linear tank within 0.093 % in frequency at 2.8 GHz and 0.28 % in growth rate (within 0.1 % and 5 %), where 6.5 ps reads 0.109 %.
+- The KLU solver took 31 s where the default took 36 s on the same duty run.
+- The trim bench starts each code with a differential charge rather than the kick, and runs 16 ns rather than 24 ns.
+- The start bench stops once both codes have passed 0.4 V, so tt and fast run about 31 ns of the 150 ns record.
+- The duty bench runs 26 ns rather than 30 ns.
+- The three configurations run side by side in `.ci/run`.
+
+Single runs on the extracted core and bank, with other runs beside them: trim at slow 5 minutes (18 in the first CI run), tank at fast 7.7 minutes (15), start at slow 5 minutes (13.4 alone) and at fast 1.5 minutes, power at tt 12.5 minutes (19), wake at tt 13.1 minutes (26).
+
+- The wake run at slow then stopped in its measurement with "time is not increasing". At the CLK32 edge at 62.5 ns, which is off the 6 ps grid, ngspice wrote seven rows with one printed time. The measurement now keeps the last row at each time and still fails if time goes back.
