@@ -27,34 +27,34 @@ The core (rocco_core) and the trim bank (rocco_bank) are drawn, and every macro 
 
 ## Results
 
-Every figure in this table comes from the `signoff run` of `.ci/run` on a clean clone at commit 8fe6e31, every analog block on transistors, with the core and the trim bank extracted from their layouts and the other blocks as schematics with estimated wire loads. The corners are typical (tt, VDD 1.2 V, VDDC 0.6 V, 27 C), slow (ss, 1.08 V, 0.55 V, 0 C, passives wcs) and fast (ff, 1.32 V, 0.65 V, 85 C, passives bcs). The start figures at tt and fast come from the same run, and the one at slow from `signoff sim signoff/rocco.toml start --corner slow`, because that run timed out in CI at its old 16 minutes.
+Every figure in this table comes from the `signoff run` of `.ci/run` on a clean clone at commit ee78491, every analog block on transistors, with the core and the trim bank extracted from their layouts and the other blocks as schematics with estimated wire loads. The corners are typical (tt, VDD 1.2 V, VDDC 0.6 V, 27 C), slow (ss, 1.08 V, 0.55 V, 0 C, passives wcs) and fast (ff, 1.32 V, 0.65 V, 85 C, passives bcs).
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
 | function_typ (CLK_OUT at code 8) | 2.30 to 2.50 GHz | 2.335 GHz | | | wake |
-| function (CLK_OUT swing) | at least 90 % of VDD | 99.51 % | 98.84 % | 99.61 % | wake |
-| wake (EN to first clean edge) | at most 1000 ns | 589.4 ns | 590.4 ns | 588.3 ns | wake |
-| trim_low (code 15) | at most 2.30 GHz | 2.147 GHz | 2.053 GHz | 2.252 GHz | trim |
-| trim_high (code 0) | at least 2.50 GHz | 2.635 GHz | 2.533 GHz | 2.758 GHz | trim |
-| trim_step | at most 2.0 % | 1.736 % | 1.795 % | 1.695 % | trim |
+| function (CLK_OUT swing) | at least 90 % of VDD | 99.59 % | 99.20 % | 99.60 % | wake |
+| wake (EN to first clean edge) | at most 1000 ns | 588.6 ns | 590.9 ns | 588.3 ns | wake |
+| trim_low (code 15) | at most 2.30 GHz | 2.145 GHz | 2.049 GHz | 2.251 GHz | trim |
+| trim_high (code 0) | at least 2.50 GHz | 2.635 GHz | 2.532 GHz | 2.757 GHz | trim |
+| trim_step | at most 2.0 % | 1.736 % | 1.795 % | 1.694 % | trim |
 | amplitude (differential, worse of codes 0 and 15) | at least 400 mV | 991 mV | 668 mV | 987 mV | tank |
 | terminal_voltage | at most 1.32 V | 1.172 V | 1.073 V | 1.307 V | tank |
 | core_startup (1 mV to 400 mV, worse code) | at most 100 ns | 30.5 ns | 94.3 ns | 27.9 ns | start |
-| bias_startup (from EN_A) | at most 100 ns | | 10.13 ns (worst) | 4.75 ns (best) | bias |
-| buffer_stability | at most 50 ns | | 8.05 ns (worst) | 1.59 ns (best) | outbuf |
-| pd_current | at most 2.0 uA | | | 1.176 uA | pd |
-| active_power (worse of codes 0 and 15) | at most 5.0 mW | 4.005 mW | | | power |
-| duty (20 mismatch samples at each corner) | 45 to 55 % | 48.43 to 51.43 % | missed, see below | 49.37 to 51.21 % | duty |
-| release_pulse (narrowest pulse after READY) | at least 45 % of the period | | 48.66 % (worst) | | wake |
+| bias_startup (from EN_A) | at most 100 ns | 8.41 ns | 10.13 ns | 4.75 ns | bias |
+| buffer_stability | at most 50 ns | 3.17 ns | 8.05 ns | 1.59 ns | outbuf |
+| pd_current | at most 2.0 uA | | | 1.200 uA | pd |
+| active_power (worse of codes 0 and 15) | at most 5.0 mW | 4.196 mW | | | power |
+| duty (20 mismatch samples at each corner) | 45 to 55 % | 48.76 to 51.13 % | 46.79 to 53.24 % | 49.57 to 51.13 % | duty |
+| release_pulse (narrowest pulse after READY) | at least 45 % of the period | 49.47 % | 49.08 % | 49.92 % | wake |
 | pulses_before_ready, runts | none | 0, 0 | 0, 0 | 0, 0 | wake |
 
-The start figure at slow is met with little margin: on the schematic it was 51 ns, and the drawn core's added capacitance lowers the loop gain at code 15. It took 13.4 minutes alone. The terminal figure at fast is set by the group of gate pairs at the release of the kick. The drain peak is 1.121 V at code 0 and 1.128 V at code 15 there (tank bench at fast, extracted). The bank switch and footer gates run from a rail at 0.93 VDD, so no gate of a tank device sits at the limit.
+The start figure at slow is met with little margin (6 %): on the schematic it was 51 ns, and the drawn core's added capacitance lowers the loop gain at code 15. The trim figure at the slow end, 2.532 GHz at code 0, has 1.3 % of margin. The terminal figure at fast is set by the group of gate pairs at the release of the kick. The drain peak is 1.121 V at code 0 and 1.128 V at code 15 there (tank bench at fast, extracted). The bank switch and footer gates run from a rail at 0.93 VDD, so no gate of a tank device sits at the limit.
 
-At slow, 15 of the 20 duty samples read 46.7 to 54.2 %. Sample 17 reads 44.84 %, samples 7, 19 and 20 give a CLK_OUT at a half or a quarter of the tank frequency, and sample 10 gives no clock in the 30 ns record. The cause is not found yet. The row stands in `signoff/pending` with these figures.
+The duty cycle at slow has the least margin: 46.79 % in sample 17 and 53.24 % in sample 19, sigma 1.5 %. The first three stages of the CLK_OUT driver are twice the width that their taper asks, because their mismatch set the spread at slow (Design failures, "Duty cycle at slow under mismatch"). The active power rose from 4.005 to 4.196 mW with them.
 
-Code 8 reads 2.3349 GHz in the trim bench and 2.335 GHz in the wake bench at typical, which agree within 0.01 %.
+Code 8 reads 2.3344 GHz in the trim bench and 2.335 GHz in the wake bench at typical, which agree within 0.03 %.
 
-The runs kept outside CI are in doc/outside_ci.md (Runs outside CI): `make crossings` at five crossings of the specification's ranges, `make phase-sweep` and `make reset-in-run`. At ss, 85 C with the low supplies, code 15 does not sustain oscillation. That case stands in `signoff/pending` (crossing_slow_hot_low). At ss, 0 C with the high supplies the drain peak reads 1.319 V, met by 1 mV.
+The runs kept outside CI are in doc/outside_ci.md (Runs outside CI): `make crossings` at five crossings of the specification's ranges, `make phase-sweep` and `make reset-in-run`. At ss, 85 C with the low supplies, code 15 does not sustain oscillation. Three changes to the bias and gate rails did not mend it, and the pair's headroom at the low VDDC is the lever (Design failures, "No oscillation at slow, hot and low supply"). That case stands in `signoff/pending` (crossing_slow_hot_low) with its best figure. At ss, 0 C with the high supplies the drain peak reads 1.319 V, met by 1 mV.
 
 The phasor model's window, from `make window`, solved at the design point that sized the core before any transistor run (pair 26u/0.2u at 0.42 V overdrive, C1 0.30 pF, L1 6 nH):
 
@@ -71,7 +71,7 @@ The transistor core moved from the model's point after its first runs (Design fa
 
 ## Layout
 
-The core and the trim bank are gdstk scripts in layout/ that place the kit's PCells, each made by KLayout one at a time (layout/pcell.py), and draw their own wiring. `make layout` writes the GDS into build/layout/. Each has its own sign-off configuration of kind analog with its locked row, and both end SIGNOFF PASS in the CI run above.
+The core and the trim bank are gdstk scripts in layout/ that place the kit's PCells, each made by KLayout one at a time (layout/pcell.py), and draw their own wiring. `make layout` writes the GDS into build/layout/. Each has its own sign-off configuration of kind analog with its locked row, and both end SIGNOFF PASS in the CI run above (core_balance and bank_dnl on the extracted blocks).
 
 | block | size | row | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -95,7 +95,7 @@ make phase-sweep   # outside CI: release and stop at 8 phases of the sampling cl
 make reset-in-run  # outside CI: a reset in RUN and a second wake-up
 ```
 
-`.ci/run` installs the Python packages of `requirements.txt`, builds everything, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The run on a clean clone at 8fe6e31 took 44 minutes of wall time and 312 CPU minutes on this 8-core machine, over the 30 minutes that CI aims at. That overrun stands in `signoff/pending` (ci_time).
+`.ci/run` installs the Python packages of `requirements.txt`, builds everything, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The three configurations run side by side. The run on a clean clone at ee78491, with an empty HOME, took 26.0 minutes of wall time on this 8-core machine: 1.7 minutes to install, build and test, 23.6 minutes for the benches of rocco.toml (157 CPU minutes, the sum of the runs' wall times), and 44 s for its planted fault. rocco_core.toml and rocco_bank.toml ended within that time.
 
 ## Sign-off
 
@@ -103,17 +103,17 @@ The project needs the `signoff` command, which runs the benches at the typical, 
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/, run by `signoff` at each corner, with scripts from measure/ where ngspice's meas can't give the figure. Every oscillator bench uses trapezoidal integration at a fixed 5 ps step, which tests/test_integration.py checks on a linear LC tank with a known negative conductance (within 0.1 % in frequency and 5 % in growth). The bias and power-down benches read no oscillation and keep gear. The wall times below are from the CI run above, with the benches running in parallel on 8 cores, so a run alone is faster. Each bench's `minutes` is about twice its wall time there.
+Each bench is a plain ngspice deck in benches/, run by `signoff` at each corner, with scripts from measure/ where ngspice's meas can't give the figure. Every oscillator bench uses trapezoidal integration at a fixed 6 ps step (the output block's bench at 5 ps) and the KLU solver, which tests/test_integration.py checks on a linear LC tank with a known negative conductance (within 0.1 % in frequency and 5 % in growth; 6 ps reads 0.093 % at 2.8 GHz). The bias and power-down benches read no oscillation and keep gear. The wall times below are from the CI run above, with the benches running in parallel on 8 cores, so a run alone is faster. Each bench's `minutes`, its time-out, is at least twice its wall time there.
 
 | bench | what it runs | wall time in CI | minutes |
 |---|---|---|---|
-| wake | whole macro at code 8, sequencer in Icarus through d_cosim, 640 ns from EN | 21 to 28 min | 60 |
-| tank | codes 0 and 15 through the enable, then from the end of CHARGE through the kick, a common-mode kick and shutdown | 15 to 17 min | 40 |
-| trim | 16 codes, each from its own operating point, 24 ns | 15 to 18 min | 40 |
-| start | codes 0 and 15, bias from an operating point, a 1 mV charge step, kick held off, 150 ns | 12.5 to 13 min, and over 16 min at slow | 40 |
-| power | codes 0 and 15 from a kicked start, and the kit-cell sequencer on its own rail | 19 min | 45 |
-| duty | code 8 from a kicked start with the gate released, 30 ns, 20 samples at each corner | up to 81 s a sample | 8 |
-| pd | whole macro with the sequencer as kit cells, EN low, CLK32 running | 4.3 min | 10 |
+| wake | whole macro at code 8, sequencer in Icarus through d_cosim, 640 ns from EN | 12.5 to 17.2 min | 45 |
+| tank | codes 0 and 15 through the enable, then from the end of CHARGE through the kick, a common-mode kick and shutdown | 8.4 to 8.8 min | 25 |
+| trim | 16 codes, each from its own operating point and a differential charge, 16 ns | 6.5 to 7.0 min | 15 |
+| start | codes 0 and 15, bias from an operating point, a 1 mV charge step, kick held off, until both pass 0.4 V (at most 150 ns) | 1.6 to 4.9 min | 20 |
+| power | codes 0 and 15 from a kicked start, and the kit-cell sequencer on its own rail | 13.4 min | 30 |
+| duty | code 8 from a kicked start and a differential charge with the gate released, 26 ns, 20 samples at each corner | 26 to 56 s a sample | 5 |
+| pd | whole macro with the sequencer as kit cells, EN low, CLK32 running | 2.5 min | 10 |
 | outbuf | output block alone, inputs AC-coupled to a quiet tank | under 1 min | 4 |
 | bias | bias block alone from EN_A | under 1 min | 5 |
 | core, bank | the drawn blocks' own AC benches (rocco_core.toml, rocco_bank.toml) | seconds | 5 |

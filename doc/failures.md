@@ -140,3 +140,5 @@ The clean-clone CI run at 8fe6e31 took 44 minutes, and the run at 3d39be5 35 min
 Single runs on the extracted core and bank, with other runs beside them: trim at slow 5 minutes (18 in the first CI run), tank at fast 7.7 minutes (15), start at slow 5 minutes (13.4 alone) and at fast 1.5 minutes, power at tt 12.5 minutes (19), wake at tt 13.1 minutes (26).
 
 - The wake run at slow then stopped in its measurement with "time is not increasing". At the CLK32 edge at 62.5 ns, which is off the 6 ps grid, ngspice wrote seven rows with one printed time. The measurement now keeps the last row at each time and still fails if time goes back.
+
+The whole of `.ci/run` on a clean clone at ee78491, with an empty HOME, then took 26.0 minutes: 1.7 minutes to install, build and test, 23.6 minutes for the benches of rocco.toml and 44 s for its planted fault, with rocco_core.toml and rocco_bank.toml beside it. The power run still started tenth and ended last (13.4 minutes from 10.1 minutes).

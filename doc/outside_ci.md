@@ -4,7 +4,7 @@ Some records are too long for CI or cover cases that the three sign-off corners 
 
 ## Crossings of the ranges
 
-`make crossings` runs the shortest bench of each block, and the tank and trim benches, at five corners that the three sign-off corners leave out (crossings/corners.toml), with the extracted core and bank. The configurations in crossings/ include the sign-off configurations and their locked limits unchanged, so every row reads as in sign-off. The whole run took 47 minutes of wall time and 208 CPU minutes.
+`make crossings` runs the shortest bench of each block, and the tank and trim benches, at five corners that the three sign-off corners leave out (crossings/corners.toml), with the extracted core and bank. The configurations in crossings/ include the sign-off configurations and their locked limits unchanged, so every row reads as in sign-off. The whole run took 47 minutes of wall time and 208 CPU minutes. The table was recorded at commit 765bf1d, with 5 ps steps; the later changes (6 ps steps, the charge start of the trim bench, the wider driver stages) were not run at the crossings again.
 
 | crossing | process | VDD, VDDC | temperature | passives |
 |---|---|---|---|---|
@@ -27,7 +27,7 @@ Some records are too long for CI or cover cases that the three sign-off corners 
 | core_balance | at most 1 % | fast_hot_low | 0.065 % | met |
 | bank_dnl | at most 0.5 LSB | slow_passives_bcs | 0.062 LSB over 20 samples at each crossing | met |
 
-At slow_hot_low, code 15 does not sustain oscillation. The kick leaves 23 mV after 40 ns, and a 1 mV step never grows to 400 mV, while code 0 settles at 786 mV. The start bench gives no figure there, so the row fails rather than read zero. The other crossings grow code 15 to 400 mV in 25.8 to 64.7 ns. Code 15 is the lowest frequency, where the inductor's fixed series resistance gives the smallest tank resistance, and at ss and 85 C with the resistors at wcs the pair's gm is lowest. More bias current would restore the loop gain there, but the drain peak at slow_cold_high already reads 1.319 V, because the threshold voltage is highest there and the amplitude of a voltage-biased pair grows with it. A fixed bias current cannot meet both. The case stands in signoff/pending (crossing_slow_hot_low) until the bias is shaped with temperature or the amplitude is regulated. Note also that the trim bench reads a frequency at slow_hot_low code 15 from the ring that the kick leaves, although that ring decays, so its trim figures at that crossing are no proof of oscillation.
+At slow_hot_low, code 15 does not sustain oscillation. The kick leaves 23 mV after 40 ns, and a 1 mV step never grows to 400 mV, while code 0 settles at 786 mV. The start bench gives no figure there, so the row fails rather than read zero. The other crossings grow code 15 to 400 mV in 25.8 to 64.7 ns. Code 15 is the lowest frequency, where the inductor's fixed series resistance gives the smallest tank resistance, and at ss and 85 C with the resistors at wcs the pair's gm is lowest. More bias current would restore the loop gain there, but the drain peak at slow_cold_high already reads 1.319 V, because the threshold voltage is highest there and the amplitude of a voltage-biased pair grows with it. A fixed bias current cannot meet both. Three changes were run at that crossing on the start bench's deck cut to 40 ns, with the growth of each code's swing fitted (extracted core and bank, 6 ps steps): code 15 decays with a time constant of 36 ns as designed, 75 ns with a 10 % shorter reference resistor (about 23 % more current), 59 ns with the switch and footer gate rail at 0.985 VDD, and 41 ns with the footer gate alone at VDD. VDDC at 0.65 V alone makes it grow with 92 ns, so the pair's headroom at the low VDDC is the lever (Design failures, "No oscillation at slow, hot and low supply"). None of the changes is kept, and the case stands in signoff/pending (crossing_slow_hot_low) with its best figure. Note also that the trim bench reads a frequency at slow_hot_low code 15 from the ring that the kick leaves, although that ring decays, so its trim figures at that crossing are no proof of oscillation.
 
 ## Release against the tank phase
 
@@ -41,6 +41,8 @@ At slow_hot_low, code 15 does not sustain oscillation. The kick leaves 23 mV aft
 
 At each corner the time to the first pulse falls by one offset step and jumps back by a period of the divide-by-4 clock where RELEASE crosses its sampling edge, and the pulse widths do not move with the offset. The 24 runs (trapezoidal integration, 5 ps steps) took 9 minutes of wall time and about 45 CPU minutes.
 
+These runs were made at commit 8fe6e31 with 5 ps steps, before the first three stages of the CLK_OUT driver were doubled in width (Design failures, "Duty cycle at slow under mismatch"), and were not run again after that change.
+
 The first sweeps are not counted. One stepped in eighths of a tank period and stayed within one sampling period. The next one ended at 110 ns without the stop. When the stop was added, the last pulse at slow was a third of the period, until the clock gate was mended (Design failures, "Short last pulse when the gate closes at slow").
 
 ## Reset in RUN
@@ -53,4 +55,4 @@ The first sweeps are not counted. One stepped in eighths of a tank period and st
 | slow | 48.53 % | 0 | 0 | 4 | 604.9 ns |
 | fast | 49.92 % | 0 | 0 | 3 | 604.8 ns |
 
-The first run of this bench, on the schematic before the clock gate was mended, gave 42.0 % at slow for the last pulse after the reset (Design failures, "Short last pulse when the gate closes at slow"). The runs above are on the mended circuit.
+The first run of this bench, on the schematic before the clock gate was mended, gave 42.0 % at slow for the last pulse after the reset (Design failures, "Short last pulse when the gate closes at slow"). The runs above are on the mended circuit. These runs were made at commit 8fe6e31 with 5 ps steps, before the first three stages of the CLK_OUT driver were doubled in width (Design failures, "Duty cycle at slow under mismatch"), and were not run again after that change.
