@@ -12,8 +12,8 @@ xm vdd_src vddc_src vdd_src 0 0 0 vdd_src clk_out kicked_macro
 * the tank then needs 25 ns or more to grow to the swing at which the first
 * stage toggles the squaring stages. Equal and opposite charge of 0.35 pC
 * into the drains, just after the kick's release, starts the tank near its
-* settled swing (about 0.8 V differential at slow), and the gate opens
-* about 10 ns later.
+* settled swing (0.25 pC gave 0.55 V differential at slow, against a settled
+* 0.82 V), and the gate opens about 10 ns later.
 istep xm.xdut.dn xm.xdut.dp pwl(0 0 4.2n 0 4.21n 7m 4.25n 7m 4.26n 0)
 
 .control

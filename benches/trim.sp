@@ -16,9 +16,9 @@ ccore vddc 0 100p
 * whose recovery still shifted code 8 by 0.3 % after 16 ns, so every code
 * starts from its own operating point. The frequency is a figure of the
 * settled tank, so no kick: equal and opposite charge of 0.35 pC into the
-* drains at 0.5 ns starts the tank near its settled swing (about 0.8 V
-* differential at slow), where the kick left 80 mV and the slow tank took
-* 25 ns or more to grow.
+* drains at 0.5 ns starts the tank near its settled swing (0.25 pC gave
+* 0.55 V differential at slow, against a settled 0.82 V), where the kick
+* left 80 mV and the slow tank took 25 ns or more to grow.
 .param code=0
 vkick kick_src 0 0
 istep xdut.dn xdut.dp pwl(0 0 0.5n 0 0.51n 7m 0.55n 7m 0.56n 0)
