@@ -35,13 +35,11 @@ At slow_hot_low, code 15 does not sustain oscillation. The kick leaves 23 mV aft
 
 | corner | narrowest CLK_OUT pulse, release to stop | pulses before RELEASE | runts | RELEASE to first pulse |
 |---|---|---|---|---|
-| tt | 49.46 % of the period | 0 | 0 | 3.51 to 5.01 ns |
-| slow | 48.49 % | 0 | 0 | 4.57 to 6.59 ns |
-| fast | 49.82 % | 0 | 0 | 3.19 to 4.61 ns |
+| tt | 49.39 % of the period | 0 | 0 | 3.49 to 4.99 ns |
+| slow | 49.01 % | 0 | 0 | 4.85 to 6.32 ns |
+| fast | 49.83 % | 0 | 0 | 3.18 to 4.61 ns |
 
-At each corner the time to the first pulse falls by one offset step and jumps back by a period of the divide-by-4 clock where RELEASE crosses its sampling edge, and the pulse widths do not move with the offset. The 24 runs (trapezoidal integration, 5 ps steps) took 9 minutes of wall time and about 45 CPU minutes.
-
-These runs were made at commit 8fe6e31 with 5 ps steps, before the first three stages of the CLK_OUT driver were doubled in width (Design failures, "Duty cycle at slow under mismatch"), and were not run again after that change.
+At each corner the time to the first pulse falls by one offset step and jumps back by a period of the divide-by-4 clock where RELEASE crosses its sampling edge, and the pulse widths do not move with the offset. The table is from `make phase-sweep` at commit bbfc4e7, after the first three stages of the CLK_OUT driver were doubled in width (Design failures, "Duty cycle at slow under mismatch"). The 24 runs (trapezoidal integration, 5 ps steps) took 11.6 minutes of wall time beside the three runs of `make reset-in-run`. Before that change, at commit 8fe6e31, the narrowest pulses were 49.46, 48.49 and 49.82 % at tt, slow and fast.
 
 The first sweeps are not counted. One stepped in eighths of a tank period and stayed within one sampling period. The next one ended at 110 ns without the stop. When the stop was added, the last pulse at slow was a third of the period, until the clock gate was mended (Design failures, "Short last pulse when the gate closes at slow").
 
@@ -51,8 +49,8 @@ The first sweeps are not counted. One stepped in eighths of a tank period and st
 
 | corner | narrowest CLK_OUT pulse | pulses between EN and READY | runts | whole pulses after READY falls | EN to second READY |
 |---|---|---|---|---|---|
-| tt | 49.53 % of the period | 0 | 0 | 3 | 604.8 ns |
-| slow | 48.53 % | 0 | 0 | 4 | 604.9 ns |
+| tt | 49.48 % of the period | 0 | 0 | 3 | 604.8 ns |
+| slow | 49.04 % | 0 | 0 | 4 | 604.9 ns |
 | fast | 49.92 % | 0 | 0 | 3 | 604.8 ns |
 
-The first run of this bench, on the schematic before the clock gate was mended, gave 42.0 % at slow for the last pulse after the reset (Design failures, "Short last pulse when the gate closes at slow"). The runs above are on the mended circuit. These runs were made at commit 8fe6e31 with 5 ps steps, before the first three stages of the CLK_OUT driver were doubled in width (Design failures, "Duty cycle at slow under mismatch"), and were not run again after that change.
+The first run of this bench, on the schematic before the clock gate was mended, gave 42.0 % at slow for the last pulse after the reset (Design failures, "Short last pulse when the gate closes at slow"). The runs above are on the mended circuit. The table is from `make reset-in-run` at commit bbfc4e7 (5 ps steps), after the first three stages of the CLK_OUT driver were doubled in width, and took 47 minutes of wall time beside the phase sweep. At commit 8fe6e31, before that change, the narrowest pulses were 49.53, 48.53 and 49.92 % at tt, slow and fast.
