@@ -48,11 +48,11 @@ Every figure in this table comes from the `signoff run` of `.ci/run` on a clean 
 | release_pulse (narrowest pulse after READY) | at least 45 % of the period | 49.47 % | 49.08 % | 49.92 % | wake |
 | pulses_before_ready, runts | none | 0, 0 | 0, 0 | 0, 0 | wake |
 
-The start figure at slow is met with little margin (6 %): on the schematic it was 51 ns, and the drawn core's added capacitance lowers the loop gain at code 15. The trim figure at the slow end, 2.532 GHz at code 0, has 1.3 % of margin. The terminal figure at fast is set by the group of gate pairs at the release of the kick. The drain peak is 1.121 V at code 0 and 1.128 V at code 15 there (tank bench at fast, extracted). The bank switch and footer gates run from a rail at 0.93 VDD, so no gate of a tank device sits at the limit.
+The start figure at slow is met with little margin (6 %): on the schematic it was 51 ns, and the drawn core's added capacitance lowers the loop gain at code 15. The trim figure at the slow end, 2.532 GHz at code 0, has 1.3 % of margin. The terminal figure at fast is set by the group of gate pairs at the release of the kick. The drain peak is 1.122 V at code 0 and 1.128 V at code 15 there (tank bench at fast in the same CI run, extracted core and bank). The bank switch and footer gates run from a rail at 0.93 VDD, so no gate of a tank device sits at the limit.
 
-The duty cycle at slow has the least margin: 46.79 % in sample 17 and 53.24 % in sample 19, sigma 1.5 %. The first three stages of the CLK_OUT driver are twice the width that their taper asks, because their mismatch set the spread at slow (Design failures, "Duty cycle at slow under mismatch"). The active power rose from 4.005 to 4.196 mW with them.
+The duty cycle at slow has the least margin: 46.79 % in sample 17 and 53.24 % in sample 19, sigma 1.5 % over the 20 samples of the same CI run. The first three stages of the CLK_OUT driver are twice the width that their taper asks, because their mismatch set the spread at slow (Design failures, "Duty cycle at slow under mismatch"). The active power at typical rose from 4.005 mW (CI run at 8fe6e31) to 4.196 mW with them.
 
-Code 8 reads 2.3344 GHz in the trim bench and 2.335 GHz in the wake bench at typical, which agree within 0.03 %.
+In the same CI run, code 8 reads 2.3344 GHz in the trim bench and 2.335 GHz in the wake bench at typical, which agree within 0.03 %.
 
 The runs kept outside CI are in doc/outside_ci.md (Runs outside CI): `make crossings` at five crossings of the specification's ranges, `make phase-sweep` and `make reset-in-run`. At ss, 85 C with the low supplies, code 15 does not sustain oscillation. Three changes to the bias and gate rails did not mend it, and the pair's headroom at the low VDDC is the lever (Design failures, "No oscillation at slow, hot and low supply"). That case stands in `signoff/pending` (crossing_slow_hot_low) with its best figure. At ss, 0 C with the high supplies the drain peak reads 1.319 V, met by 1 mV.
 

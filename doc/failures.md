@@ -128,7 +128,7 @@ With every sample clocking, the spread remained: 44.99 to 55.32 %, sigma 2.5 %, 
 
 ## CI over 30 minutes
 
-The clean-clone CI run at 8fe6e31 took 44 minutes, and the run at 3d39be5 35 minutes, against 30. The folders of the first run showed that the benches start longest first on 8 cores, and that the single power run (19 minutes) started late and ended last, with the three wake runs (21 to 28 minutes each) the longest. The cost of every oscillator bench is its number of fixed time steps times the macro's size, so the changes cut steps:
+The clean-clone CI run at 8fe6e31 took 44 minutes, and the run at 3d39be5 35 minutes, against 30. The folders of the first run showed eight runs starting at once and the others as runs ended, in an order that is neither the configuration's nor that of the bench minutes, and that the single power run (19 minutes) started late and ended last, with the three wake runs (21 to 28 minutes each) the longest. The cost of every oscillator bench is its number of fixed time steps times the macro's size, so the changes cut steps:
 
 - Every oscillator bench but the output block's moved from 5 to 6 ps steps. The known-answer test then reads the linear tank within 0.093 % in frequency at 2.8 GHz and 0.28 % in growth rate (within 0.1 % and 5 %), where 6.5 ps reads 0.109 %.
 - The KLU solver took 31 s where the default took 36 s on the same duty run.
