@@ -1,7 +1,7 @@
 PYTHON ?= python3
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all test tables window rtl gates sim check-gates layout crossings phase-sweep reset-in-run clean
+.PHONY: all test tables window model-curves rtl gates sim check-gates layout crossings phase-sweep reset-in-run datasheet datasheet-plots datasheet-tables seq-bench flow clean
 
 all: rtl tables layout
 
@@ -30,8 +30,27 @@ check-gates: build/rtl/rocco_seq_gates.v
 tables:
 	$(PYTHON) scripts/tables.py
 
-window: tables
-	$(PYTHON) -m model.window
+# MODEL
+# Outside CI: the phasor model at each corner on the netlists of the model
+# bench, one corner at a time. window prints the amplitude window of the plan;
+# model-curves writes build/model/pn_CORNER.csv and f_code_CORNER.csv.
+MODEL_CORNERS := tt slow fast
+
+window: layout
+	mkdir -p build/model
+	rm -f $(MODEL_CORNERS:%=build/model/window_%.md)
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim model/curves.toml window --corner $$corner || exit 1; \
+	done
+	cat $(MODEL_CORNERS:%=build/model/window_%.md)
+
+model-curves: layout
+	mkdir -p build/model
+	rm -f $(MODEL_CORNERS:%=build/model/pn_%.csv) $(MODEL_CORNERS:%=build/model/f_code_%.csv)
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim model/curves.toml curves --corner $$corner || exit 1; \
+	done 2>&1 | tee build/model/curves.txt
+	ls $(MODEL_CORNERS:%=build/model/pn_%.csv) $(MODEL_CORNERS:%=build/model/f_code_%.csv)
 
 test: rtl check-gates
 	$(PYTHON) -m pytest -q tests
@@ -59,6 +78,30 @@ phase-sweep: rtl
 reset-in-run: rtl
 	mkdir -p build/sweeps
 	signoff sim sweeps/rocco.toml reset --corner tt,slow,fast 2>&1 | tee build/sweeps/reset.txt
+
+# DATASHEET
+# Plots and tables of doc/datasheet.md from a sign-off run folder. RUN_NAME
+# names the run in the text, and the commit of the clone that holds RUN stands in without it.
+RUN ?= build/signoff/rocco
+PLOTS ?= trim,wake,phase_noise
+RUN_NAME ?=
+NAME_OPTION = $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
+
+datasheet: datasheet-plots datasheet-tables
+
+datasheet-plots:
+	$(PYTHON) -m scripts.datasheet_plots $(RUN) --model build/model --out doc --plots $(PLOTS) $(NAME_OPTION)
+
+datasheet-tables:
+	$(PYTHON) -m scripts.datasheet_tables $(RUN) --write doc/datasheet.md $(NAME_OPTION)
+
+# SEQUENCER
+# The testbench and the OpenROAD flow, as the seq and flow benches run them.
+seq-bench:
+	$(PYTHON) scripts/seq_bench.py
+
+flow:
+	$(PYTHON) scripts/flow_seq.py
 
 sim: rtl
 	signoff sim signoff/rocco.toml wake --corner tt

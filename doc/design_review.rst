@@ -31,7 +31,7 @@ The plan was reviewed before any design work, by reading and by hand calculation
      - The trim range has no corner margin. Code 0 falls under 2.50 GHz at slow and code 15 sits 2 MHz from 2.30 GHz at fast.
      - high
      - Code 0 at least 2.65 GHz and code 15 at most 2.16 GHz at typical with every parasitic included, LSB about 20 fF per side.
-     - ``trim`` bench at every corner, 16 codes, on the schematic. The extracted core and the passives-against-transistors crossing run are not built yet (``drawn_core``, ``crossing_run``).
+     - ``trim`` bench at every corner, 16 codes, on the extracted core and bank. ``make crossings`` runs the passives against the transistors outside CI (the crossing table in Runs outside CI).
    * - R5
      - In power-down, CLK32 keeps toggling the sequencer's flip-flops, 6 to 12 uA against 2 uA.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before any design work, by reading and by hand calculation
      - C1 from drain to source forms a common-mode Colpitts near 5.7 GHz against the source capacitance while the gates sit on the VG capacitor.
      - medium
      - Both gates reach the VG capacitor through one kit resistor of about 3 kohm at the pair.
-     - ``tank`` bench applies a common-mode kick to both codes and prints the common-mode decay at every corner. The same run on the extracted core is not built yet (``drawn_core``).
+     - ``tank`` bench applies a common-mode kick to both codes and prints the common-mode decay at every corner, on the extracted core and bank.
    * - R9
      - The CI time was asserted, not computed. A 1.2 us wake run could reach the 30-minute time-out.
      - medium
@@ -71,7 +71,7 @@ The plan was reviewed before any design work, by reading and by hand calculation
      - Gating CLK32 with the raw EN sends cut pulses to state flip-flops that are changing, when EN falls after the synchroniser has loaded ones or when STOP moves to OFF.
      - high
      - The gate stays open until the state is OFF and both synchroniser flip-flops are 0. That hold term is registered on the falling edge of the gated clock and set by RST_N.
-     - The sequencer's self-checking bench is not built yet (``logic_bench``). The ``wake`` and ``pd`` benches run the changed sequencer.
+     - Row ``logic_bench`` (``seq`` bench): every high pulse of the gated clock must start on a CLK32 rise and end on a CLK32 fall, except the pulse that EN's rise starts, on which only the first synchroniser stage may change. The bench found two more ways to cut a pulse (Design failures, "Cut clock pulses in the sequencer"), both mended in the RTL. The ``wake`` and ``pd`` benches run the changed sequencer.
    * - S3
      - The amplitude window holds only at 2.4 GHz. The inductor's fixed series resistance makes Rp follow the square of the frequency, so slow code 15 may not start and fast code 0 passes the voltage limit.
      - high

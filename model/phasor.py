@@ -9,7 +9,7 @@ the comments are that paper's.
 from dataclasses import dataclass, replace
 
 import numpy as np
-from scipy.optimize import brentq, minimize_scalar
+from scipy.optimize import brentq, minimize_scalar, root
 
 from model import level1
 
@@ -41,12 +41,14 @@ class Tank:
     c1: float               # drain to source, per side
     c2s: float              # source to ground, per side, before L2 is taken off
     cd: float               # drain to ground, per side, trim bank and parasitics
-    vddc: float
+    vddc: float             # drain DC level
     vg: float
     q: float = 10.0
     f_q: float = 2.4e9      # the inductors' series R is fixed at this frequency
-    r_gate: float = 0.0     # isolation resistor from the gate node to the VG capacitor
     temp: float = 27.0
+    vs: float = 0.0         # source DC level
+    g_drain: float = 0.0    # drain to ground per side besides L1 (bank and buffer loss)
+    gate_noise: object = None   # f -> V^2/Hz at the pair's common gate node
 
 
 # HARMONICS
@@ -106,20 +108,40 @@ def frequency(tank):
     return brentq(mismatch, low, 2 * np.pi * 20e9)
 
 
-def tank_resistance(tank, omega):
-    n = feedback(tank, omega)
+def tank_resistance(tank, omega, n=None):
+    n = feedback(tank, omega) if n is None else n
     r1 = inductor_rp(tank.l1, omega, tank)
     r2 = inductor_rp(tank.l2, omega, tank)
-    return 1 / (1 / r1 + n**2 / r2)                        # eq. 9
+    return 1 / (1 / r1 + tank.g_drain + abs(n) ** 2 / r2)  # eq. 9
+
+
+def inductor_admittance(inductance, omega, tank):
+    series = 2 * np.pi * tank.f_q * inductance / tank.q
+    return 1 / (series + 1j * omega * inductance)
+
+
+def drain_admittance(tank, omega):
+    """Drain node to ground per side: L1, the drain capacitance and the load."""
+    return inductor_admittance(tank.l1, omega, tank) + 1j * omega * tank.cd + tank.g_drain
+
+
+def source_admittance(tank, omega):
+    """Source node to ground per side: C2 and L2."""
+    return inductor_admittance(tank.l2, omega, tank) + 1j * omega * tank.c2s
 
 
 # DEVICE WAVEFORMS
 
 def waveforms(amplitude, n, device, tank):
-    """Drain current, gm and gds over a cycle for V_d = V_D - A cos(theta) (eqs. 3 to 6)."""
+    """Drain current, gm and gds over a cycle for V_d = V_D - A cos(theta) (eqs. 3 to 6).
+
+    A complex n puts the source swing out of phase with the drain's, as the
+    device's own current does at the source node (see loaded_solve).
+    """
     angle = theta()
-    vgs = tank.vg + n * amplitude * np.cos(angle)
-    vds = tank.vddc - (1 - n) * amplitude * np.cos(angle)
+    drive = amplitude * np.exp(1j * angle)
+    vgs = tank.vg - tank.vs + (n * drive).real
+    vds = tank.vddc - tank.vs - ((1 - n) * drive).real
     args = (device.vt, device.beta, device.lam)
     return {
         "theta": angle,
@@ -188,44 +210,100 @@ def loop_gain(device, tank, omega):
 
 # PHASE NOISE
 
-def phase_noise(amplitude, device, tank, omega, offset=1e6):
-    """Differential phase noise at the offset in dBc/Hz, eqs. 26 to 41. An estimate."""
-    n = feedback(tank, omega)
-    rp = tank_resistance(tank, omega)
+def band_sum(spectrum, weight=lambda k: 1.0):
+    """Sum over n = 1..H of |X[n-1] + X[n+1]|^2, each band weighted (eq. 31)."""
+    return sum(weight(k) * abs(coefficient(spectrum, k - 1) + coefficient(spectrum, k + 1)) ** 2
+               for k in range(1, HARMONICS + 1))
+
+
+def noise_terms(amplitude, device, tank, omega, offset, n=None):
+    """Drain current noise densities at the offset, A^2/Hz, eqs. 31 to 34.
+
+    The gate node is common to both devices, so its noise voltage reaches the
+    tank only through the odd harmonics of gm, in antiphase on the two sides.
+    Near DC it is converted like 1/f noise (eq. 32) and in the bands at
+    harmonics of the carrier like white noise (eq. 31), each at its own density.
+    """
+    n = feedback(tank, omega) if n is None else n
     wave = waveforms(amplitude, n, device, tank)
     kt = BOLTZMANN * (tank.temp + 273.15)
 
     g = wave["gm"] + wave["gds"] / device.gamma            # eq. 27
-    g_spec = fourier(g)
     g_max = float(np.max(g))
-    g_eff = sum(abs(coefficient(g_spec, k - 1) + coefficient(g_spec, k + 1)) ** 2
-                for k in range(1, HARMONICS + 1)) / g_max   # eq. 34
+    g_eff = band_sum(fourier(g)) / g_max if g_max > 0 else 0.0      # eq. 34
     thermal = 4 * kt * device.gamma * g_eff                  # eq. 31
 
     i_spec = fourier(wave["id"])
     i_max = float(np.max(wave["id"]))
-    i_eff = abs(coefficient(i_spec, -1) + coefficient(i_spec, 1)) ** 2 / (4 * i_max)
+    i_eff = abs(coefficient(i_spec, -1) + coefficient(i_spec, 1)) ** 2 / (4 * i_max) if i_max > 0 else 0.0
     flicker = i_eff * device.kf / offset**device.alpha      # eq. 32
 
-    # The gate node is common to both devices, so only odd harmonics of gm
-    # turn the isolation resistor's noise into a differential current.
-    gm_spec = fourier(wave["gm"])
-    odd = np.array([gm_spec[k] if k % 2 else 0 for k in range(len(gm_spec))])
-    gate = 4 * kt * tank.r_gate * sum(
-        abs(coefficient(odd, k - 1) + coefficient(odd, k + 1)) ** 2
-        for k in range(1, HARMONICS + 1))
+    gate = 0.0
+    if tank.gate_noise is not None:
+        gm_spec = fourier(wave["gm"])
+        odd = np.array([gm_spec[k] if k % 2 else 0 for k in range(len(gm_spec))])
+        f0 = omega / (2 * np.pi)
+        near = tank.gate_noise(offset) * abs(coefficient(odd, -1) + coefficient(odd, 1)) ** 2 / 4
+        bands = band_sum(odd, lambda k: tank.gate_noise(k * f0))
+        gate = near + bands
 
-    device_noise = thermal + flicker + gate                 # eq. 33
-    tank_noise = 4 * kt / rp
+    return {"thermal": thermal, "flicker": flicker, "gate": gate,
+            "tank": 4 * kt / tank_resistance(tank, omega, n), "n": n}
+
+
+def phase_noise(amplitude, device, tank, omega, offset=1e6, n=None):
+    """Differential phase noise at the offset in dBc/Hz, eqs. 35 to 41. An estimate."""
+    terms = noise_terms(amplitude, device, tank, omega, offset, n)
+    n = terms["n"]
+    rp = tank_resistance(tank, omega, n)
     # eq. 35 carries (1 - n)^2 on the whole device noise; eq. 39 as printed
-    # drops it on the flicker term, and we keep eq. 35's form.
-    current_noise = device_noise * (1 - n) ** 2 + tank_noise
+    # drops it on the flicker term, and we keep eq. 35's form. The gate
+    # noise is the same on both sides, so it counts twice against eq. 41's
+    # 3 dB for two independent halves.
+    device_noise = terms["thermal"] + terms["flicker"] + 2 * terms["gate"]
+    current_noise = device_noise * abs(1 - n) ** 2 + terms["tank"]
     q = rp / (omega * tank.l1)                               # eq. 37
     delta = 2 * np.pi * offset
     transfer = rp**2 * omega**2 / (4 * q**2 * delta**2)     # eq. 38
     pm = current_noise / 2 * transfer                        # eq. 39
     single_ended = 10 * np.log10(pm / (amplitude**2 / 2))   # eq. 40
     return float(single_ended - 3)                           # eq. 41
+
+
+# LOADED DIVIDER
+
+def loaded_residuals(x, device, tank):
+    """Fundamental KCL at the source and the drain of one side, in units of w C1.
+
+    The source node carries C1, C2, L2 and the device's own current, so its
+    swing n V_d follows from the device as well as the capacitors. With the
+    source's KCL met, the drain's reduces to Y_d + n Y_s = 0; for a divider
+    that the device does not load it gives eqs. 2 and 8.
+    """
+    amplitude, frequency_ghz, n_real, n_imag = x
+    omega = 2 * np.pi * frequency_ghz * 1e9
+    n = n_real + 1j * n_imag
+    wave = waveforms(amplitude, n, device, tank)
+    current = 2 * fourier(wave["id"])[1]                    # drain to source, phasor
+    drain = -amplitude
+    capacitor = 1j * omega * tank.c1
+    source_y = source_admittance(tank, omega)
+    source = n * (capacitor + source_y) - capacitor - current / drain
+    balance = drain_admittance(tank, omega) + n * source_y
+    scale = omega * tank.c1
+    return [source.real / scale, source.imag / scale, balance.real / scale, balance.imag / scale]
+
+
+def loaded_solve(device, tank, amplitude, frequency_hz, n):
+    """Amplitude, frequency and complex n from the paper's solution as the start."""
+    found = root(loaded_residuals, [amplitude, frequency_hz / 1e9, n, 0.0], args=(device, tank),
+                 method="hybr", options={"xtol": 1e-10})
+    amplitude, frequency_ghz, n_real, n_imag = found.x
+    residual = float(np.max(np.abs(loaded_residuals(found.x, device, tank))))
+    if not found.success or residual > 1e-6 or amplitude <= 0:
+        raise ValueError(f"loaded divider: no solution ({found.message}, residual {residual:.2g}, "
+                         f"amplitude {amplitude:.4g} V)")
+    return amplitude, frequency_ghz * 1e9, n_real + 1j * n_imag, residual
 
 
 # OPERATING POINT
@@ -242,25 +320,37 @@ class Solution:
     drain_peak: float
     source_min: float
     pn_1mhz: float
+    n_phase: float = 0.0            # degrees, source swing against the drain's
+    paper_amplitude: float = 0.0    # eqs. 8, 11 and 15 with the capacitive n
+    paper_f: float = 0.0            # eq. 2
 
     @property
     def amp_diff(self):
         return 2 * self.amplitude
 
+    @property
+    def n_complex(self):
+        return self.n * np.exp(1j * np.radians(self.n_phase))
 
-def solve(device, tank):
+
+def solve(device, tank, loaded=True):
     omega = frequency(tank)
     n = feedback(tank, omega)
-    rp = tank_resistance(tank, omega)
     gain = loop_gain(device, tank, omega)
     amplitude, residual = solve_amplitude(device, tank, omega)
+    paper = (amplitude, omega / (2 * np.pi))
+    if loaded and amplitude > 0.01:
+        amplitude, f, n, residual = loaded_solve(device, tank, amplitude, omega / (2 * np.pi), n)
+        omega = 2 * np.pi * f
+    rp = tank_resistance(tank, omega, n)
     wave = waveforms(amplitude, n, device, tank)
     power = 2 * tank.vddc * float(np.mean(wave["id"]))      # eq. 42
-    noise = phase_noise(amplitude, device, tank, omega)
+    noise = phase_noise(amplitude, device, tank, omega, n=n)
     return Solution(
-        f=omega / (2 * np.pi), n=n, rp=rp, loop_gain=gain, amplitude=amplitude,
+        f=omega / (2 * np.pi), n=float(abs(n)), rp=rp, loop_gain=gain, amplitude=amplitude,
         residual=residual, power=power, drain_peak=tank.vddc + amplitude,
-        source_min=-n * amplitude, pn_1mhz=noise)
+        source_min=tank.vs - abs(n) * amplitude, pn_1mhz=noise, n_phase=float(np.degrees(np.angle(n))),
+        paper_amplitude=paper[0], paper_f=paper[1])
 
 
 def with_caps(tank, scale):

@@ -33,16 +33,19 @@ module rocco_seq #(
     logic gated_clk;
 
     // CLOCK GATE
-    // The gate closes only once the synchroniser holds 0 and the state is OFF,
-    // so a short pulse after EN rises can reach the first synchroniser stage
-    // alone. The hold term changes on the falling edge, while the clock is low.
+    // The gate closes only once EN is low, the synchroniser holds 0 and the
+    // state is OFF, so a short pulse after EN rises can reach the first
+    // synchroniser stage alone. EN is sampled too, because a one-period EN
+    // pulse that rises in the half period before the gate closes would
+    // otherwise cut the gated clock when it falls. The hold term changes on
+    // the falling edge, while the clock is low.
     assign gated_clk = clk32 & (en | ~idle_hold);
 
     always_ff @(negedge gated_clk or negedge rst_n)
         if (!rst_n)
             idle_hold <= 1'b1;
         else
-            idle_hold <= (state == OFF) && !en_meta && !en_sync;
+            idle_hold <= (state == OFF) && !en && !en_meta && !en_sync;
 
     // EN SYNCHRONISER
     always_ff @(posedge gated_clk or negedge rst_n)
@@ -94,6 +97,11 @@ module rocco_seq #(
             default:
                 state_next = OFF;
         endcase
+
+        // The count rests at zero in OFF, so the pulse at EN's rise changes
+        // no flip-flop but the first synchroniser stage.
+        if (state_next == OFF)
+            count_next = 4'd0;
     end
 
     always_ff @(posedge gated_clk or negedge rst_n)

@@ -17,6 +17,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import sweep  # noqa: E402
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice"
 
@@ -31,10 +34,6 @@ PROBE_W = 10e-6
 PROBE_L = 0.2e-6
 NG = 4
 
-# Fit window: the core's gate swings VG +- nA, the drain 0.1 to 1.25 V
-FIT_VGS = (0.45, 1.05)
-FIT_VDS = (0.1, 1.25)
-
 
 def junctions(width, fingers):
     """Shared-diffusion estimate, 0.3 um diffusion length."""
@@ -45,16 +44,16 @@ def junctions(width, fingers):
 
 def deck(corner, length):
     c = CORNERS[corner]
-    probe = junctions(PROBE_W, NG)
+    probe = f"XM1 d g s b sg13_lv_nmos w={PROBE_W} l={length} ng={NG} {junctions(PROBE_W, NG)}"
+    id_elements = "\n".join(sweep.elements([probe]))
+    id_commands = "\n".join(sweep.commands("nmos_id.csv"))
     return f"""* sizing sweeps {corner}
 .lib cornerMOSlv.lib mos_{c['process']}
 .temp {c['temp']}
 .param vdd={c['vdd']}
 
 * ID SWEEP
-vg g 0 0
-vd d 0 0.6
-XM1 d g 0 0 sg13_lv_nmos w={PROBE_W} l={length} ng={NG} {probe}
+{id_elements}
 
 * FANOUT-OF-4 INVERTER
 vsup vdd 0 {{vdd}}
@@ -74,9 +73,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-dc vg 0 1.2 0.01 vd 0.05 1.25 0.05
-let id = -i(vd)
-wrdata nmos_id.csv v(g) v(d) id
+{id_commands}
 tran 1p 4n
 meas tran tphl trig v(mid) val={c['vdd']/2} rise=1 targ v(out) val={c['vdd']/2} fall=1
 meas tran tplh trig v(mid) val={c['vdd']/2} fall=1 targ v(out) val={c['vdd']/2} rise=1
@@ -108,22 +105,8 @@ def run(corner, length, out):
     return folder, delays
 
 
-def load_sweep(path):
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] < 4:
-        raise ValueError(f"{path}: unexpected sweep layout")
-    # wr_singlescale writes the scale once, then the three vectors
-    vgs, vds, current = data[:, 1], data[:, 2], data[:, 3]
-    return vgs, vds, current
-
-
 def fit_level1(vgs, vds, current, length):
-    from model.level1 import fit
-
-    mask = ((vgs >= FIT_VGS[0]) & (vgs <= FIT_VGS[1]) &
-            (vds >= FIT_VDS[0]) & (vds <= FIT_VDS[1]))
-    params = fit(vgs[mask], vds[mask], current[mask], PROBE_W / length)
-    return params
+    return sweep.fit(vgs, vds, current, PROBE_W / length, sweep.SIZING_WINDOW)
 
 
 def gmid(vgs, vds, current, vds_point):
@@ -143,11 +126,10 @@ def main():
     parser.add_argument("--length", type=float, default=PROBE_L)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "tables")
     args = parser.parse_args()
-    sys.path.insert(0, str(ROOT))
 
     for corner in args.corner or list(CORNERS):
         folder, delays = run(corner, args.length, args.out)
-        vgs, vds, current = load_sweep(folder / "nmos_id.csv")
+        vgs, vds, current = sweep.load(folder / "nmos_id.csv")
         params = fit_level1(vgs, vds, current, args.length)
         params.update(corner=corner, length=args.length, **delays)
         (folder / "level1.json").write_text(json.dumps(params, indent=1))

@@ -1,0 +1,3 @@
+* rocco_core, extracted
+.subckt rocco_core dp dn
+.ends

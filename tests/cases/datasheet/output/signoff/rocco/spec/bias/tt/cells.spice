@@ -1,0 +1,2 @@
+.subckt rocco_bias vg
+.ends

@@ -1,0 +1,6 @@
+include = "signoff/limits.toml"
+
+[[spec]]
+name = "runts"
+figure = "wake.runts"
+max = 0

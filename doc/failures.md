@@ -142,3 +142,14 @@ Single runs on the extracted core and bank, with other runs beside them: trim at
 - The wake run at slow then stopped in its measurement with "time is not increasing". At the CLK32 edge at 62.5 ns, which is off the 6 ps grid, ngspice wrote seven rows with one printed time. The measurement now keeps the last row at each time and still fails if time goes back.
 
 The whole of `.ci/run` on a clean clone at ee78491, with an empty HOME, then took 26.0 minutes: 1.7 minutes to install, build and test, 23.6 minutes for the benches of rocco.toml and 44 s for its planted fault, with rocco_core.toml and rocco_bank.toml beside it. The power run still started tenth and ended last (13.4 minutes from 10.1 minutes).
+
+## Cut clock pulses in the sequencer
+
+The sequencer's own testbench (`seq` bench, first run) read 1346 failed checks on the RTL that the wake bench had co-simulated until then. Two causes were found, and each fix alone left failures (982 and 364).
+
+- The hold term of the CLK32 gate did not look at EN. A one-period EN pulse that rises in the half period after the sequencer has returned to OFF lets the gate close at the falling edge with EN high and the first synchroniser stage still 0. When EN falls a period later the gated clock is cut, and the gate opens again into a runt that clocks the second stage, so CHARGE starts a cycle early on that runt. The hold term now also requires EN low.
+- The count kept its value in OFF after EN dropped early in CHARGE, KICK or SETTLE. The short pulse at the next rise of EN then decremented it, so a flip-flop other than the first synchroniser stage changed on a cut pulse. The count is now cleared whenever the next state is OFF.
+
+The gate netlist was regenerated (69 to 72 cells). After the change, the pd bench at fast read 1.148 uA (was 1.200 uA); the wake and power benches were run again as recorded in the README.
+
+In the stock flow, `write_sdc` drops `set_disable_inferred_clock_gating` between steps, so the gating check on EN (a hold slack of -13.7 ns) came back at later steps. The constraint is a false path from EN to the gate's enable pin instead, because EN rising while CLK32 is high is the accepted short pulse and EN never falls while the gate depends on it.
