@@ -16,7 +16,7 @@ The plan was reviewed before any design work, by reading and by hand calculation
      - A voltage-biased pair at a small overdrive and large n settles far above the planned amplitude. The drain peak reaches 1.45 to 1.73 V against the 1.32 V terminal limit, the sources and bank inner nodes are forward-biased, and the core takes about 4 mW. Lowering VG does not bring the amplitude down before oscillation stops.
      - high
      - Smaller n, larger overdrive and L1 = 6 nH, with the window checked by the phasor solver before sizing.
-     - ``tank`` bench at every corner, codes 0 and 15 (largest terminal pair voltage with drain-bulk, kick drain-gate, source and bank inner minima). ``power`` bench at typical. ``make window`` prints the solver's window per corner.
+     - ``tank`` bench at every corner, codes 0 and 15 (largest terminal pair voltage with drain-bulk, kick drain-gate, source and bank inner minima). ``power`` bench at typical. ``make window`` prints the solver's window per corner, and the ``model`` bench compares the solver's amplitude with a kicked tank on transistors at every corner (row ``model_amplitude``).
    * - R2
      - In power-down, both buffer inputs pulled to VSS make the cross-coupling inverters fight the main inverters, tens of uA at fast, 85 C.
      - high
@@ -76,7 +76,7 @@ The plan was reviewed before any design work, by reading and by hand calculation
      - The amplitude window holds only at 2.4 GHz. The inductor's fixed series resistance makes Rp follow the square of the frequency, so slow code 15 may not start and fast code 0 passes the voltage limit.
      - high
      - The window is solved at slow code 15 and fast code 0 with a loop gain of at least 1.2 at both, and the design point was moved.
-     - ``make window`` at both trim ends. ``tank`` and ``trim`` benches at every corner on the transistors.
+     - ``make window`` at both trim ends, on the extracted core with the model bench's own fits. ``tank`` and ``trim`` benches at every corner on the transistors.
    * - S4
      - Opening the footer at shutdown while the tank still swings can push the drains above 1.32 V, and the tank row covered only enable to settled.
      - medium

@@ -79,7 +79,7 @@ EN passes a two-flop synchroniser first. The clock gate ahead of the flip-flops 
 RELEASE reaches the full-rate clock gate through a synchroniser on the oscillator clock divided by 4 and two full-rate flip-flops, so the first CLK_OUT pulse comes a few nanoseconds after READY. The gate opens and closes only on whole periods. The first clean edge is the first CLK_OUT edge at full swing whose period is within 2 % of the final one.
 
 <!-- BEGIN wake: written by scripts/datasheet_tables.py -->
-Wake bench at code 8, sequencer co-simulated, extracted core and bank, CI run on a clean clone at commit ee78491. Times from EN rising.
+Wake bench at code 8, sequencer co-simulated, extracted core and bank, CI run on a clean clone at commit 4d551bb. Times from EN rising.
 
 | Corner | EN to READY | READY to first clean edge | EN to first clean edge | CLK_OUT frequency | narrowest pulse after READY |
 |---|---|---|---|---|---|
@@ -101,7 +101,7 @@ The bank adds capacitance in binary steps, so the frequency falls as the code ri
 ![Frequency against trim code](datasheet_trim.png)
 
 <!-- BEGIN trim: written by scripts/datasheet_tables.py -->
-Trim bench, extracted core and bank, CI run on a clean clone at commit ee78491. Frequencies in GHz.
+Trim bench, extracted core and bank, CI run on a clean clone at commit 4d551bb. Frequencies in GHz.
 
 | Code | tt | slow | fast |
 |---|---|---|---|
@@ -129,7 +129,7 @@ Trim bench, extracted core and bank, CI run on a clean clone at commit ee78491. 
 Min and max are the extremes over the three corners, with the corner (and mismatch sample) in parentheses, and typ is the figure at tt. A row judged at one corner only has its figure in the matching column. The margin is the distance from the worst figure to the limit, in the row's unit. The limits are those of the specification.
 
 <!-- BEGIN characteristics: written by scripts/datasheet_tables.py -->
-Figures from the CI run on a clean clone at commit ee78491. Where the source reads extracted, the blocks named there were simulated as extracted from their layouts and every other block as a schematic with estimated wire loads.
+Figures from the CI run on a clean clone at commit 4d551bb. Where the source reads extracted, the blocks named there were simulated as extracted from their layouts and every other block as a schematic with estimated wire loads.
 
 | Parameter | Condition | Min | Typ | Max | Limit | Margin | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -148,30 +148,27 @@ Figures from the CI run on a clean clone at commit ee78491. Where the source rea
 | Output block settling | quiet tank, first stages within 20 mV | 1.591 (fast) | 3.165 | 8.048 (slow) | at most 50 | 41.95 | ns | schematic |
 | Differential tank amplitude | peak, settled, worse of codes 0 and 15 | 667.6 (slow) | 991.1 | 991.1 (tt) | at least 400 | 267.6 | mV | extracted core and bank |
 | Largest terminal-pair voltage | every tank and bank device, enable to settled | 1.073 (slow) | 1.172 | 1.307 (fast) | at most 1.32 | 0.01326 | V | extracted core and bank |
-| Active power | VDD and VDDC, worse of codes 0 and 15 |  | 4.196 |  | at most 5 | 0.8036 | mW | extracted core and bank |
-| Power-down current | VDD and VDDC, EN low, CLK32 running |  |  | 1.2 (fast) | at most 2 | 0.8003 | uA | extracted core and bank |
+| Active power | VDD and VDDC, worse of codes 0 and 15 |  | 4.197 |  | at most 5 | 0.8033 | mW | extracted core and bank |
+| Power-down current | VDD and VDDC, EN low, CLK32 running |  |  | 1.148 (fast) | at most 2 | 0.8524 | uA | extracted core and bank |
+| Phase noise at 1 MHz offset (estimate) | worse code, phasor model | -112.1 (tt) | -112.1 | -105.7 (fast) | at most -105 | 0.7 | dBc/Hz | model |
+| Phase noise at 1 MHz offset (estimate, stretch) | phasor model |  | -112.1 |  | at most -115 | -2.9 | dBc/Hz | model |
+| Model amplitude against transistors | magnitude of the difference | 7.31 (tt) | 7.31 | 10.1 (fast) | at most 15 | 4.9 | % | model |
+| Sequencer bench failures | self-checking bench with reset test |  | 0 |  | at most 0 | 0 |  | RTL in Icarus |
+| Sequencer routing and DRC violations | stock OpenROAD flow |  | 0 |  | at most 0 | 0 |  | routed sequencer |
+| Sequencer setup slack | slow and fast Liberty, 5 % derate |  | 8.253 |  | at least 0 | 8.253 | ns | routed sequencer |
+| Sequencer hold slack | slow and fast Liberty, 5 % derate |  | 0.1532 |  | at least 0 | 0.1532 | ns | routed sequencer |
 | Drain capacitance balance | DP against DN at 2.4 GHz, drawn core | 0.05464 (slow) | 0.0567 | 0.06199 (fast) | at most 1 | 0.938 | % | extracted core |
 | Trim bank DNL | 2.4 GHz, 20 mismatch samples at tt, drawn bank | 0.03166 (tt, sample 12) | 0.04324 | 0.05761 (tt, sample 5) | at most 0.5 | 0.4424 | LSB | extracted bank |
 
-Smallest margins as a share of the limit, over rows with a non-zero limit: terminal_voltage (1.0 %), trim_high (1.3 %), function_typ (1.5 %), trim_low (2.1 %).
+Smallest margins as a share of the limit, over rows with a non-zero limit: phase_noise (0.7 %), terminal_voltage (1.0 %), trim_high (1.3 %), function_typ (1.5 %).
 
-Sign-off verdicts of these run folders: rocco OPEN, rocco_core PASS, rocco_bank PASS.
-
-Rows not measured in this run:
-
-- Phase noise at 1 MHz offset (estimate), row phase_noise, at most -105 dBc/Hz
-- Phase noise at 1 MHz offset (estimate, stretch), row phase_noise_typ, at most -115 dBc/Hz
-- Model amplitude against transistors, row model_amplitude, at most 15 %
-- Sequencer bench failures, row logic_bench, at most 0
-- Sequencer routing and DRC violations, row flow_violations, at most 0
-- Sequencer setup slack, row flow_setup, at least 0 ns
-- Sequencer hold slack, row flow_hold, at least 0 ns
+Sign-off verdicts of these run folders: rocco PASS, rocco_core PASS, rocco_bank PASS.
 <!-- END characteristics -->
 
 ### Tank
 
 <!-- BEGIN tank: written by scripts/datasheet_tables.py -->
-Tank bench, extracted core and bank, CI run on a clean clone at commit ee78491. Settled differential amplitude (peak), highest drain voltage and lowest source voltage.
+Tank bench, extracted core and bank, CI run on a clean clone at commit 4d551bb. Settled differential amplitude (peak), highest drain voltage and lowest source voltage.
 
 | Corner | amplitude, code 0 | amplitude, code 15 | drain peak, code 0 | drain peak, code 15 | source minimum |
 |---|---|---|---|---|---|
@@ -185,18 +182,30 @@ The terminal-voltage row also counts the gate, bulk and inner-node pairs of ever
 ### Supply
 
 <!-- BEGIN supply: written by scripts/datasheet_tables.py -->
-Power bench at tt and power-down bench at fast, extracted core and bank, CI run on a clean clone at commit ee78491.
+Power bench at tt and power-down bench at fast, extracted core and bank, CI run on a clean clone at commit 4d551bb.
 
 | Condition | VDD and VDDC | part |
 |---|---|---|
-| running, tt, code 0 | 4.196 mW | sequencer 16 uW |
-| running, tt, code 15 | 4.000 mW | sequencer 16 uW |
-| power-down, fast, 85 C | 1.200 uA | VDD 1.034 uA, VDDC 0.165 uA |
+| running, tt, code 0 | 4.197 mW | sequencer 17 uW |
+| running, tt, code 15 | 4.001 mW | sequencer 17 uW |
+| power-down, fast, 85 C | 1.148 uA | VDD 0.982 uA, VDDC 0.165 uA |
 <!-- END supply -->
 
 ## Phase noise
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient, so every phase-noise figure of this macro is an estimate from the phasor model of the voltage-biased core, with thermal and 1/f noise modulated over the cycle. The model bench that makes this estimate at each corner from the operating points of the extracted core is not built yet. No phase-noise figure is given here, and the limit of -105 dBc/Hz at 1 MHz (and the stretch goal of -115 dBc/Hz at tt) is not yet shown to be met.
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so every phase-noise figure of this macro is an estimate from the phasor model of the voltage-biased core. The model bench fits the pair's level-1 parameters, its thermal noise factor and its 1/f coefficients to ngspice runs at each corner, measures the tank's capacitance and loss on the extracted core by an AC run, takes the gate node's noise from a `.noise` run of the real bias, and solves the amplitude and the phase noise at codes 0 and 15. The same bench runs a short kicked tank on transistors and compares the amplitudes (model amplitude row above).
+
+| Corner | code 0 | code 15 | loop gain, code 0 / 15 | model amplitude, code 0 / 15 | transistor amplitude, code 0 / 15 |
+|---|---|---|---|---|---|
+| tt | -112.1 dBc/Hz | -114.2 dBc/Hz | 1.85 / 1.73 | 1086 / 951 mV | 1172 / 995 mV |
+| slow | -111.7 dBc/Hz | -110.1 dBc/Hz | 1.68 / 1.34 | 1038 / 745 mV | 1086 / 681 mV |
+| fast | -105.7 dBc/Hz | -108.5 dBc/Hz | 1.67 / 1.90 | 891 / 900 mV | 991 / 999 mV |
+
+The figures are estimates at 1 MHz offset from the model bench in the CI run at commit 4d551bb (extracted core and bank, the other blocks as schematics). The worst corner, fast at code 0, meets the -105 dBc/Hz limit by 0.7 dB, and the stretch goal of -115 dBc/Hz at tt is missed by 2.9 dB. At 1 MHz the pair's 1/f noise is as large as its thermal noise (its 1/f corner is about 21 MHz at every corner), and at fast the noise of the gate node, which the bias block's replica and filter resistor set, adds about as much again.
+
+![Phase noise against offset](datasheet_phase_noise.png)
+
+The curves are drawn from `make model-curves`, which runs the same model code at each corner outside CI, at the working tree that became commit 4d551bb.
 
 ## Layout
 
@@ -215,8 +224,8 @@ The sizes are the bounding boxes of the GDS built at commit ee78491.
 
 - At ss, 85 C, VDD 1.08 V and VDDC 0.55 V with the passives at wcs, a crossing outside the three corners, code 15 does not sustain oscillation, while code 0 settles. This case is open, and the attempts to mend it are recorded in Design failures ("No oscillation at slow, hot and low supply"). The other four crossings meet every row that was run there (Runs outside CI, "Crossings of the ranges"). At ss, 0 C with VDD 1.32 V and VDDC 0.65 V, the drain peak reads 1.319 V against the 1.32 V limit.
 - The crossing runs were made at commit 765bf1d, before the last changes to the integration step, the trim bench and the output driver, and were not repeated since.
-- Phase noise is not yet estimated (see Phase noise), and the comparison of the model's amplitude with the transistors is not built.
-- The sequencer's own self-checking bench and its run through the PDK's OpenROAD flow are not built, so its setup and hold slack are not signed off. The sequencer runs as RTL co-simulated in Icarus in the wake bench and as PDK standard cells in the power and power-down benches.
+- Phase noise is an estimate from the phasor model (see Phase noise), with 0.7 dB of margin at fast.
+- An EN pulse shorter than one CLK32 period can still cut the gated CLK32 inside the sequencer. A flip-flop of the MCU on CLK32 cannot make one, and the sequencer's testbench does not drive one.
 - The inductors are ideal inductors with a series resistance for Q = 10. A drawn inductor's own capacitance and its coupling to the core will move the band.
 - Duty cycle and wake-up figures come from noiseless transients. Device noise is present only in the phase-noise estimate.
 

@@ -150,6 +150,21 @@ The sequencer's own testbench (`seq` bench, first run) read 1346 failed checks o
 - The hold term of the CLK32 gate did not look at EN. A one-period EN pulse that rises in the half period after the sequencer has returned to OFF lets the gate close at the falling edge with EN high and the first synchroniser stage still 0. When EN falls a period later the gated clock is cut, and the gate opens again into a runt that clocks the second stage, so CHARGE starts a cycle early on that runt. The hold term now also requires EN low.
 - The count kept its value in OFF after EN dropped early in CHARGE, KICK or SETTLE. The short pulse at the next rise of EN then decremented it, so a flip-flop other than the first synchroniser stage changed on a cut pulse. The count is now cleared whenever the next state is OFF.
 
-The gate netlist was regenerated (69 to 72 cells). After the change, the pd bench at fast read 1.148 uA (was 1.200 uA); the wake and power benches were run again as recorded in the README.
+The gate netlist was regenerated (69 to 72 cells). In the CI run at 4d551bb the pd bench at fast read 1.148 uA (1.200 uA at ee78491), and the wake and power figures did not move (588.6 ns and 4.197 mW at tt).
 
 In the stock flow, `write_sdc` drops `set_disable_inferred_clock_gating` between steps, so the gating check on EN (a hold slack of -13.7 ns) came back at later steps. The constraint is a false path from EN to the gate's enable pin instead, because EN rising while CLK32 is high is the accepted short pulse and EN never falls while the gate depends on it.
+
+## Model amplitude with the paper's divider
+
+The first model bench solved eqs. 8, 11 and 15 as written, with the level-1 fit taken with the source at ground and n from the capacitors alone (eq. 1). Against the kicked tank on transistors at the same corner (extracted core and bank) it read 11.6 % at tt, 28.3 % at slow and 12.6 % at fast, where slow code 15 gave 875 mV against 682 mV, and the frequency came out 1.2 to 3 % low. In the transistor run n is 0.248 and 0.262 at tt (codes 0 and 15), against 0.284 and 0.311 in the model. The paper takes the source impedance of C2 as far below that of the device, but here the admittance of C2 less L2 is 17 to 25 mS against about 15 mS looking into the source, so the device loads its own divider.
+
+1. n taken from the fundamental KCL at the source node with the device current in it, so n is complex: n and the frequency now agreed, but the amplitude error grew to about 20 % at tt and 30 % at fast, and slow code 15 found no oscillation.
+2. The same, with the level-1 fit taken in the core's own terminal set-up (gate at VG, source and drain swept, bulk at ground), so the fit holds the body effect of the source swinging about ground: 7.3, 9.3 and 10.1 % at tt, slow and fast, which meets the row.
+
+The bench still prints the eqs. 8, 11 and 15 amplitude in its log beside the loaded solve.
+
+## Model bench traps
+
+- With the configuration's KLU option in the header, `.noise` gave no noise vectors and no error. The noise deck sets `.options sparse` after the header.
+- At slow, code 15, gmin and source stepping failed and ngspice fell back to a transient operating point. Every later deck of the bench starts from the code-0 solution as `.nodeset`.
+- pytest's `approx` has an absolute tolerance of 1e-12 by default, so checks on noise densities near 1e-22 passed whatever the value. A wrong closed form for the thermal term passed this way. Every check on a small quantity now sets `abs=0`.
