@@ -53,4 +53,4 @@ The first sweeps are not counted. One stepped in eighths of a tank period and st
 | slow | 49.04 % | 0 | 0 | 4 | 604.9 ns |
 | fast | 49.92 % | 0 | 0 | 3 | 604.8 ns |
 
-The first run of this bench, on the schematic before the clock gate was mended, gave 42.0 % at slow for the last pulse after the reset (Design failures, "Short last pulse when the gate closes at slow"). The runs above are on the mended circuit. The table is from `make reset-in-run` at commit bbfc4e7 (5 ps steps), after the first three stages of the CLK_OUT driver were doubled in width, and took 47 minutes of wall time beside the phase sweep. At commit 8fe6e31, before that change, the narrowest pulses were 49.53, 48.53 and 49.92 % at tt, slow and fast.
+The first run of this bench, on the schematic before the clock gate was mended, gave 42.0 % at slow for the last pulse after the reset (Design failures, "Short last pulse when the gate closes at slow"). The runs above are on the mended circuit. The table is from `make reset-in-run` at commit f1a4c2e (5 ps steps), with the sequencer's clock gate mended (Design failures, "Cut clock pulses in the sequencer"), and took 40 minutes of wall time with nothing else running. The run at bbfc4e7, before that change and after the first three stages of the CLK_OUT driver were doubled in width, gave the same figures. At commit 8fe6e31, before that change, the narrowest pulses were 49.53, 48.53 and 49.92 % at tt, slow and fast.
