@@ -87,7 +87,8 @@ def macro(name, cell, ports=""):
     """The analog level on the benches' supplies and control buffers (as the trim bench).
 
     EN_A is high and FASTCHG, KICK and RELEASE low, the state at the end of
-    CHARGE, so an operating point holds the bias settled.
+    CHARGE, so an operating point holds the bias settled. With RELEASE low the
+    gate holds CLK_OUT low, so its wire alone stands for the clock root's load.
     """
     extra = f"{ports} " if ports else ""
     return [f".subckt {name} {extra}vdd_src vddc_src t0 t1 t2 t3",
