@@ -1,5 +1,6 @@
 """Phasor model against the transistors at one corner, run by signoff as the model bench."""
 
+import math
 import sys
 import time as clock
 
@@ -7,7 +8,9 @@ from measure.waveform import MeasureError
 from model import characterise, measure, netlist, phasor
 from model.spice import SimulationError
 
-ESTIMATE = "phase noise figures are estimates from the phasor model, not from a periodic noise analysis"
+ESTIMATE = ("phase noise figures are estimates from the phasor model and from the quasi-static gate term, "
+            "not from a periodic noise analysis")
+OFFSET = 1e6
 
 
 def figure(name, value, digits=4):
@@ -24,6 +27,9 @@ def report_corner(corner):
                f"alpha {noise['alpha']:.3f}, 1/f corner {noise['corner'] / 1e6:.1f} MHz")
     for name in ("gamma", "kf", "alpha"):
         figure(f"noise_{name}", noise[name])
+    density = corner.gate_noise(OFFSET)
+    setup.note(f"gate node noise with the real bias: {1e9 * density ** 0.5:.2f} nV/rtHz at {OFFSET / 1e6:g} MHz")
+    figure("gate_noise_nv_rthz", 1e9 * density**0.5)
     figure("op_vg_v", op["vg"])
     figure("op_vd_v", op["vd"])
     figure("op_vs_v", op["vs"])
@@ -53,6 +59,18 @@ def report_code(corner, code):
     figure(f"pn_code{code}_dbc", s.pn_1mhz)
 
 
+def gate_noise_estimates(corner, code, pushing):
+    """Phasor total, its gate term, the quasi-static gate term and the total with
+    that term in place of the phasor's, all in dBc/Hz at the offset; estimates."""
+    s = corner.solutions[code]
+    terms = phasor.phase_noise_terms(s.amplitude, corner.devices[code], corner.tanks[code],
+                                     2 * math.pi * s.f, OFFSET, s.n_complex)
+    quasi_static = phasor.quasi_static_noise(pushing, corner.gate_noise(OFFSET), OFFSET)
+    others = [value for name, value in terms.items() if name != "gate"]
+    return {"phasor": phasor.power_sum(terms.values()), "phasor_gate": terms["gate"],
+            "quasi_static_gate": quasi_static, "with_quasi_static": phasor.power_sum(others + [quasi_static])}
+
+
 def main():
     started = clock.monotonic()
     setup = characterise.from_environment()
@@ -66,14 +84,13 @@ def main():
         report_code(corner, code)
         model_amplitude[code] = solution.amp_diff
 
-    pn, pn_code = measure.worst_noise({code: corner.solutions[code].pn_1mhz for code in characterise.CODES})
-    setup.note(f"worst phase noise at code {pn_code}")
-    figure("pn_1mhz_dbc", pn)
-
+    # TRANSISTOR TANK
     transistor = {}
+    records = {}
     for code in characterise.CODES:
         swing = characterise.transistor_amplitude(setup, corner.op, code)
         transistor[code] = swing["amplitude"]
+        records[code] = swing["record"]
         figure(f"tran_amp_diff_code{code}_mv", 1e3 * transistor[code])
         figure(f"tran_f_code{code}_ghz", swing["frequency"] / 1e9, 5)
 
@@ -82,6 +99,26 @@ def main():
         figure(f"amp_err_code{each}_pct", value, 3)
     setup.note(f"largest amplitude error at code {code}")
     figure("amp_err_pct", error, 3)
+
+    # GATE NODE NOISE
+    noise, sources = {}, {}
+    for code in characterise.CODES:
+        pushing = characterise.transistor_pushing(setup, corner.op, code, records[code])["pushing"]
+        found = gate_noise_estimates(corner, code, pushing)
+        value, source = measure.worse(found["phasor"], found["with_quasi_static"])
+        noise[code], sources[code] = value, source
+        setup.note(f"code {code}: phase noise at {OFFSET / 1e6:g} MHz, estimates: phasor gate term "
+                   f"{found['phasor_gate']:.1f}, quasi-static gate term {found['quasi_static_gate']:.1f} dBc/Hz; "
+                   f"total {found['phasor']:.1f} from the phasor model, {found['with_quasi_static']:.1f} "
+                   f"with the quasi-static gate term; the {source} sets it")
+        figure(f"kv_common_code{code}_mhz_v", pushing / 1e6)
+        figure(f"pn_gate_phasor_code{code}_dbc", found["phasor_gate"])
+        figure(f"pn_gate_qs_code{code}_dbc", found["quasi_static_gate"])
+        figure(f"pn_qs_code{code}_dbc", found["with_quasi_static"])
+
+    pn, pn_code = measure.worst_noise(noise)
+    setup.note(f"worst phase noise (estimate) at code {pn_code}, set by the {sources[pn_code]}")
+    figure("pn_1mhz_dbc", pn)
     print(f"model bench at {setup.corner}: {clock.monotonic() - started:.0f} s of wall time", flush=True)
     return 0
 

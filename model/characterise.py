@@ -2,6 +2,7 @@
 
 import os
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -23,9 +24,19 @@ DRIVE = 0.5                               # each side of a differential AC drive
 # Transistor tank: trapezoidal at a fixed 6 ps step, the oscillator benches'
 # settings that the known-answer LC tank checks.
 TRAN_STEP = 6e-12
-TRAN_RECORDS = (12e-9, 32e-9, 64e-9)      # longer records only while the swing still moves
+TRAN_RECORDS = (12e-9, 20e-9, 32e-9, 64e-9)   # longer records only while the swing still moves
 SETTLED = 0.003                           # relative change of the swing over the last 10 cycles
 KICK_CHARGE = 0.35e-12                    # differential charge into the drains, as the trim bench
+
+# Frequency pushing. 50 nA into the gate node moves it by about 5.6 mV at tt,
+# through the VG filter resistor, the replica and the gate resistor, and the
+# two runs then differ by 1 to 1.5 MHz. The 6 ps step reads every frequency
+# about 0.08 % low at 2.6 GHz, which scales both runs alike and drops out of the
+# difference. At tt, code 0, a 3 ps step and twice the current each gave the
+# same pushing within 0.2 %.
+GATE = "xa.xdut.xcore.gate"
+PUSH_CURRENT = 50e-9
+PUSH_SETTLED = 0.02                       # change of the pushing between the halves of the last 10 cycles
 
 
 @dataclass
@@ -409,9 +420,11 @@ def solve(corner, code, passes=10):
 
 # TRANSISTOR TANK
 
-def transistor_swing(setup, op, code, record):
+def transistor_swing(setup, op, code, record, gate_current=0.0, name=None):
     """Settled differential swing of the macro at one code, from its operating point
-    and a differential charge into the drains."""
+    and a differential charge into the drains, with the gate node's voltage in that
+    operating point. A current into the gate node moves the pair's bias."""
+    name = name or f"model_tran_c{code}"
     charge_current = KICK_CHARGE / 50e-12
     lines = head(setup, f"transistor tank at code {code}") + macro("model_macro", "rocco_analog") + supplies()
     lines += [f"xa vdd_src vddc_src {trims(code)} model_macro"] + nodesets(op)
@@ -419,12 +432,18 @@ def transistor_swing(setup, op, code, record):
               f"istep xa.xdut.dn xa.xdut.dp pwl(0 0 0.5n 0 0.51n {charge_current:.6g} "
               f"0.55n {charge_current:.6g} 0.56n 0)",
               "bdiff diff 0 v=v(xa.xdut.dp)-v(xa.xdut.dn)", ""]
+    if gate_current:
+        lines += ["* GATE OFFSET", f"ipush 0 {GATE} dc {gate_current:.6g}", ""]
     step = f"{TRAN_STEP * 1e12:g}p"
-    commands = ["save diff", f"tran {step} {record * 1e9:g}n 0 {step}",
-                f"wrdata model_tran_c{code}.txt v(diff)"]
-    spice.run(setup.folder, f"model_tran_c{code}", "\n".join(lines + control(commands)))
-    time, data = waveform.load(setup.folder / f"model_tran_c{code}.txt", ["diff"])
-    return measure.settled_swing(time, data["diff"])
+    commands = [f"save diff {GATE}", f"tran {step} {record * 1e9:g}n 0 {step}",
+                f"let op_gate = v({GATE})[0]", 'echo "op_gate = $&op_gate"',
+                f"wrdata {name}.txt v(diff)"]
+    found = spice.run(setup.folder, name, "\n".join(lines + control(commands)))
+    (gate,) = spice.need(found, ["op_gate"], f"transistor tank at code {code}")
+    time, data = waveform.load(setup.folder / f"{name}.txt", ["diff"])
+    swing = measure.settled_swing(time, data["diff"])
+    swing.update(gate=gate, record=record)
+    return swing
 
 
 def transistor_amplitude(setup, op, code):
@@ -440,3 +459,32 @@ def transistor_amplitude(setup, op, code):
             return swing
     raise MeasureError(f"code {code}: the transistor swing still moves by {100 * swing['change']:.2f} % "
                        f"after {TRAN_RECORDS[-1] * 1e9:g} ns")
+
+
+def transistor_pushing(setup, op, code, record):
+    """Frequency pushing by the common gate node at one code: the transistor tank
+    again with the gate node moved down and up, the two runs side by side.
+
+    Each pair of runs starts at the record that settled the plain run and goes
+    to the next while the pushing still drifts.
+    """
+    records = [r for r in TRAN_RECORDS if r >= record]
+    if not records:
+        raise MeasureError(f"code {code}: record {record * 1e9:g} ns is past the longest")
+    for length in records:
+        started = clock.monotonic()
+        with ThreadPoolExecutor(2) as pool:
+            low, high = pool.map(
+                lambda sign: transistor_swing(setup, op, code, length, sign * PUSH_CURRENT,
+                                              f"model_push_c{code}_{'up' if sign > 0 else 'down'}"),
+                (-1, 1))
+        found = measure.pushing(low, high)
+        setup.note(f"code {code}: gate node {low['gate']:.5f} and {high['gate']:.5f} V, "
+                   f"{low['frequency'] / 1e9:.6f} and {high['frequency'] / 1e9:.6f} GHz over a "
+                   f"{length * 1e9:g} ns record, {clock.monotonic() - started:.0f} s; pushing drift "
+                   f"{100 * found['drift']:.2f} %")
+        if found["drift"] < PUSH_SETTLED:
+            found.update(low=low, high=high)
+            return found
+    raise MeasureError(f"code {code}: the pushing still drifts by {100 * found['drift']:.2f} % "
+                       f"after {records[-1] * 1e9:g} ns")

@@ -90,8 +90,9 @@ def fundamental(time, value, frequency):
 
 
 def settled_swing(time, value, cycles=10):
-    """Fundamental amplitude and frequency of the last `cycles` whole periods, and
-    the relative change of that amplitude from the `cycles` periods before them."""
+    """Fundamental amplitude and frequency of the last `cycles` whole periods, the
+    relative change of that amplitude from the `cycles` periods before them, and
+    the frequencies of the two halves of the last `cycles` periods."""
     time = np.asarray(time, float)
     value = np.asarray(value, float)
     if len(time) != len(value) or len(time) < 3:
@@ -109,8 +110,10 @@ def settled_swing(time, value, cycles=10):
                          cycles / (early[-1] - early[0]))
     if amplitude <= 0:
         raise MeasureError("swing: no oscillation")
+    half = cycles // 2
     return {"amplitude": amplitude, "frequency": float(frequency),
-            "change": float(abs(amplitude - before) / amplitude)}
+            "change": float(abs(amplitude - before) / amplitude),
+            "halves": (half / (late[half] - late[0]), (cycles - half) / (late[-1] - late[half]))}
 
 
 def worst_error(model, transistor):
@@ -135,3 +138,44 @@ def worst_noise(noise):
             raise MeasureError(f"code {code}: phase noise {value}")
     code = max(noise, key=lambda c: noise[c])
     return noise[code], code
+
+
+# FREQUENCY PUSHING
+
+def pushing(low, high):
+    """Frequency pushing in Hz/V between two settled runs, each a dict of its gate
+    voltage ("gate"), the frequency of its last periods ("frequency") and of
+    their two halves ("halves").
+
+    The drift is the change of the pushing from the first half of those periods
+    to the second, as a share of it; it shows a pair of runs not yet settled.
+    """
+    values = []
+    for run in (low, high):
+        for name in ("gate", "frequency", "halves"):
+            if name not in run:
+                raise MeasureError(f"pushing: no {name} in a run")
+        values += [run["gate"], run["frequency"], *run["halves"]]
+    if len(values) != 8 or not all(np.isfinite(v) for v in values):
+        raise MeasureError(f"pushing: missing or non-finite value in {values}")
+    if min(low["frequency"], high["frequency"], *low["halves"], *high["halves"]) <= 0:
+        raise MeasureError("pushing: a frequency is not positive")
+    step = high["gate"] - low["gate"]
+    if abs(step) < 1e-3:
+        raise MeasureError(f"pushing: the gate moved by {1e3 * step:.3f} mV, at least 1 mV needed")
+    value = (high["frequency"] - low["frequency"]) / step
+    if value == 0:
+        raise MeasureError("pushing: the two runs read the same frequency")
+    first, second = ((h - l) / step for l, h in zip(low["halves"], high["halves"]))
+    return {"pushing": float(value), "drift": float(abs(second - first) / abs(value)), "step": float(step)}
+
+
+def worse(phasor_total, quasi_static_total):
+    """The higher phase noise and what set it: the phasor model's own total, or that
+    total with its gate term replaced by the quasi-static one."""
+    for value in (phasor_total, quasi_static_total):
+        if not np.isfinite(value):
+            raise MeasureError(f"phase noise {value}")
+    if quasi_static_total > phasor_total:
+        return quasi_static_total, "quasi-static gate term"
+    return phasor_total, "phasor model"

@@ -251,8 +251,9 @@ def noise_terms(amplitude, device, tank, omega, offset, n=None):
             "tank": 4 * kt / tank_resistance(tank, omega, n), "n": n}
 
 
-def phase_noise(amplitude, device, tank, omega, offset=1e6, n=None):
-    """Differential phase noise at the offset in dBc/Hz, eqs. 35 to 41. An estimate."""
+def phase_noise_terms(amplitude, device, tank, omega, offset=1e6, n=None):
+    """Each noise source's share of the differential phase noise at the offset,
+    dBc/Hz, eqs. 35 to 41. Estimates; power_sum of the four gives phase_noise."""
     terms = noise_terms(amplitude, device, tank, omega, offset, n)
     n = terms["n"]
     rp = tank_resistance(tank, omega, n)
@@ -260,14 +261,49 @@ def phase_noise(amplitude, device, tank, omega, offset=1e6, n=None):
     # drops it on the flicker term, and we keep eq. 35's form. The gate
     # noise is the same on both sides, so it counts twice against eq. 41's
     # 3 dB for two independent halves.
-    device_noise = terms["thermal"] + terms["flicker"] + 2 * terms["gate"]
-    current_noise = device_noise * abs(1 - n) ** 2 + terms["tank"]
+    current_noise = {
+        "thermal": terms["thermal"] * abs(1 - n) ** 2,
+        "flicker": terms["flicker"] * abs(1 - n) ** 2,
+        "gate": 2 * terms["gate"] * abs(1 - n) ** 2,
+        "tank": terms["tank"],
+    }
     q = rp / (omega * tank.l1)                               # eq. 37
     delta = 2 * np.pi * offset
     transfer = rp**2 * omega**2 / (4 * q**2 * delta**2)     # eq. 38
-    pm = current_noise / 2 * transfer                        # eq. 39
-    single_ended = 10 * np.log10(pm / (amplitude**2 / 2))   # eq. 40
-    return float(single_ended - 3)                           # eq. 41
+    shares = {}
+    for name, density in current_noise.items():
+        pm = density / 2 * transfer                          # eq. 39
+        shares[name] = 10 * np.log10(pm / (amplitude**2 / 2)) - 3 if pm > 0 else -np.inf   # eqs. 40, 41
+    return shares
+
+
+def phase_noise(amplitude, device, tank, omega, offset=1e6, n=None):
+    """Differential phase noise at the offset in dBc/Hz, eqs. 35 to 41. An estimate."""
+    return power_sum(phase_noise_terms(amplitude, device, tank, omega, offset, n).values())
+
+
+def power_sum(levels):
+    """dB sum of uncorrelated contributions given in dB."""
+    levels = [float(x) for x in levels]
+    if not levels or any(np.isnan(x) or x == np.inf for x in levels):
+        raise ValueError(f"phase noise contributions {levels}")
+    top = max(levels)
+    if top == -np.inf:
+        raise ValueError("phase noise: every contribution is zero")
+    return float(top + 10 * np.log10(sum(10 ** ((x - top) / 10) for x in levels)))
+
+
+def quasi_static_noise(pushing, density, offset):
+    """Phase noise in dBc/Hz of a slow voltage noise (one-sided density, V^2/Hz) on a
+    node that pushes the frequency by `pushing` Hz/V, by narrow-band FM:
+    L = Kv^2 Sv / (2 fm^2). An estimate, valid while fm is far inside the tank's bandwidth."""
+    values = (pushing, density, offset)
+    if not all(np.isfinite(v) for v in values):
+        raise ValueError(f"quasi-static noise: non-finite input {values}")
+    if pushing == 0 or density <= 0 or offset <= 0:
+        raise ValueError(f"quasi-static noise: pushing {pushing} Hz/V, density {density} V^2/Hz, "
+                         f"offset {offset} Hz")
+    return float(10 * np.log10(pushing**2 * density / (2 * offset**2)))
 
 
 # LOADED DIVIDER

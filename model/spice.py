@@ -2,8 +2,8 @@
 
 import os
 import re
-import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -16,11 +16,22 @@ class SimulationError(Exception):
 
 
 def prepare(folder):
+    """The run folder with the kit's .spiceinit in it.
+
+    Runs side by side share a folder, so the file is written under another name
+    and renamed into place. A plain copy truncates it first, and an ngspice that
+    starts in that moment loads no OSDI models.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not SPICEINIT.is_file():
         raise SimulationError(f"{SPICEINIT} is missing: the kit's OSDI models can't load")
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    target = folder / ".spiceinit"
+    text = SPICEINIT.read_bytes()
+    if not target.is_file() or target.read_bytes() != text:
+        staged = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        staged.write_bytes(text)
+        os.replace(staged, target)
     return folder
 
 

@@ -1,11 +1,14 @@
+import runpy
+import sys
 import tomllib
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from measure import waveform
 from measure.waveform import MeasureError
-from model import characterise, level1, measure, netlist, sweep
+from model import bench, characterise, level1, measure, netlist, phasor, sweep
 from model.spice import SimulationError, figures, need
 from tests.test_integration import CONFIG, GROWTH_TIME, growth_rate, run_tank
 
@@ -85,6 +88,7 @@ def test_swing_known_answer():
     assert found["amplitude"] == pytest.approx(0.55, rel=1e-3)
     assert found["frequency"] == pytest.approx(2.4e9, rel=1e-4)
     assert found["change"] < 1e-3
+    assert found["halves"] == pytest.approx((2.4e9, 2.4e9), rel=1e-4)
 
 
 def test_swing_sees_a_moving_envelope():
@@ -270,6 +274,24 @@ def test_figures_and_missing_values():
         need(found, ["op_vs"], "test")
 
 
+def test_runs_side_by_side_never_see_a_cut_spiceinit(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+
+    from model import spice
+    whole = spice.SPICEINIT.read_bytes()
+    (tmp_path / ".spiceinit").write_text("* stale\n")
+    spice.prepare(tmp_path)
+    assert (tmp_path / ".spiceinit").read_bytes() == whole
+
+    def prepare_and_read(_):
+        spice.prepare(tmp_path)
+        return (tmp_path / ".spiceinit").read_bytes() == whole
+
+    with ThreadPoolExecutor(4) as pool:
+        assert all(pool.map(prepare_and_read, range(200)))
+    assert sorted(p.name for p in tmp_path.iterdir()) == [".spiceinit"]
+
+
 def test_table_refused_when_garbled(tmp_path):
     path = tmp_path / "table.txt"
     path.write_text(" frequency psd\n 1e3 2e-18\n 1e4 2e-19\n")
@@ -333,3 +355,142 @@ def test_curve_files_keep_their_names_and_columns(tmp_path):
         "offset_hz,code,pn_dbc_hz", "10000,0,-55.300", "1e+06,15,-114.200"]
     assert (tmp_path / "f_code_tt.csv").read_text().splitlines() == [
         "code,f_ghz", "0,2.67740", "15,2.15490"]
+
+
+# FREQUENCY PUSHING
+
+def pushed(gate, frequency, drift=0.0):
+    """A settled run's reading: halves that part by the given drift in Hz."""
+    return {"gate": gate, "frequency": frequency, "halves": (frequency - drift / 2, frequency + drift / 2)}
+
+
+def test_pushing_known_answer_and_sign():
+    found = measure.pushing(pushed(0.695, 2.4e9), pushed(0.705, 2.4015e9))
+    assert found["pushing"] == pytest.approx(150e6, rel=1e-6)
+    assert found["drift"] == pytest.approx(0.0, abs=1e-12)
+    assert measure.pushing(pushed(0.705, 2.4015e9), pushed(0.695, 2.4e9))["pushing"] == pytest.approx(150e6, rel=1e-6)
+    assert measure.pushing(pushed(0.695, 2.4015e9), pushed(0.705, 2.4e9))["pushing"] == pytest.approx(-150e6, rel=1e-6)
+
+
+def test_pushing_drift_between_halves():
+    # the upper run's second half reads 30 kHz higher than its first: 2 % of a 1.5 MHz split
+    found = measure.pushing(pushed(0.695, 2.4e9), pushed(0.705, 2.4015e9, drift=30e3))
+    assert found["drift"] == pytest.approx(0.02, rel=1e-6)
+
+
+@pytest.mark.parametrize("spoil", ["missing", "nan", "same_gate", "same_frequency", "zero_frequency"])
+def test_pushing_refuses_a_lost_reading(spoil):
+    low, high = pushed(0.695, 2.4e9), pushed(0.705, 2.4015e9)
+    if spoil == "missing":
+        del high["frequency"]
+    elif spoil == "nan":
+        high["frequency"] = float("nan")
+    elif spoil == "same_gate":
+        high["gate"] = 0.6952
+    elif spoil == "same_frequency":
+        high.update(pushed(0.705, 2.4e9))
+    else:
+        low.update(pushed(0.695, 0.0))
+    with pytest.raises(MeasureError):
+        measure.pushing(low, high)
+
+
+def test_worse_picks_the_higher_either_way():
+    assert measure.worse(-112.0, -108.0) == (-108.0, "quasi-static gate term")
+    assert measure.worse(-108.0, -112.0) == (-108.0, "phasor model")
+    for pair in ((float("nan"), -108.0), (-112.0, float("inf"))):
+        with pytest.raises(MeasureError):
+            measure.worse(*pair)
+
+
+# THE BENCH ON A STAND-IN TANK
+# The transistor runs are replaced by tones whose frequency follows the gate
+# node at a known pushing, so the bench's own arithmetic is run end to end.
+
+PUSHING = 150e6
+GATE_STEP = 5.6e-3
+
+
+def pushed_tone(frequency, end=12e-9, step=6e-12, chirp=0.0):
+    time = np.arange(0, end, step)
+    phase = 2 * np.pi * (frequency * time + chirp * time**2 / 2)
+    return time, 0.5 * np.cos(phase + 0.3) + 0.05 * np.cos(3 * (phase + 0.3))
+
+
+def stand_in(monkeypatch, spoil=None):
+    device = phasor.Device(vt=0.35, kp=216e-6, lam=0.08, w=28e-6, l=0.2e-6, gamma=0.8, kf=2e-12)
+    tank = phasor.Tank(l1=6e-9, l2=12e-9, c1=0.3e-12, c2s=1.57e-12, cd=0.49e-12, vddc=0.6, vg=0.70,
+                       gate_noise=lambda f: (10e-9) ** 2)
+    solution = phasor.solve(device, tank)
+    setup = characterise.Setup("tt", 1.2, 0.6, 27.0, None, None, None)
+    corner = SimpleNamespace(setup=setup, op={}, gate_noise=tank.gate_noise, solutions={},
+                             devices={}, tanks={})
+
+    def solve(corner, code):
+        corner.solutions[code], corner.devices[code], corner.tanks[code] = solution, device, tank
+        return solution
+
+    def swing(setup, op, code, record, gate_current=0.0, name=None):
+        gate = 0.7 + GATE_STEP * np.sign(gate_current)
+        frequency = 2.4e9 + PUSHING * (gate - 0.7)
+        if spoil == "short" and gate_current > 0:
+            return measure.settled_swing(*pushed_tone(frequency, end=3e-9))
+        if spoil == "missing_gate" and gate_current > 0:
+            gate = float("nan")
+        chirp = 4e14 if spoil == "drifting" and gate_current > 0 else 0.0
+        found = measure.settled_swing(*pushed_tone(frequency, end=record, chirp=chirp))
+        found.update(gate=gate, record=record)
+        return found
+
+    monkeypatch.setattr(characterise, "from_environment", lambda: setup)
+    monkeypatch.setattr(characterise, "characterise", lambda setup: corner)
+    monkeypatch.setattr(characterise, "solve", solve)
+    monkeypatch.setattr(characterise, "transistor_swing", swing)
+    monkeypatch.setattr(bench, "report_corner", lambda corner: None)
+    monkeypatch.setattr(bench, "report_code", lambda corner, code: None)
+    return SimpleNamespace(solution=solution, device=device, tank=tank)
+
+
+def with_gate_term(model, gate_term):
+    """The stand-in's phasor total with its gate term replaced, worked out here."""
+    s = model.solution
+    terms = phasor.phase_noise_terms(s.amplitude, model.device, model.tank, 2 * np.pi * s.f, 1e6, s.n_complex)
+    return phasor.power_sum([terms["thermal"], terms["flicker"], terms["tank"], gate_term])
+
+
+@pytest.mark.parametrize("pushing, gate_term, setter", [
+    (150e6, -119.49, "phasor model"), (1.5e9, -99.49, "quasi-static gate term")])
+def test_bench_takes_the_worse_phase_noise(monkeypatch, capsys, pushing, gate_term, setter):
+    """The stand-in's phasor gate term is about -115 dBc/Hz: 150 MHz/V stays under it
+    and the phasor total stands; 1.5 GHz/V sets the figure through the quasi-static term."""
+    monkeypatch.setattr(sys.modules[__name__], "PUSHING", pushing)
+    model = stand_in(monkeypatch)
+    assert bench.main() == 0
+    out = capsys.readouterr().out
+    found = figures(out)
+    for code in characterise.CODES:
+        assert found[f"kv_common_code{code}_mhz_v"] == pytest.approx(pushing / 1e6, rel=0.01)
+        assert found[f"pn_gate_qs_code{code}_dbc"] == pytest.approx(gate_term, abs=0.1)
+        assert found[f"pn_qs_code{code}_dbc"] == pytest.approx(with_gate_term(model, gate_term), abs=0.1)
+    expected = max(model.solution.pn_1mhz, with_gate_term(model, gate_term))
+    assert found["pn_1mhz_dbc"] == pytest.approx(expected, abs=0.05)
+    assert f"set by the {setter}" in out
+
+
+@pytest.mark.parametrize("spoil", ["short", "missing_gate", "drifting"])
+def test_bench_fails_on_a_lost_frequency_read(monkeypatch, capsys, spoil):
+    stand_in(monkeypatch, spoil)
+    with pytest.raises(MeasureError):
+        bench.main()
+    assert "pn_1mhz_dbc" not in figures(capsys.readouterr().out)
+
+
+@pytest.mark.filterwarnings("ignore::RuntimeWarning")
+def test_bench_exits_non_zero_on_a_failed_read(monkeypatch):
+    def fail():
+        raise MeasureError("swing: 3 whole periods, 20 needed")
+
+    monkeypatch.setattr(characterise, "from_environment", fail)
+    with pytest.raises(SystemExit) as stopped:
+        runpy.run_module("model.bench", run_name="__main__")
+    assert stopped.value.code == "model: swing: 3 whole periods, 20 needed"

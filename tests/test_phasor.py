@@ -206,3 +206,53 @@ def test_thermal_term_of_a_saturated_device():
     expected = 4 * kt * device.gamma * (g0**2 + g1**2) / g_max
     terms = phasor.noise_terms(amplitude, device, tank, omega, 1e6)
     assert terms["thermal"] == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+# GATE NODE NOISE BY FREQUENCY PUSHING
+
+def test_quasi_static_gate_term_known_answer():
+    """(150 MHz/V)^2 x (10 nV/rtHz)^2 = 2.25 Hz^2/Hz; over 2 (1 MHz)^2 it is 1.125e-12, -119.49 dBc/Hz."""
+    assert phasor.quasi_static_noise(150e6, (10e-9) ** 2, 1e6) == pytest.approx(-119.49, abs=0.1)
+    assert phasor.quasi_static_noise(-150e6, (10e-9) ** 2, 1e6) == pytest.approx(-119.49, abs=0.1)
+
+
+def test_quasi_static_gate_term_scales():
+    base = phasor.quasi_static_noise(150e6, 1e-16, 1e6)
+    assert phasor.quasi_static_noise(300e6, 1e-16, 1e6) - base == pytest.approx(6.02, abs=0.01)
+    assert phasor.quasi_static_noise(150e6, 2e-16, 1e6) - base == pytest.approx(3.01, abs=0.01)
+    assert phasor.quasi_static_noise(150e6, 1e-16, 2e6) - base == pytest.approx(-6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("pushing, density, offset", [
+    (0.0, 1e-16, 1e6), (float("nan"), 1e-16, 1e6), (150e6, 0.0, 1e6), (150e6, -1e-16, 1e6),
+    (150e6, float("inf"), 1e6), (150e6, 1e-16, 0.0),
+])
+def test_quasi_static_gate_term_refuses_bad_inputs(pushing, density, offset):
+    with pytest.raises(ValueError):
+        phasor.quasi_static_noise(pushing, density, offset)
+
+
+def test_power_sum():
+    assert phasor.power_sum([-110.0, -110.0]) == pytest.approx(-106.99, abs=0.01)
+    assert phasor.power_sum([-110.0, -120.0]) == pytest.approx(-109.59, abs=0.01)
+    assert phasor.power_sum([-120.0, -110.0]) == pytest.approx(-109.59, abs=0.01)
+    assert phasor.power_sum([-110.0, -np.inf]) == pytest.approx(-110.0, abs=1e-9)
+    for levels in ([], [-np.inf, -np.inf], [-110.0, float("nan")]):
+        with pytest.raises(ValueError):
+            phasor.power_sum(levels)
+
+
+def test_terms_add_up_to_the_total():
+    tank = Tank(**{**TANK.__dict__, "gate_noise": lambda f: 4e-16})
+    device = Device(**{**DEVICE.__dict__, "kf": 2e-12})
+    result = phasor.solve(device, tank)
+    omega = 2 * np.pi * result.f
+    terms = phasor.phase_noise_terms(result.amplitude, device, tank, omega, 1e6, result.n_complex)
+    assert set(terms) == {"thermal", "flicker", "gate", "tank"}
+    assert all(-160 < value < -90 for value in terms.values())
+    assert phasor.power_sum(terms.values()) == pytest.approx(result.pn_1mhz, abs=1e-9)
+    # the gate term alone, as in the closed form above
+    quiet = phasor.phase_noise_terms(result.amplitude, device, tank, omega, 1e6, result.n_complex)["gate"]
+    louder = Tank(**{**tank.__dict__, "gate_noise": lambda f: 8e-16})
+    assert phasor.phase_noise_terms(result.amplitude, device, louder, omega, 1e6,
+                                    result.n_complex)["gate"] - quiet == pytest.approx(3.01, abs=0.01)
