@@ -18,8 +18,8 @@ istep xm.xdut.dn xm.xdut.dp pwl(0 0 4.2n 0 4.21n 7m 4.25n 7m 4.26n 0)
 
 .control
 set num_threads=1
-save clk_out
+save clk_out xm.xdut.dp xm.xdut.dn
 tran 6p 26n 0 6p
-wrdata duty.txt v(clk_out)
+wrdata duty.txt v(clk_out) v(xm.xdut.dp) v(xm.xdut.dn)
 .endc
 .end

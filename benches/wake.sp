@@ -49,8 +49,8 @@ cwire clk_out 0 30f
 
 .control
 set num_threads=1
-save v(clk_out) v(en) v(ready)
+save v(clk_out) v(en) v(ready) v(xdut.vg)
 tran 6p 640n 0 6p
-wrdata wake.txt v(clk_out) v(en) v(ready)
+wrdata wake.txt v(clk_out) v(en) v(ready) v(xdut.vg)
 .endc
 .end

@@ -62,7 +62,11 @@ XCW4 fast_gate vss cparasitic c=5f
 * VG FILTER
 * The bypass carries current only while VG charges, so it leaves no drop.
 * Its PMOS is the wide half because the NMOS has little drive at VG at slow.
-XRFILTER replica vg vss rhigh w=1u l=73u b=0 $ 100 kohm, 160 kHz corner with XCFILTER
+* The reference loop's 1/f noise at the replica is about 30 nV/rtHz at 1 MHz
+* at fast, and the frequency moves 75 to 165 MHz/V with the gate node, so
+* the corner sits a decade under the 160 kHz that a 100 kohm gave. What is
+* left of VG's error when FASTCHG falls then settles over about 10 us.
+XRFILTER replica vg vss rhigh w=1u l=730u b=0 $ 1 Mohm, 16 kHz corner with XCFILTER
 XCFILTER vg vss cap_cmim w=82u l=82u $ 10 pF
 XMPBYPASS vg fastchg_n replica vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3p ad=1.5p ps=21.2u pd=10.6u $ about 0.8 kohm at VG at tt
 XMNBYPASS vg fastchg replica vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ helps early in CHARGE

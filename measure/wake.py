@@ -1,4 +1,6 @@
-"""Figures of the wake bench from CLK_OUT, EN and READY."""
+"""Figures of the wake bench from CLK_OUT, EN, READY and VG."""
+
+import numpy as np
 
 from measure import waveform
 from measure.common import report, run_dir, run_post, supply
@@ -9,7 +11,7 @@ SWING_WINDOW = 20e-9
 
 
 def figures(time, data, vdd):
-    clock, enable, ready = data["clk_out"], data["en"], data["ready"]
+    clock, enable, ready, gate = data["clk_out"], data["en"], data["ready"], data["vg"]
     en_rise = waveform.crossings(time, enable, vdd / 2, "rise")
     if len(en_rise) != 1:
         raise MeasureError(f"EN rises {len(en_rise)} times, expected once")
@@ -33,11 +35,13 @@ def figures(time, data, vdd):
         "pulses_before_ready": len(early),
         "runts": len(runts),
         "steps_per_cycle": waveform.steps_per_cycle(time, 1 / final, edge, time[-1]),
+        "vg_ready_v": float(np.interp(ready_rise[0], time, gate)),
+        "vg_drift_mv": 1e3 * (float(np.interp(ready_rise[0], time, gate)) - gate[-1]),
     }
 
 
 def main():
-    time, data = waveform.load(run_dir() / "wake.txt", ["clk_out", "en", "ready"])
+    time, data = waveform.load(run_dir() / "wake.txt", ["clk_out", "en", "ready", "vg"])
     for name, value in figures(time, data, supply()).items():
         report(name, value)
 

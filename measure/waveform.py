@@ -186,6 +186,16 @@ def swing(time, value, start, end, step=1e-12):
 
 # SIMULATOR COST
 
+def amplitude(time, value, cycles=3):
+    """Half the peak-to-peak of a periodic signal, which must cross its middle `cycles` times upward."""
+    if len(value) < 2:
+        raise MeasureError("no samples for an amplitude")
+    middle = (np.max(value) + np.min(value)) / 2
+    if len(crossings(time, value, middle, "rise")) < cycles:
+        raise MeasureError(f"fewer than {cycles} cycles for an amplitude")
+    return (np.max(value) - np.min(value)) / 2
+
+
 def steps_per_cycle(time, frequency, start, end):
     """Simulator time points per oscillation cycle between start and end."""
     if frequency <= 0 or end <= start:

@@ -97,10 +97,10 @@ def trim_frequencies(run, corner):
 
 
 def wake_waveform(run, corner):
-    """Time and the CLK_OUT, EN and READY voltages of the wake-up run."""
+    """Time and the CLK_OUT, EN, READY and VG voltages of the wake-up run."""
     path = Path(run) / "spec" / "wake" / corner / "wake.txt"
     try:
-        return waveform.load(path, ["clk_out", "en", "ready"])
+        return waveform.load(path, ["clk_out", "en", "ready", "vg"])
     except MeasureError as error:
         raise InputError(str(error)) from None
 

@@ -24,7 +24,8 @@ def case(tmp_path):
     en = np.where(time >= 10e-9, 1.2, 0.0)
     ready = np.where(time >= 51e-9, 1.2, 0.0)
     clock = np.where((time >= 55e-9) & (np.sin(2 * np.pi * 2e9 * (time - 55e-9)) > 0), 1.2, 0.0)
-    columns = np.column_stack([time, clock, time, en, time, ready])
+    gate = np.full_like(time, 0.7)
+    columns = np.column_stack([time, clock, time, en, time, ready, time, gate])
     np.savetxt(run / "spec" / "wake" / "tt" / "wake.txt", columns, fmt="%.10e")
     return root, run
 

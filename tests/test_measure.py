@@ -170,3 +170,20 @@ def test_steps_per_cycle_needs_cycles():
     t = np.linspace(0, 100e-9, 101)
     with pytest.raises(MeasureError):
         waveform.steps_per_cycle(t, 1e9, 60e-9, 50e-9)
+
+
+# AMPLITUDE
+
+def test_amplitude_of_a_sine_with_offset():
+    t = np.linspace(0, 10e-9, 20001)
+    v = 0.35 * np.sin(2 * np.pi * 2.4e9 * t) + 0.6
+    assert waveform.amplitude(t, v) == pytest.approx(0.35, rel=1e-3)
+    assert waveform.amplitude(t, 2 * v) == pytest.approx(0.70, rel=1e-3)
+
+
+def test_amplitude_needs_cycles():
+    t = np.linspace(0, 0.5e-9, 1001)
+    with pytest.raises(MeasureError):
+        waveform.amplitude(t, np.sin(2 * np.pi * 2.4e9 * t))
+    with pytest.raises(MeasureError):
+        waveform.amplitude(t[:1], t[:1])
