@@ -1,7 +1,7 @@
 PYTHON ?= python3
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all test tables window model-curves rtl gates sim check-gates layout crossings phase-sweep reset-in-run datasheet datasheet-plots datasheet-tables seq-bench flow clean
+.PHONY: all test tables window range-window model-curves rtl gates sim check-gates layout crossings phase-sweep reset-in-run datasheet datasheet-plots datasheet-tables seq-bench flow clean
 
 all: rtl tables layout
 
@@ -64,9 +64,25 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py layout/pcell.py layout/pcell_klayout.py
 	$(PYTHON) layout/$*.py $@
 
-# Outside CI: the shortest benches, tank and trim at the crossings of the ranges.
+# Outside CI: the shortest benches, tank and trim at the crossings of the ranges,
+# or with GRID=vertices the start, tank and trim benches at every vertex of the
+# ranges (crossings/vertices.toml), which takes hundreds of CPU minutes.
+GRID ?= crossings
+
 crossings: all layout
-	scripts/crossings.sh | tee build/crossings.txt
+	scripts/crossings.sh $(GRID) > build/$(GRID).txt; status=$$?; cat build/$(GRID).txt; exit $$status
+
+# Outside CI: the model's window and the transistors' growth at every vertex of
+# the ranges, and their table in build/range/window.md.
+RANGE_JOBS ?= 4
+
+range-window: layout
+	mkdir -p build/range
+	started=$$(date +%s); \
+	signoff sim crossings/range.toml window growth --out build/range/map -j $(RANGE_JOBS) \
+	  --corner $$(sed -n 's/^name = "\(.*\)"/\1/p' crossings/vertices.toml | paste -sd,) > build/range/map.txt 2>&1; \
+	echo "range-window: signoff sim exited with $$? after $$(( $$(date +%s) - started )) s of wall time"
+	$(PYTHON) -m scripts.range_window build/range/map --write build/range/window.md
 
 # Outside CI: RELEASE at 8 phases of the tank, and a reset in RUN.
 phase-sweep: rtl
