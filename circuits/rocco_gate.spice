@@ -21,6 +21,19 @@ XBT2 tg2 trim2 vgl vss sg13g2_buf_1
 XBT3 tg3 trim3 vgl vss sg13g2_buf_1
 XBFOOT foot foot_in vgl vss sg13g2_buf_2
 
+* TRIM LINE DECOUPLING
+* At the release of the kick the drains' common-mode step couples through
+* the gates of the switches that are on. With 10 fF of wire, tg3 rose 80 mV
+* over vgl at fast and set the terminal figure. Both the coupled charge and
+* the gate load grow with the bit's unit count, so each line gets 50 fF of
+* MIM per switch, which leaves tg3 23 mV over vgl at fast. A larger MIM
+* costs the rail, which charges it when the bit rises: 0.9 pF on tg3 pulled
+* vgl down 0.31 V at a code change, against 0.22 V with 0.4 pF.
+XCT0 tg0 vss cap_cmim w=5.75u l=5.75u $ 1 switch, 50 fF
+XCT1 tg1 vss cap_cmim w=8.15u l=8.15u $ 2 switches, 0.1 pF
+XCT2 tg2 vss cap_cmim w=11.5u l=11.5u $ 4 switches, 0.2 pF
+XCT3 tg3 vss cap_cmim w=16.3u l=16.3u $ 8 switches, 0.4 pF
+
 * WIRE LOADS
 XCWR vgl vss cparasitic c=10f
 XCWT0 tg0 vss cparasitic c=10f

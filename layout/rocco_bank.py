@@ -27,7 +27,16 @@ GRID = [[3, 3, 2, 3, 3],
         [3, 3, 2, 3, 3]]
 COLUMN_BITS = [(3, 2), (3, 1), (2, 0), (1, 3), (2, 3)]  # left and right line pair of each column
 
+# Units whose dn side is the switch's middle diffusion. The middle diffusion
+# has about half the junction of the two outer ones, so each drain gets the
+# middle in half the units: four of the MSB's eight and two of bit 2's four,
+# each set with its centroid at the array centre, and one of bit 1's two.
+SWAPPED = [[0, 1, 1, 1, 0],
+           [0, 0, 0, 1, 0],
+           [1, 0, 1, 0, 1]]
+
 CAP_GAP = 3.5  # switch centre to unit MIM edge
+HOLD_NEAR_HEAD, HOLD_FAR_HEAD = 1.85, 5.25  # switch centre to the hold resistor's heads, under the MIM
 PITCH_X = 2 * (CAP_GAP + UNIT_SIDE + 0.6) + 1.0
 PITCH_Y = max(7.4, UNIT_SIDE + 3.0)
 CAP_Y = 2.5 - UNIT_SIDE / 2
@@ -83,7 +92,7 @@ unit_cap = make("cmim", "bank_unit_cap", w=f"{UNIT_SIDE}u", l=f"{UNIT_SIDE}u")
 fixed_cap = make("cmim", "bank_fixed_cap", w=f"{FIXED_SIDE}u", l=f"{FIXED_SIDE}u")
 hold_cap = make("cmim", "bank_hold_cap", w=f"{HOLD_WIDTH}u", l=f"{HOLD_LENGTH}u")
 switch = make("nmos", "bank_switch", w="10u", l="0.13u", ng="2")
-hold_res = make("rhigh", "bank_hold_res", w="0.5u", l="5.5u")
+hold_res = make("rhigh", "bank_hold_res", w="0.5u", l="4u", b="5")
 inverter_n = make("nmos", "bank_inv_n", w="0.5u", l="0.5u", ng="1")
 inverter_p = make("pmos", "bank_inv_p", w="0.5u", l="0.5u", ng="1")
 level_switch = make("nmos", "bank_level_switch", w="4u", l="0.13u", ng="1")
@@ -95,13 +104,14 @@ unit_plate = layer_box(unit_cap, METAL[6])  # top plate inside the MIM
 
 
 # UNIT CELL
-# Switch centred on x with its active from y to y + 5. The drain (middle
-# finger) is a on the dp side, both outer fingers are b on the dn side. Odd
-# columns are mirrored (dp side on the right), so neighbouring columns face
+# Switch centred on x with its active from y to y + 5. The dp side is on the
+# left (mirror 1) or on the right (mirror -1), so neighbouring columns face
 # each other with plates of the same net. Side by side at 2.8 um, dp and dn
-# strips had put 16.5 fF between the drains.
-def unit(x, y, side, mirror, names=None):
+# strips had put 16.5 fF between the drains. The middle finger is wired to
+# the dp side, or to the dn side in swapped units.
+def unit(x, y, side, mirror, swapped, names=None):
     place(switch, x - 0.66, y)
+    wire = -mirror if swapped else mirror  # side of the outer fingers
 
     # inner node names, for the benches' probes
     if names:
@@ -118,32 +128,34 @@ def unit(x, y, side, mirror, names=None):
     box(METAL[2], min(line - 0.15, x - 0.15), y + 5.2, max(line + 0.15, x + 0.15), y + 5.5)
     box(VIA[2], line - 0.095, y + 5.255, line + 0.095, y + 5.445)
 
-    # drain to a, outer fingers joined below the active to b
+    # middle finger to one side, outer fingers joined below the active to the other
     box(METAL[1], x - 0.105, y + 2.355, x + 0.105, y + 2.645)
     box(VIA[1], x - 0.095, y + 2.405, x + 0.095, y + 2.595)
-    box(METAL[1], x + mirror * 0.41, y + 2.355, x + mirror * 0.62, y + 2.645)
-    box(VIA[1], x + mirror * 0.42, y + 2.405, x + mirror * 0.61, y + 2.595)
+    box(METAL[1], x + wire * 0.41, y + 2.355, x + wire * 0.62, y + 2.645)
+    box(VIA[1], x + wire * 0.42, y + 2.405, x + wire * 0.61, y + 2.595)
     for finger in (-0.59, 0.43):
         box(METAL[1], x + finger, y - 0.5, x + finger + 0.16, y)
     box(METAL[1], x - 0.59, y - 0.5, x + 0.59, y - 0.28)
-    box(METAL[2], x - mirror * 2.95, y + 2.35, x + mirror * 0.145, y + 2.65)
-    box(METAL[2], x + mirror * 0.37, y + 2.35, x + mirror * 2.95, y + 2.65)
+    box(METAL[2], x - wire * HOLD_FAR_HEAD - wire * 0.15, y + 2.35, x + wire * 0.145, y + 2.65)
+    box(METAL[2], x + wire * 0.37, y + 2.35, x + wire * HOLD_FAR_HEAD + wire * 0.15, y + 2.65)
 
-    # bottom plates down to the straps
+    # hold resistors: the head near the switch on the hold strap, the far head
+    # on the inner node, which goes up to the bottom plate there
     for sign in (-1, 1):
-        stack(x + sign * 2.7, y + 2.5, 2, 4)
-        square(VIA[4], x + sign * 2.7, y + 2.5, 0.19)
-        box(METAL[5], x + sign * 2.45, y + 2.25, x + sign * 2.95, y + 2.75)
+        if sign > 0:
+            place(hold_res, x + HOLD_NEAR_HEAD - 0.25, y)
+        else:
+            top.add(gdstk.Reference(hold_res, (x - HOLD_NEAR_HEAD + 0.25, y), rotation=math.pi,
+                                    x_reflection=True))
+        near, far = x + sign * HOLD_NEAR_HEAD, x + sign * HOLD_FAR_HEAD
+        box(VIA[1], near - 0.095, y - 0.375, near + 0.095, y - 0.185)
+        box(VIA[1], far - 0.095, y - 0.385, far + 0.095, y - 0.195)
+        box(METAL[2], far - 0.15, y - 0.43, far + 0.15, y + 2.65)
+        stack(far, y + 2.5, 2, 4)
+        square(VIA[4], far, y + 2.5, 0.19)
+        box(METAL[5], far - 0.25, y + 2.25, far + 0.25, y + 2.75)
     place(unit_cap, x - CAP_GAP - UNIT_SIDE, y + CAP_Y)
     place(unit_cap, x + CAP_GAP, y + CAP_Y)
-
-    # hold resistors: top ends on a and b, bottom ends on the hold strap
-    for sign in (-1, 1):
-        body = x + sign * 1.85
-        place(hold_res, body - 0.25, y)
-        box(VIA[1], body - 0.095, y + 5.685, body + 0.095, y + 5.875)
-        box(METAL[2], body - 0.15, y + 2.35, body + 0.15, y + 5.925)
-        box(VIA[1], body - 0.095, y - 0.375, body + 0.095, y - 0.185)
     box(METAL[2], x - 2.0, y - 0.43, x + 2.0, y - 0.13)
     hold = x + LINE_X[f"h_{side}"]
     box(VIA[2], hold - 0.095, y - 0.375, hold + 0.095, y - 0.185)
@@ -154,14 +166,14 @@ def bus_y(name):
 
 
 # ARRAY
-array_top = (len(GRID) - 1) * PITCH_Y + 5.52
+array_top = (len(GRID) - 1) * PITCH_Y + max(5.52, hold_res.bounding_box()[1][1])
 labelled = set()
 for row, bits in enumerate(GRID):
     for column, bit in enumerate(bits):
         names = None if bit in labelled else (f"a{bit}_1", f"b{bit}_1")
         labelled.add(bit)
         unit(column * PITCH_X, row * PITCH_Y, "left" if COLUMN_BITS[column][0] == bit else "right",
-             1 if column % 2 == 0 else -1, names)
+             1 if column % 2 == 0 else -1, SWAPPED[row][column], names)
 
 # column lines down to the bus
 for column, (left_bit, right_bit) in enumerate(COLUMN_BITS):
@@ -178,11 +190,17 @@ array_right = (columns - 1) * PITCH_X + CAP_GAP + UNIT_SIDE + 0.6
 
 # PLATE STRIPS AND BUSES
 # Each column's dp and dn top plates are joined by a TopMetal1 strip, and the
-# strips meet two TopMetal2 buses above the array, dn on the outer one.
+# strips meet two TopMetal2 buses above the array, dp on the inner one. Both
+# nets are drawn alike: every strip runs to the top of the outer bus and is
+# narrowed under the other net's bus, and both buses span every strip. With
+# the dp strips ending at their own bus, dn had 3.4 fF more to ground, and
+# still 2.1 fF with them run on at full width to the edge of the dn bus. The
+# buses are at minimum width to keep the crossings small.
 strip_low = CAP_Y + unit_plate[1]
 fixed_y = array_top + 3.0  # fixed MIM bottom edge
-dp_bus = (fixed_y + FIXED_SIDE + 2.0, fixed_y + FIXED_SIDE + 6.0)
-dn_bus = (dp_bus[1] + 6.0, dp_bus[1] + 10.0)
+plate_bus = {"dp": (fixed_y + FIXED_SIDE + 2.0, fixed_y + FIXED_SIDE + 4.0)}
+plate_bus["dn"] = (plate_bus["dp"][1] + 4.0, plate_bus["dp"][1] + 6.0)
+strip_top = plate_bus["dn"][1]
 strip_x = {}
 for column in range(columns):
     x = column * PITCH_X
@@ -191,24 +209,18 @@ for column in range(columns):
     strip_x[("dp", column)], strip_x[("dn", column)] = (left, right) if column % 2 == 0 else (right, left)
 for (net, column), (x0, x1) in strip_x.items():
     centre = (x0 + x1) / 2
-    if net == "dp":
-        bus = dp_bus
-        box(METAL[6], x0, strip_low, x1, bus[1])
-    else:
-        # narrowed under the dp bus to keep the crossing small
-        bus = dn_bus
-        box(METAL[6], x0, strip_low, x1, dp_bus[0] - 1.0)
-        box(METAL[6], centre - 1.0, dp_bus[0] - 1.5, centre + 1.0, dp_bus[1] + 1.5)
-        box(METAL[6], x0, dp_bus[1] + 1.0, x1, bus[1])
-    for y in (bus[0] + 1.0, bus[1] - 1.0):
-        square(TOPVIA2, centre, y, 0.9)
-box(METAL[7], min(x[0] for (net, _), x in strip_x.items() if net == "dp"), dp_bus[0],
-    max(x[1] for (net, _), x in strip_x.items() if net == "dp"), dp_bus[1])
-box(METAL[7], min(x[0] for (net, _), x in strip_x.items() if net == "dn"), dn_bus[0],
-    max(x[1] for (net, _), x in strip_x.items() if net == "dn"), dn_bus[1])
-box(METAL[7], strip_x[("dp", 0)][0], dp_bus[0], strip_x[("dp", 0)][1], dn_bus[1])
-pin(134, "dp", strip_x[("dp", 0)][0], dn_bus[0], strip_x[("dp", 0)][1], dn_bus[1])
-pin(134, "dn", strip_x[("dn", columns - 1)][0], dn_bus[0], strip_x[("dn", columns - 1)][1], dn_bus[1])
+    other = plate_bus["dn" if net == "dp" else "dp"]
+    box(METAL[6], x0, strip_low, x1, other[0] - 1.0)
+    box(METAL[6], centre - 1.0, other[0] - 1.5, centre + 1.0, min(other[1] + 1.5, strip_top))
+    if other[1] < strip_top:
+        box(METAL[6], x0, other[1] + 1.0, x1, strip_top)
+    square(TOPVIA2, centre, sum(plate_bus[net]) / 2, 0.9)
+plate_left = min(x0 for x0, _ in strip_x.values())
+plate_right = max(x1 for _, x1 in strip_x.values())
+for net in ("dp", "dn"):
+    box(METAL[7], plate_left, plate_bus[net][0], plate_right, plate_bus[net][1])
+pin(134, "dp", plate_left, plate_bus["dp"][0], plate_left + 2.0, plate_bus["dp"][1])
+pin(134, "dn", plate_right - 2.0, plate_bus["dn"][0], plate_right, plate_bus["dn"][1])
 
 # FIXED CROSSED PAIR
 # One MIM under the dp strip of the second column and one under the dn strip
