@@ -5,7 +5,9 @@
 * END OF THE RECORD
 * A peak holder on each code's differential swing (bench elements, 10 ps to
 * follow a peak, 1 ms to forget it). The growth run stops once both codes
-* have passed 0.4 V, so only a slow corner runs the whole 150 ns.
+* have passed 0.4 V, so only a slow corner runs the whole record. The record
+* ends at 105 ns, past the 100 ns of the row, so a tank that has not grown by
+* then gives no figure.
 bhold0 0 hold0 i=0.1*max(0, abs(v(xc0.xdut.dp)-v(xc0.xdut.dn))-v(hold0))
 chold0 hold0 0 1p
 rhold0 hold0 0 1g
@@ -31,7 +33,7 @@ reset
 
 * GROWTH
 stop when v(both) > 0.41
-tran 6p 150n 0 6p
+tran 6p 105n 0 6p
 let timepoints = length(time)
 echo "timepoints = $&timepoints"
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and by hand calculation, and a second reading of the plan and the specification added cases S1 to S4. Cases C1 to C12 come from a review of the first circuit: its netlists, its benches, the logs of a whole CI run, and runs of the analog macro at the three corners with and without the kick. Every finding below changed the plan or the circuit. The last column names the bench or test that covers the case, or says plainly that it is not built yet. Open items stand in ``signoff/pending`` under the key given.
+The plan was reviewed before any design work, by reading and by hand calculation, and a second reading of the plan and the specification added cases S1 to S4. Cases C1 to C12 come from a review of the first circuit: its netlists, its benches, the logs of a whole CI run, and runs of the analog macro at the three corners with and without the kick. Cases V1 to V10 come from a review of the design closed at its corners, which ran the tank and start benches at vertices of the specification's ranges that the sign-off corners leave out. Cases W1 to W5 come from a reading of the plan for the whole range, and cases A1 to A10 from transistor runs of the change in Design for the whole operating range by a reviewer who had no part in it. Every finding below changed the plan or the circuit. The last column names the bench or test that covers the case, or says plainly that it is not built yet. Open items stand in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,128 @@ The plan was reviewed before any design work, by reading and by hand calculation
      - medium
      - Both sources and the gate node are held at their operating points, which leaves a mean near 0.6 pF.
      - Row ``core_balance`` (``core`` bench, signoff/rocco_core.toml) and the planted fault ``core_dn_strap``, about 20 fF on dn.
+   * - V1
+     - At 85 C with VDD 1.08 V, VDDC 0.55 V and wcs passives, code 15 does not start at ss, tt or ff (23, 79 and 173 mV after the kick), and at 0 C with VDD 1.32 V and VDDC 0.65 V the drain reaches 1.332 V (ff, wcs) and 1.321 V (tt). More reference current does not start the hot end and raises the cold end.
+     - high
+     - The window is mapped over every vertex with the model and the transistors' growth rate (``make range-window``). The change is a wider pair at the same current for the hot end and an amplitude limit acting on the footer for the cold end (Design for the whole operating range). It is reviewed (cases A) and not built yet.
+     - ``make range-window`` and ``make crossings`` (Runs outside CI). Rows ``amplitude_hot_low``, ``core_startup_hot_low`` and ``terminal_voltage_cold_high`` of signoff/rocco.toml, listed in ``signoff/pending`` where they miss.
+   * - V2
+     - The macro level has no wire load on DP, DN, SP, SN, VG, the kick gate, the trim lines, the footer gate or EN_D. 10 fF per drain at slow takes code 0 from 2.532 to 2.514 GHz and code 15's start to 108 ns.
+     - high
+     - Loads from a stated floorplan (Design for the whole operating range, section Floorplan wire loads), added together with the change, because without the wider pair they fail core_startup at slow.
+     - Not built yet (``macro_wire_loads`` in ``signoff/pending``). Once built, rows ``trim_high``, ``trim_low`` and ``core_startup`` at every corner.
+   * - V3
+     - The gate node's noise at fast is 35.6 nV/rtHz at 1 MHz, 82 % of it the reference loop's 1/f, which the 160 kHz VG filter barely attenuates, so phase_noise keeps 0.7 dB.
+     - medium
+     - The VG filter resistor is 1 Mohm (16 kHz corner) with the fast-charge bypass kept, and the model bench prints the gate node's noise.
+     - ``model`` bench at every corner prints ``gate_noise_nv_rthz``. The ``bias`` bench prints VG at the end of CHARGE, and the ``wake`` bench VG at READY and its drift to the end of the run.
+   * - V4
+     - The off units' hold resistors load each drain with 742 uS at fast, code 0, close to the tank's own loss.
+     - medium
+     - The hold resistors are about 89 kohm (rhigh in six segments under the unit MIMs): 126 uS per drain at fast, code 0. L1 went to 5.85 nH to give back the band that their capacitance and the larger swing took.
+     - The ``bank`` bench prints the bank's conductance per drain at codes 0 and 15, and the ``model`` bench the tank's loss.
+   * - V5
+     - The terminal figure at fast (1.3067 V) is trim line tg3 at the kick's release, coupled through the switch gates onto a line with one sg13g2_buf_1 and 10 fF.
+     - medium
+     - Each trim line has a MIM of 50 fF per switch in rocco_gate, which holds tg3 at 1.2468 V at fast.
+     - Row ``terminal_voltage`` (``tank`` bench) with the group that sets it printed.
+   * - V6
+     - The extracted bank loads DN with 143.7 fF and DP with 123.5 fF at code 0, because every unit's DP side is the shared middle diffusion.
+     - medium
+     - Seven units have the middle diffusion on DN, and the strips and buses are drawn alike for both nets: the skew is -1.66 fF at code 0 at typical.
+     - Row ``bank_balance`` of signoff/rocco_bank.toml, codes 0 and 15, extracted bank.
+   * - V7
+     - An EN pulse shorter than one CLK32 period cuts the sequencer's gated clock.
+     - medium
+     - Not mended yet. A latch-based clock gate and sub-period EN pulses at every phase in the testbench are planned with the integration work.
+     - Not built yet (``seq_short_en_pulse`` in ``signoff/pending``).
+   * - V8
+     - No figure covers the mismatch between the bias replica and the pair.
+     - low
+     - The duty bench's samples draw the mismatch of every device, the replica included, and print the settled differential amplitude of each sample.
+     - ``duty`` bench, ``amp_diff_mv`` over the 20 samples at each corner.
+   * - V9
+     - On a fresh clone ``make sim`` fails until the layouts are built, the README has no set-up section, and ``.ci/run`` stops on a Python that refuses system-wide installs.
+     - low
+     - Not mended yet.
+     - Not built yet (``fresh_machine_setup`` in ``signoff/pending``).
+   * - V10
+     - The model's split of the 1 MHz noise is wrong at tt. A quasi-static estimate on the transistors puts most of it in the gate node's noise through a frequency pushing of 75 to 165 MHz/V, where the phasor's gate term nearly vanishes.
+     - medium
+     - The model bench measures the pushing on the transistors (the kicked tank with 50 nA into and out of the gate node) and takes the worse of the phasor total and the total with the quasi-static gate term.
+     - ``model`` bench at every corner prints ``kv_common_codeN_mhz_v``, both gate terms and both totals. The planted fault ``bias_filter_cap`` still fails ``phase_noise`` at slow and fast.
+   * - W1
+     - Bias current cannot start the hot, low-supply vertex, and the model's loop gain over-reads the transistors (1.34 against about 1.08 at slow, code 15).
+     - high
+     - The hot end gets gm from a wider pair at the same current. The map prints the transistors' growth time constant beside the model's loop gain, and the start criterion is that growth.
+     - ``make range-window`` with the 40 ns growth runs. Row ``core_startup_hot_low`` at slow and tt.
+   * - W2
+     - A loop on VG either settles behind the VG filter or puts its own noise on VG.
+     - high
+     - The amplitude limit acts on the footer gate, not on VG, and VG keeps its filter.
+     - Not built yet (``amplitude_limit`` in ``signoff/pending``).
+   * - W3
+     - One amplitude target at every vertex puts the settled cold end near the edge of oscillation, and the plant gain spreads 13:1.
+     - high
+     - The limit regulates the drain peak only where the swing passes it, at a settled loop gain of at least 1.15, and its stability is to be shown at the cold and hot vertices.
+     - Not built yet (``amplitude_limit`` in ``signoff/pending``).
+   * - W4
+     - A loop that the operating point does not settle forces every settled bench to simulate its settling.
+     - high
+     - The operating point is the loop's start state (footer fully on), and the limit acquires within about 20 ns of the swing reaching its target.
+     - Not built yet (``amplitude_limit`` in ``signoff/pending``). The timed ``.ci/run``.
+   * - W5
+     - ``at`` cannot move the passives, so the worst cold vertex (ff, wcs) is out of CI's reach, and the tank bench's own common-mode kick adds to the terminal figure.
+     - medium
+     - A terminal row at slow with the cold, high-supply ``at`` as well, and ``make crossings`` over the whole grid on every change to the core, the bank or the bias.
+     - Row ``terminal_voltage_cold_high`` at slow, tt and fast. ``make crossings``.
+   * - A1
+     - At 0 C with VDD 1.32 V and VDDC 0.65 V every wake-up passes 1.32 V: with the footer fully on at the kick, code 0 reaches 1.32 V within 0.74 ns (0.40 ns at ff, wcs) and 1.369 V settled, and the peak falls under 1.32 V only once the footer gate is under about 0.69 V, so a loop starting from its high rail leaves 15 to 40 ns above the limit.
+     - high
+     - A fast-attack path from the detector that pulls the footer gate down within about a nanosecond once the peak passes the target plus a margin, with the slow integrator behind it.
+     - Not built yet (``amplitude_limit``). Row ``terminal_voltage_cold_high`` on the tank bench, kick through settle.
+   * - A2
+     - The drain followers conduct only at the crest while the target follower carries DC, so the hold node sits 54 to 103 mV under the target follower's output for a crest exactly at the target (0 and 85 C, several sizes and currents), and the loop would settle at 1.28 to 1.33 V.
+     - high
+     - The detector offset is budgeted over PVT and amplitude and taken off the target, or the target follower runs at the crest current.
+     - Not built yet: a bench of the block alone with anti-phase sines at 2.0 to 2.8 GHz, 0 and 85 C, every process corner and mismatch, and a row on the regulated peak.
+   * - A3
+     - A target of 0.93 VDD makes the loop regulate almost everywhere (1.116 V at tt against natural peaks of 1.225 and 1.191 V), and at ss, 85 C, VDD 1.08 V, VDDC 0.65 V, wcs, code 15 it would regulate at a loop gain of about 1.08, under the 1.15 of the plan.
+     - high
+     - The target is a fixed level near 1.2 V taken from the bias reference, independent of VDD, so the loop acts only where the natural peak is high.
+     - Not built yet: a growth row with the loop closed at that vertex, code 15.
+   * - A4
+     - The plant varies from 3.4 V/V with a 0.59 ns envelope (tt, 0 C, high supplies, code 0) to 4.7 V/V with 5.45 ns (ss, 85 C, VDD 1.08 V, VDDC 0.65 V, wcs, code 15), so an integrator tuned on a 1.2 ns envelope has about 19 degrees of margin at the slow plant, and one with 45 degrees there is too slow at the cold end.
+     - high
+     - Stability checked at the measured plant extremes, with the fast-attack path of A1 and the fixed target of A3, which removes the slow plant near onset.
+     - Not built yet: step responses of the loop on transistors at both points and at VDD 1.08 V, VDDC 0.65 V, 0 C, with overshoot and settling rows.
+   * - A5
+     - A 40 mV VDDC step at the settled cold end raises the drain peak by 87 mV within 2 ns, 2.2 times the step, before the loop can act.
+     - high
+     - The regulated peak, with offset and mismatch, at or under about 1.23 V.
+     - Not built yet: the tank bench with a 40 mV VDDC step at the settled cold, high-supply corner.
+   * - A6
+     - The drain troughs reach -0.04 to -0.19 V, so followers with their drains on VDD see 1.36 to 1.51 V from gate to drain.
+     - high
+     - The follower drains sit on a rail at or under about 1.1 V, and the new devices join the tank bench's terminal groups.
+     - Not built yet. Row ``terminal_voltage`` with the new devices in its groups.
+   * - A7
+     - With the replica at 2.8u and the fast-charge replica left at 2.8u, VG ends CHARGE 42 to 67 mV high and keeps it through the 10 us filter.
+     - medium
+     - The fast-charge replica goes to 5.6u, two units of the new replica.
+     - Not built yet. The ``bias`` bench's VG error at the end of CHARGE.
+   * - A8
+     - The model solves the voltage-biased amplitude, so where the loop regulates it would read 27 to 33 % high against the transistors.
+     - medium
+     - The model takes the smaller of its natural amplitude and the regulated one, with the footer as a current limit, and computes the phase noise there.
+     - Not built yet. Row ``model_amplitude`` at every corner and a closed-form test of the limit.
+   * - A9
+     - A target of 0.93 VDD with the loop's bandwidth above 1 MHz gives a VDD pushing of 22 to 44 MHz/V, so 300 nV/rtHz on VDD costs -107 to -101 dBc/Hz at 1 MHz.
+     - medium
+     - The target comes from a VDD-independent node filtered at about 10 kHz, and the model bench prints the VDD pushing.
+     - Not built yet. ``model`` bench at every corner.
+   * - A10
+     - Where the loop regulates, the trim (16 ns), duty (26 ns) and power records end before a 20 to 60 ns acquisition, and longer records break the CI time.
+     - medium
+     - Fast acquisition through the A1 path, or the settled benches start the footer gate at its regulated value found by a short first run in the same bench.
+     - Not built yet. The timed ``.ci/run`` and settled-swing checks in the trim and duty benches.

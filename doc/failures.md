@@ -168,3 +168,43 @@ The bench still prints the eqs. 8, 11 and 15 amplitude in its log beside the loa
 - With the configuration's KLU option in the header, `.noise` gave no noise vectors and no error. The noise deck sets `.options sparse` after the header.
 - At slow, code 15, gmin and source stepping failed and ngspice fell back to a transient operating point. Every later deck of the bench starts from the code-0 solution as `.nodeset`.
 - pytest's `approx` has an absolute tolerance of 1e-12 by default, so checks on noise densities near 1e-22 passed whatever the value. A wrong closed form for the thermal term passed this way. Every check on a small quantity now sets `abs=0`.
+
+## Phase noise at the hot, low-VDDC vertices
+
+The first map over every vertex (`make range-window` at 2f3b1e8, Runs outside CI) put the phase noise outside -105 dBc/Hz at five vertices, all at 85 C with VDDC 0.55 V and bcs passives, the worst -99.7 dBc/Hz at ff, VDD 1.32 V, code 0 (model estimate). The swing is smallest there (521 mV differential in the model), and two things cost it: the gate node carried the bias's noise through a 160 kHz VG filter, and at code 0 the off units' 18 kohm hold resistors took as much from each drain as the tank's own loss. The VG filter resistor is now 1 Mohm and the hold resistors about 89 kohm. The model bench at that vertex then reads -107.7 dBc/Hz, with the gate node at 8.5 nV/rtHz at 1 MHz rather than 35 (`signoff sim crossings/vertices_rocco.toml model --corner ff_132_055_85_bcs`, extracted core and bank, L1 still 6 nH). The design target of 3 dB inside the limit is still missed there by 0.3 dB.
+
+## Hold resistors that loaded the tank
+
+The inner nodes of every bank unit were held through 18 kohm rhigh. In an off unit they swing with the drains, so those resistors loaded each drain with 629 uS at fast, code 0 (440 uS at typical, 347 uS at slow), against 107 to 219 uS at code 15 (bank bench, extracted bank). The hold resistors are now rhigh 0.5u with six segments of 4 um (about 89 kohm), drawn partly under the unit MIMs, and the bank bench reads 126, 87 and 69 uS per drain at code 0 at fast, typical and slow, with code 15 unchanged. A longer body gains little in silicon, because the distributed capacitance of a 0.5 um rhigh sets its loss near 15 uS from about 27 um on, while the kit's model lumps that capacitance at the two ends and reads a long body's loss too low.
+
+The change cost the band and the start at slow:
+
+- The longer resistors carry more capacitance at the inner node, and the lower loss lets code 0 swing further. Code 0 fell from 2.532 to 2.499 GHz at slow and from 2.757 to 2.696 GHz at fast (trim bench, extracted core and bank), so trim_high missed by 1 MHz. About 0.7 % of that is the added capacitance, by the bank bench's AC figures, and the rest the larger swing. L1 is now 5.85 nH rather than 6 nH. With the inductor's series resistance set by Q at 2.4 GHz, the tank resistance at a given capacitance does not depend on L1, so this moves every code up by 1.3 % and leaves the loop gain.
+- Code 15 at slow went from 94.5 to 98.6 ns in the start bench, against a limit of 100 ns. With the old bank and the new trim-line MIMs it stays at 94.5 ns, so the bank causes it, most likely through the 1.65 fF it adds at code 15. This is not isolated.
+- Without the damping at code 0, the terminal figure at fast is now the drain peak at code 0 (1.297 V, where the trim-line spike had set 1.307 V), and at 0 C with the high supplies the drain reaches 1.374 to 1.387 V. That end is left to the amplitude limit of Design for the whole operating range.
+
+## An operating point that a small change breaks
+
+With L1 at 5.88 nH the trim bench's operating point at slow failed at code 11 (gmin stepping, source stepping and the transient fallback all ended in "timestep too small"), while 5.85, 5.9 and 6 nH converged at that code. More iterations, more gmin steps or a larger gmin did not help. We took 5.85 nH. The macro's operating point is fragile, so a failed run after any change is looked at before the change is judged.
+
+## Bank skew from the shared diffusion
+
+Every unit had its DP side on the switch's shared middle diffusion and its DN side on the two outer ones, and the DN strips ran on to the outer bus. The extracted bank loaded DP with 128.4 fF and DN with 149.2 fF at code 0 at typical (skew -20.7 fF, -3.3 fF at code 15). Seven units now have the middle diffusion on DN (four of the MSB, two of bit 2 and one of bit 1, each set centred on the array). Running the DP strips at full width up to the edge of the DN bus still left 2.1 fF more on DN, so the strips and buses are now drawn alike for both nets, and the buses went to the 2 um minimum because 4 um buses added 3.4 fF between DP and DN. The skew now reads -1.66 and -0.52 fF at codes 0 and 15 at typical and -1.77 fF at slow, against 6 fF in the bank_balance row. The residue at code 0 is the single LSB unit.
+
+## Trim-line spike at the kick's release
+
+The terminal figure at fast (1.3067 V) was trim line tg3, coupled through the switch gates that are on when the drains step at the kick's release, on a line held by one sg13g2_buf_1 with 10 fF. Each trim line now has a MIM to vss of 50 fF per switch it drives (50 fF to 0.4 pF), which holds tg3 to 1.2468 V at fast, 23 mV over the rail. A first sizing of about 110 fF per switch (0.9 pF on tg3) held it to 1.2352 V but pulled the vgl rail down 0.31 V at a code change from 7 to 8 at typical, because the rail's 2 pF charges the MIM of a line that rises. 0.4 pF on tg3 pulls it down 0.22 V (0.11 V with no MIM).
+
+## Inner nodes after a code change
+
+A run outside CI of the bank with the gate block, drains swinging 0.45 V at 2.4 GHz and the code stepped from 7 to 8 and back, showed the inner nodes settling within 10 % in 11 to 47 ns from fast to slow, with the old and the new hold resistors alike. A unit that turns off sits below -0.05 V for 20 to 48 ns. The hold inverters (0.5u/0.5u, the PMOS with only VDDC of gate drive) set this, not the resistors. Devices of 0.13 um length brought it to 17.5 ns at typical and 8 ns at fast but left slow at 45 ns, so they stay. This is not mended. The datasheet requires TRIM to be static while the macro runs.
+
+## An amplitude limit that the review broke
+
+The first plan for the cold, high-supply end (Design for the whole operating range) held the drain peak under 0.93 VDD with a loop on the footer gate. A reviewer who had no part in it showed ten faults by transistor runs (cases A1 to A10 of the design review): the footer starts fully on, so every cold wake-up passes 1.32 V for 15 to 40 ns; the peak detector carries a 54 to 103 mV offset; a VDD-based target regulates at tt and slow too and brings VDD's noise onto the frequency; the plant's envelope spans 0.59 to 5.45 ns. The plan was changed before anything was built, and the limit is not built yet.
+
+## Model traps met on the range map
+
+- At ss, VDD 1.08 V, VDDC 0.65 V, 0 C, wcs, the model's operating-point deck fails ("timestep too small"), so that vertex has no model figure. Not mended.
+- At four vertices the model's amplitude passes alternate between two swings 0.1 to 0.4 % apart. The window retries with passes damped by one half, which reaches the same fixed point.
+- Two ngspice runs side by side in one folder rewrote `.spiceinit` at the same time, and one run at fast read a cut file and loaded no device models. The file is now written under a temporary name and renamed into place.
