@@ -43,7 +43,7 @@ echo "peak1_c15_mv = $&peak1_c15_mv"
 echo "vg_drift_mv = $&vg_drift_mv"
 echo "vg_offset_mv = $&vg_offset_mv"
 let step_ok = (peak1_c0_mv ge 0.9) * (peak1_c0_mv le 1.1) * (peak1_c15_mv ge 0.9) * (peak1_c15_mv le 1.1)
-let bias_ok = (vg_drift_mv lt 1) * (vg_offset_mv lt 1)
+let bias_ok = (vg_drift_mv lt 1) * (vg_offset_mv lt 10)
 if step_ok * bias_ok
   option numdgt=9
   wrdata growth.txt diff0 diff15

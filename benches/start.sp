@@ -51,7 +51,10 @@ end
 * A failed operating point falls back to a short transient from zero, which
 * leaves VG far from the replica and still moving, so the figure is printed
 * only when the bias held still and the step was the row's 1 mV. The drift
-* and offset are sums over both codes.
+* and offset are sums over both codes. The offset allows 10 mV because
+* leakage into VG through the 1 Mohm filter resistor holds VG about 2.3 mV
+* under the replica at fast, 85 C, where a failed operating point leaves it
+* tens of mV away.
 let peak1_c0_mv = peak1_c0 * 1e3
 let peak1_c15_mv = peak1_c15 * 1e3
 let vg_drift_mv = 1e3 * (abs(vg_10n_c0 - vg_op_c0) + abs(vg_10n_c15 - vg_op_c15))
@@ -65,7 +68,7 @@ echo "vg_offset_mv = $&vg_offset_mv"
 echo "t_grow_c0_ns = $&t_grow_c0_ns"
 echo "t_grow_c15_ns = $&t_grow_c15_ns"
 let step_ok = (peak1_c0_mv ge 0.9) * (peak1_c0_mv le 1.1) * (peak1_c15_mv ge 0.9) * (peak1_c15_mv le 1.1)
-let bias_ok = (vg_drift_mv lt 1) * (vg_offset_mv lt 1)
+let bias_ok = (vg_drift_mv lt 1) * (vg_offset_mv lt 10)
 if step_ok * bias_ok
   let t_grow_ns = (t_grow_c0_ns + t_grow_c15_ns + abs(t_grow_c0_ns - t_grow_c15_ns)) / 2
   echo "t_grow_ns = $&t_grow_ns"

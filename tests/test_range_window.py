@@ -65,18 +65,18 @@ def test_damped_solution_is_listed(tmp_path):
     assert "solved with damped passes: ff_132_055_85_wcs code 0" in range_window.summary(found)
 
 
-def test_unknown_solution_flag_gives_no_figure(tmp_path):
+@pytest.mark.parametrize("spoil", [
+    lambda text: text.replace("solved_c0 = 1", "solved_c0 = 3"),
+    lambda text: text.replace("pn_c15_dbc = -113.5\n", ""),
+    lambda text: text.replace("amp_diff_c15_mv = 800", "amp_diff_c15_mv = nan"),
+    lambda text: text + "pn_c0_dbc = -90\n",
+], ids=["unknown_solution_flag", "missing_figure", "garbled_figure", "figure_printed_twice"])
+def test_spoiled_window_log_gives_no_figure(tmp_path, spoil):
     write_vertex(tmp_path, "tt_108_055_0_wcs")
     log = tmp_path / "spec" / "window" / "tt_108_055_0_wcs" / "command.log"
-    log.write_text(log.read_text().replace("solved_c0 = 1", "solved_c0 = 3"))
-    _, _, failed = range_window.table(tmp_path, ["tt_108_055_0_wcs"])
-    assert failed == ["tt_108_055_0_wcs"]
-
-
-def test_solved_code_with_a_missing_figure_gives_no_figure(tmp_path):
-    write_vertex(tmp_path, "tt_108_055_0_wcs")
-    log = tmp_path / "spec" / "window" / "tt_108_055_0_wcs" / "command.log"
-    log.write_text(log.read_text().replace("pn_c15_dbc = -113.5\n", ""))
+    spoiled = spoil(log.read_text())
+    assert spoiled != log.read_text()
+    log.write_text(spoiled)
     _, _, failed = range_window.table(tmp_path, ["tt_108_055_0_wcs"])
     assert failed == ["tt_108_055_0_wcs"]
 
@@ -104,22 +104,6 @@ def test_missing_growth_run_gives_no_figure(tmp_path):
     lines, found, failed = range_window.table(tmp_path, ["tt_108_055_0_wcs"])
     assert failed == ["tt_108_055_0_wcs"]
     assert "no figure: growth" in lines[-1]
-
-
-def test_garbled_model_figure_gives_no_figure(tmp_path):
-    write_vertex(tmp_path, "tt_108_055_0_wcs")
-    log = tmp_path / "spec" / "window" / "tt_108_055_0_wcs" / "command.log"
-    log.write_text(log.read_text().replace("amp_diff_c15_mv = 800", "amp_diff_c15_mv = nan"))
-    _, _, failed = range_window.table(tmp_path, ["tt_108_055_0_wcs"])
-    assert failed == ["tt_108_055_0_wcs"]
-
-
-def test_figure_printed_twice_gives_no_figure(tmp_path):
-    write_vertex(tmp_path, "tt_108_055_0_wcs")
-    log = tmp_path / "spec" / "window" / "tt_108_055_0_wcs" / "command.log"
-    log.write_text(log.read_text() + "pn_c0_dbc = -90\n")
-    _, _, failed = range_window.table(tmp_path, ["tt_108_055_0_wcs"])
-    assert failed == ["tt_108_055_0_wcs"]
 
 
 def test_run_with_a_missing_vertex_exits_non_zero(tmp_path):

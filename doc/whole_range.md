@@ -16,7 +16,7 @@ A fixed bias cannot serve both ends. At the hot, low-supply end, more reference 
 
 ## Levers measured on the transistors
 
-We ran the start bench's deck for 40 ns at ss, 85 C, VDD 1.08 V, VDDC 0.55 V, wcs passives (the hot, low-supply vertex) and a settled-tank deck at the two cold, high-supply vertices, with the core and bank as schematics and 55 fF of estimated wire load on each drain. On the extracted core and bank the same hot vertex decays with 36 ns, and the schematic with 55 fF reads 46 ns, so that load stands in for the drawn blocks. The growth time constant is fitted to the envelope between 20 and 40 ns (negative for a decay). The peaks are the settled drain peaks of the kicked tank, which read about 30 mV under the tank bench's enable-to-settled figure.
+We ran the start bench's deck for 40 ns at ss, 85 C, VDD 1.08 V, VDDC 0.55 V, wcs passives (the hot, low-supply vertex) and a settled-tank deck at the two cold, high-supply vertices, with the core and bank as schematics and 55 fF of estimated wire load on each drain. Both decks were copies of the start bench with the sizes as parameters, run once from commit 2f3b1e8 (6 ps trapezoidal steps) and not kept in the project. On the extracted core and bank the same hot vertex decays with 36 ns, and the schematic with 55 fF reads 46 ns, so that load stands in for the drawn blocks. The growth time constant is fitted to the envelope between 20 and 40 ns (negative for a decay). The peaks are the settled drain peaks of the kicked tank, which read about 30 mV under the tank bench's enable-to-settled figure.
 
 | change (everything else as drawn) | code 15 growth, hot low | drain peak code 0, tt cold high | drain peak code 0, ff cold high wcs |
 |---|---|---|---|
