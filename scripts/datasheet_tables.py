@@ -28,8 +28,8 @@ LABELS = {
     "terminal_voltage": ("Largest terminal-pair voltage", "every tank and bank device, enable to settled"),
     "active_power": ("Active power", "VDD and VDDC, worse of codes 0 and 15"),
     "pd_current": ("Power-down current", "VDD and VDDC, EN low, CLK32 running"),
-    "phase_noise": ("Phase noise at 1 MHz offset (estimate)", "worse code, phasor model"),
-    "phase_noise_typ": ("Phase noise at 1 MHz offset (estimate, stretch)", "phasor model"),
+    "phase_noise": ("Phase noise at 1 MHz offset (estimate)", "worse code, worse of the phasor and quasi-static estimates"),
+    "phase_noise_typ": ("Phase noise at 1 MHz offset (estimate, stretch)", "worse of the phasor and quasi-static estimates"),
     "model_amplitude": ("Model amplitude against transistors", "magnitude of the difference"),
     "logic_bench": ("Sequencer bench failures", "self-checking bench with reset test"),
     "flow_violations": ("Sequencer routing and DRC violations", "stock OpenROAD flow"),
@@ -37,6 +37,11 @@ LABELS = {
     "flow_hold": ("Sequencer hold slack", "slow and fast Liberty, 5 % derate"),
     "core_balance": ("Drain capacitance balance", "DP against DN at 2.4 GHz, drawn core"),
     "bank_dnl": ("Trim bank DNL", "2.4 GHz, 20 mismatch samples at tt, drawn bank"),
+    "bank_balance": ("Trim bank drain balance", "DP against DN at 2.4 GHz, codes 0 and 15, drawn bank"),
+    "amplitude_hot_low": ("Differential tank amplitude", "85 C, VDD 1.08 V, VDDC 0.55 V"),
+    "core_startup_hot_low": ("Core start-up", "85 C, VDD 1.08 V, VDDC 0.55 V"),
+    "terminal_voltage_cold_high": ("Largest terminal-pair voltage", "0 C, VDD 1.32 V, VDDC 0.65 V"),
+    "phase_noise_low_core": ("Phase noise at 1 MHz offset (estimate)", "VDDC 0.55 V"),
 }
 SOURCES = {"model": "model", "seq": "RTL in Icarus", "flow": "routed sequencer"}
 COUNT_ROWS = {"pulses_before_ready", "runts", "logic_bench", "flow_violations"}
@@ -121,7 +126,7 @@ def characteristics(runs, label):
         "| Parameter | Condition | Min | Typ | Max | Limit | Margin | Unit | Source |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
-    missing, shares, verdicts = [], [], []
+    missing, shares, verdicts, vertices = [], [], [], []
     order = list(LABELS)
     for run in runs:
         verdicts.append(f"{run.name} {verdict_of(run)}")
@@ -133,6 +138,9 @@ def characteristics(runs, label):
         for row in sorted(rows, key=lambda row: order.index(row["name"])):
             name = row["name"]
             parameter, condition = LABELS[name]
+            if "at" in row:
+                vertices += vertex_lines(row, values.get(name, []))
+                continue
             if name not in values:
                 missing.append((parameter, row))
                 continue
@@ -159,11 +167,29 @@ def characteristics(runs, label):
             "Smallest margins as a share of the limit, over rows with a non-zero limit: "
             + ", ".join(f"{name} ({100 * share:.1f} %)" for share, name in sorted(shares)[:4]) + ".",
             "", "Sign-off verdicts of these run folders: " + ", ".join(verdicts) + "."]
+    if vertices:
+        text += ["", "Rows at points of the specification's ranges that the corners leave out:", "",
+                 "| Parameter | Condition | Corner | Figure | Limit | Unit |", "|---|---|---|---|---|---|",
+                 *vertices]
     if missing:
         text += ["", "Rows not measured in this run:", ""]
         text += [f"- {parameter}, row {row['name']}, {limit_text(row)} {row.get('unit', '')}".rstrip()
                  for parameter, row in missing]
     return "\n".join(text)
+
+
+def vertex_lines(row, values):
+    """One table line per corner of a row held at a point that `at` moves the corner to."""
+    parameter, condition = LABELS[row["name"]]
+    places = {where.split()[0]: value for where, value in values}
+    lines = []
+    for corner in row.get("corners", CORNERS):
+        if corner in places:
+            figure = number(places[corner], row["name"] in COUNT_ROWS)
+        else:
+            figure = "no figure"
+        lines.append(f"| {parameter} | {condition} | {corner} | {figure} | {limit_text(row)} | {row.get('unit', '')} |")
+    return lines
 
 
 def verdict_of(run):

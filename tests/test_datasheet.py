@@ -275,3 +275,16 @@ def test_run_without_a_report_fails(case):
     (run / "report.json").unlink()
     with pytest.raises(InputError, match="report.json: file is missing"):
         tables.characteristics([run], "test run")
+
+
+def test_rows_at_points_of_the_ranges_get_their_own_table(case):
+    root, run = case
+    with (root / "signoff" / "rocco.toml").open("a") as handle:
+        handle.write('\n[[spec]]\nname = "amplitude_hot_low"\nfigure = "tank.amp_diff_min_mv"\nmin = 400\n'
+                     'unit = "mV"\ncorners = ["slow", "tt"]\nat = {temp = 85, vdd = 1.08, vcore = 0.55}\n'
+                     'reason = "test"\n')
+    path = run / "spec" / "values.csv"
+    path.write_text(path.read_text() + "amplitude_hot_low,slow temp=85 vcore=0.55 vdd=1.08,21.5,mV,schematic\n")
+    text, rows = characteristic_rows(run)
+    assert "| Differential tank amplitude | 85 C, VDD 1.08 V, VDDC 0.55 V | slow | 21.5 | at least 400 | mV |" in text
+    assert "| Differential tank amplitude | 85 C, VDD 1.08 V, VDDC 0.55 V | tt | no figure | at least 400 | mV |" in text

@@ -9,7 +9,7 @@ Every figure on this page comes from ngspice simulations of the macro on transis
 ```
                VDDC
          +------+------+
-        L1p           L1n         2 x 6 nH, Q 10, outside the drawn core
+        L1p           L1n         2 x 5.85 nH, Q 10, outside the drawn core
          |             |
          DP --bank--- DN          rocco_bank, TRIM[3:0]
          |             |
@@ -59,7 +59,7 @@ The macro is characterised at three corners, which are also the sign-off corners
 | slow | ss | 1.08 V | 0.55 V | 0 C | wcs |
 | fast | ff | 1.32 V | 0.65 V | 85 C | bcs |
 
-Runs at the crossings of these ranges are described under Limitations.
+The specification's ranges are wider than these corners: VDDC 0.55 to 0.65 V and VDD 1.08 to 1.32 V at any process, 0 to 85 C, with the passives at either end. Where the macro misses inside those ranges is described under Limitations.
 
 ## Wake-up sequence
 
@@ -79,13 +79,13 @@ EN passes a two-flop synchroniser first. The clock gate ahead of the flip-flops 
 RELEASE reaches the full-rate clock gate through a synchroniser on the oscillator clock divided by 4 and two full-rate flip-flops, so the first CLK_OUT pulse comes a few nanoseconds after READY. The gate opens and closes only on whole periods. The first clean edge is the first CLK_OUT edge at full swing whose period is within 2 % of the final one.
 
 <!-- BEGIN wake: written by scripts/datasheet_tables.py -->
-Wake bench at code 8, sequencer co-simulated, extracted core and bank, CI run on a clean clone at commit 4d551bb. Times from EN rising.
+Wake bench at code 8, sequencer co-simulated, extracted core and bank, CI run on a clean clone at commit c74a252. Times from EN rising.
 
 | Corner | EN to READY | READY to first clean edge | EN to first clean edge | CLK_OUT frequency | narrowest pulse after READY |
 |---|---|---|---|---|---|
-| tt | 584.8 ns | 3.8 ns | 588.6 ns | 2.335 GHz | 49.47 % |
-| slow | 584.9 ns | 6.0 ns | 590.9 ns | 2.235 GHz | 49.08 % |
-| fast | 584.8 ns | 3.5 ns | 588.3 ns | 2.450 GHz | 49.92 % |
+| tt | 584.8 ns | 5.0 ns | 589.8 ns | 2.344 GHz | 49.53 % |
+| slow | 584.9 ns | 4.9 ns | 589.8 ns | 2.248 GHz | 48.83 % |
+| fast | 584.8 ns | 4.5 ns | 589.3 ns | 2.452 GHz | 50.00 % |
 <!-- END wake -->
 
 ![Wake-up at tt](datasheet_wake.png)
@@ -101,27 +101,27 @@ The bank adds capacitance in binary steps, so the frequency falls as the code ri
 ![Frequency against trim code](datasheet_trim.png)
 
 <!-- BEGIN trim: written by scripts/datasheet_tables.py -->
-Trim bench, extracted core and bank, CI run on a clean clone at commit 4d551bb. Frequencies in GHz.
+Trim bench, extracted core and bank, CI run on a clean clone at commit c74a252. Frequencies in GHz.
 
 | Code | tt | slow | fast |
 |---|---|---|---|
-| 0 | 2.6347 | 2.5323 | 2.7571 |
-| 1 | 2.5897 | 2.4877 | 2.7111 |
-| 2 | 2.5471 | 2.4454 | 2.6674 |
-| 3 | 2.5070 | 2.4056 | 2.6264 |
-| 4 | 2.4691 | 2.3681 | 2.5875 |
-| 5 | 2.4328 | 2.3322 | 2.5501 |
-| 6 | 2.3974 | 2.2973 | 2.5135 |
-| 7 | 2.3647 | 2.2649 | 2.4798 |
-| 8 | 2.3344 | 2.2350 | 2.4486 |
-| 9 | 2.3033 | 2.2044 | 2.4163 |
-| 10 | 2.2745 | 2.1760 | 2.3864 |
-| 11 | 2.2462 | 2.1482 | 2.3569 |
-| 12 | 2.2199 | 2.1223 | 2.3296 |
-| 13 | 2.1938 | 2.0967 | 2.3023 |
-| 14 | 2.1690 | 2.0722 | 2.2763 |
-| 15 | 2.1450 | 2.0486 | 2.2512 |
-| largest step | 1.736 % | 1.795 % | 1.694 % |
+| 0 | 2.6198 | 2.5284 | 2.7275 |
+| 1 | 2.5786 | 2.4865 | 2.6864 |
+| 2 | 2.5393 | 2.4467 | 2.6473 |
+| 3 | 2.5025 | 2.4093 | 2.6105 |
+| 4 | 2.4675 | 2.3739 | 2.5756 |
+| 5 | 2.4340 | 2.3399 | 2.5420 |
+| 6 | 2.4011 | 2.3068 | 2.5091 |
+| 7 | 2.3709 | 2.2761 | 2.4787 |
+| 8 | 2.3428 | 2.2476 | 2.4507 |
+| 9 | 2.3139 | 2.2184 | 2.4216 |
+| 10 | 2.2871 | 2.1913 | 2.3946 |
+| 11 | 2.2607 | 2.1647 | 2.3681 |
+| 12 | 2.2362 | 2.1400 | 2.3435 |
+| 13 | 2.2118 | 2.1154 | 2.3188 |
+| 14 | 2.1886 | 2.0919 | 2.2954 |
+| 15 | 2.1662 | 2.0691 | 2.2727 |
+| largest step | 1.599 % | 1.683 % | 1.530 % |
 <!-- END trim -->
 
 ## Electrical characteristics
@@ -129,83 +129,98 @@ Trim bench, extracted core and bank, CI run on a clean clone at commit 4d551bb. 
 Min and max are the extremes over the three corners, with the corner (and mismatch sample) in parentheses, and typ is the figure at tt. A row judged at one corner only has its figure in the matching column. The margin is the distance from the worst figure to the limit, in the row's unit. The limits are those of the specification.
 
 <!-- BEGIN characteristics: written by scripts/datasheet_tables.py -->
-Figures from the CI run on a clean clone at commit 4d551bb. Where the source reads extracted, the blocks named there were simulated as extracted from their layouts and every other block as a schematic with estimated wire loads.
+Figures from the CI run on a clean clone at commit c74a252. Where the source reads extracted, the blocks named there were simulated as extracted from their layouts and every other block as a schematic with estimated wire loads.
 
 | Parameter | Condition | Min | Typ | Max | Limit | Margin | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
-| CLK_OUT frequency | code 8, after wake-up |  | 2.335 |  | 2.3 to 2.5 | 0.035 | GHz | extracted core and bank |
-| Highest frequency | code 0 | 2.532 (slow) | 2.635 | 2.757 (fast) | at least 2.5 | 0.032 | GHz | extracted core and bank |
-| Lowest frequency | code 15 | 2.049 (slow) | 2.145 | 2.251 (fast) | at most 2.3 | 0.049 | GHz | extracted core and bank |
-| Largest step between adjacent codes | over the lower frequency | 1.694 (fast) | 1.736 | 1.795 (slow) | at most 2 | 0.205 | % | extracted core and bank |
-| CLK_OUT swing | share of VDD, last 20 ns of the wake-up run | 99.2 (slow) | 99.59 | 99.6 (fast) | at least 90 | 9.2 | % | extracted core and bank |
-| CLK_OUT duty cycle | 20 mismatch samples per corner, typ is the mean at tt | 46.79 (slow, sample 17) | 49.85 | 53.24 (slow, sample 19) | 45 to 55 | 1.76 | % | extracted core and bank |
-| Narrowest CLK_OUT pulse after READY | share of the final period | 49.08 (slow) | 49.47 | 49.92 (fast) | at least 45 | 4.08 | % | extracted core and bank |
+| CLK_OUT frequency | code 8, after wake-up |  | 2.344 |  | 2.3 to 2.5 | 0.044 | GHz | extracted core and bank |
+| Highest frequency | code 0 | 2.528 (slow) | 2.62 | 2.728 (fast) | at least 2.5 | 0.028 | GHz | extracted core and bank |
+| Lowest frequency | code 15 | 2.069 (slow) | 2.166 | 2.273 (fast) | at most 2.3 | 0.027 | GHz | extracted core and bank |
+| Largest step between adjacent codes | over the lower frequency | 1.53 (fast) | 1.599 | 1.683 (slow) | at most 2 | 0.317 | % | extracted core and bank |
+| CLK_OUT swing | share of VDD, last 20 ns of the wake-up run | 99.19 (slow) | 99.59 | 99.6 (fast) | at least 90 | 9.19 | % | extracted core and bank |
+| CLK_OUT duty cycle | 20 mismatch samples per corner, typ is the mean at tt | 45.85 (slow, sample 4) | 49.57 | 52.14 (slow, sample 8) | 45 to 55 | 0.85 | % | extracted core and bank |
+| Narrowest CLK_OUT pulse after READY | share of the final period | 48.83 (slow) | 49.53 | 50 (fast) | at least 45 | 3.83 | % | extracted core and bank |
 | CLK_OUT pulses before READY | whole wake-up run | 0 (tt) | 0 | 0 (tt) | at most 0 | 0 |  | extracted core and bank |
 | CLK_OUT runt pulses | 10 % to 90 % of VDD, whole wake-up run | 0 (tt) | 0 | 0 (tt) | at most 0 | 0 |  | extracted core and bank |
-| EN to first clean CLK_OUT edge | full swing, period within 2 % of final | 588.3 (fast) | 588.6 | 590.9 (slow) | at most 1000 | 409.1 | ns | extracted core and bank |
-| Bias start-up | EN_A to reference current within 10 % | 4.748 (fast) | 8.409 | 10.13 (slow) | at most 100 | 89.87 | ns | schematic |
-| Core start-up | 1 mV to 400 mV differential, kick held off, worse of codes 0 and 15 | 27.91 (fast) | 30.51 | 94.29 (slow) | at most 100 | 5.711 | ns | extracted core and bank |
+| EN to first clean CLK_OUT edge | full swing, period within 2 % of final | 589.3 (fast) | 589.8 | 589.8 (tt) | at most 1000 | 410.2 | ns | extracted core and bank |
+| Bias start-up | EN_A to reference current within 10 % | 4.709 (fast) | 8.41 | 10.13 (slow) | at most 100 | 89.87 | ns | schematic |
+| Core start-up | 1 mV to 400 mV differential, kick held off, worse of codes 0 and 15 | 27.86 (fast) | 30.45 | 97.46 (slow) | at most 100 | 2.539 | ns | extracted core and bank |
 | Output block settling | quiet tank, first stages within 20 mV | 1.591 (fast) | 3.165 | 8.048 (slow) | at most 50 | 41.95 | ns | schematic |
-| Differential tank amplitude | peak, settled, worse of codes 0 and 15 | 667.6 (slow) | 991.1 | 991.1 (tt) | at least 400 | 267.6 | mV | extracted core and bank |
-| Largest terminal-pair voltage | every tank and bank device, enable to settled | 1.073 (slow) | 1.172 | 1.307 (fast) | at most 1.32 | 0.01326 | V | extracted core and bank |
-| Active power | VDD and VDDC, worse of codes 0 and 15 |  | 4.197 |  | at most 5 | 0.8033 | mW | extracted core and bank |
-| Power-down current | VDD and VDDC, EN low, CLK32 running |  |  | 1.148 (fast) | at most 2 | 0.8524 | uA | extracted core and bank |
-| Phase noise at 1 MHz offset (estimate) | worse code, phasor model | -112.1 (tt) | -112.1 | -105.7 (fast) | at most -105 | 0.7 | dBc/Hz | model |
-| Phase noise at 1 MHz offset (estimate, stretch) | phasor model |  | -112.1 |  | at most -115 | -2.9 | dBc/Hz | model |
-| Model amplitude against transistors | magnitude of the difference | 7.31 (tt) | 7.31 | 10.1 (fast) | at most 15 | 4.9 | % | model |
+| Differential tank amplitude | peak, settled, worse of codes 0 and 15 | 655 (slow) | 989.2 | 992 (fast) | at least 400 | 255 | mV | extracted core and bank |
+| Largest terminal-pair voltage | every tank and bank device, enable to settled | 1.127 (slow) | 1.24 | 1.297 (fast) | at most 1.32 | 0.02265 | V | extracted core and bank |
+| Active power | VDD and VDDC, worse of codes 0 and 15 |  | 4.018 |  | at most 5 | 0.9817 | mW | extracted core and bank |
+| Power-down current | VDD and VDDC, EN low, CLK32 running |  |  | 1.148 (fast) | at most 2 | 0.8525 | uA | extracted core and bank |
+| Phase noise at 1 MHz offset (estimate) | worse code, worse of the phasor and quasi-static estimates | -114 (tt) | -114 | -111.4 (fast) | at most -105 | 6.4 | dBc/Hz | model |
+| Phase noise at 1 MHz offset (estimate, stretch) | worse of the phasor and quasi-static estimates |  | -114 |  | at most -115 | -1 | dBc/Hz | model |
+| Model amplitude against transistors | magnitude of the difference | 9.27 (tt) | 9.27 | 12.1 (fast) | at most 15 | 2.9 | % | model |
 | Sequencer bench failures | self-checking bench with reset test |  | 0 |  | at most 0 | 0 |  | RTL in Icarus |
 | Sequencer routing and DRC violations | stock OpenROAD flow |  | 0 |  | at most 0 | 0 |  | routed sequencer |
 | Sequencer setup slack | slow and fast Liberty, 5 % derate |  | 8.253 |  | at least 0 | 8.253 | ns | routed sequencer |
 | Sequencer hold slack | slow and fast Liberty, 5 % derate |  | 0.1532 |  | at least 0 | 0.1532 | ns | routed sequencer |
 | Drain capacitance balance | DP against DN at 2.4 GHz, drawn core | 0.05464 (slow) | 0.0567 | 0.06199 (fast) | at most 1 | 0.938 | % | extracted core |
-| Trim bank DNL | 2.4 GHz, 20 mismatch samples at tt, drawn bank | 0.03166 (tt, sample 12) | 0.04324 | 0.05761 (tt, sample 5) | at most 0.5 | 0.4424 | LSB | extracted bank |
+| Trim bank DNL | 2.4 GHz, 20 mismatch samples at tt, drawn bank | 0.04033 (tt, sample 6) | 0.04688 | 0.05692 (tt, sample 5) | at most 0.5 | 0.4431 | LSB | extracted bank |
+| Trim bank drain balance | DP against DN at 2.4 GHz, codes 0 and 15, drawn bank | 1.557 (fast) | 1.66 | 1.772 (slow) | at most 6 | 4.228 | fF | extracted bank |
 
-Smallest margins as a share of the limit, over rows with a non-zero limit: phase_noise (0.7 %), terminal_voltage (1.0 %), trim_high (1.3 %), function_typ (1.5 %).
+Smallest margins as a share of the limit, over rows with a non-zero limit: trim_high (1.1 %), trim_low (1.2 %), terminal_voltage (1.7 %), duty (1.9 %).
 
-Sign-off verdicts of these run folders: rocco PASS, rocco_core PASS, rocco_bank PASS.
+Sign-off verdicts of these run folders: rocco OPEN, rocco_core PASS, rocco_bank PASS.
+
+Rows at points of the specification's ranges that the corners leave out:
+
+| Parameter | Condition | Corner | Figure | Limit | Unit |
+|---|---|---|---|---|---|
+| Differential tank amplitude | 85 C, VDD 1.08 V, VDDC 0.55 V | slow | 20.71 | at least 400 | mV |
+| Differential tank amplitude | 85 C, VDD 1.08 V, VDDC 0.55 V | tt | 505.5 | at least 400 | mV |
+| Core start-up | 85 C, VDD 1.08 V, VDDC 0.55 V | slow | no figure | at most 100 | ns |
+| Core start-up | 85 C, VDD 1.08 V, VDDC 0.55 V | tt | no figure | at most 100 | ns |
+| Largest terminal-pair voltage | 0 C, VDD 1.32 V, VDDC 0.65 V | slow | 1.379 | at most 1.32 | V |
+| Largest terminal-pair voltage | 0 C, VDD 1.32 V, VDDC 0.65 V | tt | 1.384 | at most 1.32 | V |
+| Largest terminal-pair voltage | 0 C, VDD 1.32 V, VDDC 0.65 V | fast | 1.392 | at most 1.32 | V |
+| Phase noise at 1 MHz offset (estimate) | VDDC 0.55 V | fast | -107.8 | at most -105 | dBc/Hz |
 <!-- END characteristics -->
 
 ### Tank
 
 <!-- BEGIN tank: written by scripts/datasheet_tables.py -->
-Tank bench, extracted core and bank, CI run on a clean clone at commit 4d551bb. Settled differential amplitude (peak), highest drain voltage and lowest source voltage.
+Tank bench, extracted core and bank, CI run on a clean clone at commit c74a252. Settled differential amplitude (peak), highest drain voltage and lowest source voltage.
 
 | Corner | amplitude, code 0 | amplitude, code 15 | drain peak, code 0 | drain peak, code 15 | source minimum |
 |---|---|---|---|---|---|
-| tt | 1164 mV | 991 mV | 1.162 V | 1.078 V | -0.140 V |
-| slow | 1081 mV | 668 mV | 1.073 V | 0.874 V | -0.128 V |
-| fast | 987 mV | 994 mV | 1.122 V | 1.128 V | -0.113 V |
+| tt | 1354 mV | 989 mV | 1.240 V | 1.071 V | -0.191 V |
+| slow | 1225 mV | 655 mV | 1.127 V | 0.868 V | -0.162 V |
+| fast | 1343 mV | 992 mV | 1.297 V | 1.122 V | -0.200 V |
 <!-- END tank -->
 
-The terminal-voltage row also counts the gate, bulk and inner-node pairs of every device on the tank and bank nodes. At fast its worst figure comes from the gate pairs at the release of the kick, not from the drain peak.
+The terminal-voltage row also counts the gate, bulk and inner-node pairs of every device on the tank and bank nodes. At fast its worst figure is the drain peak at code 0, and each trim line's MIM holds the gate lines 23 mV over their rail at the release of the kick.
 
 ### Supply
 
 <!-- BEGIN supply: written by scripts/datasheet_tables.py -->
-Power bench at tt and power-down bench at fast, extracted core and bank, CI run on a clean clone at commit 4d551bb.
+Power bench at tt and power-down bench at fast, extracted core and bank, CI run on a clean clone at commit c74a252.
 
 | Condition | VDD and VDDC | part |
 |---|---|---|
-| running, tt, code 0 | 4.197 mW | sequencer 17 uW |
-| running, tt, code 15 | 4.001 mW | sequencer 17 uW |
+| running, tt, code 0 | 4.011 mW | sequencer 17 uW |
+| running, tt, code 15 | 4.018 mW | sequencer 17 uW |
 | power-down, fast, 85 C | 1.148 uA | VDD 0.982 uA, VDDC 0.165 uA |
 <!-- END supply -->
 
 ## Phase noise
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient, so every phase-noise figure of this macro is an estimate from the phasor model of the voltage-biased core. The model bench fits the pair's level-1 parameters, its thermal noise factor and its 1/f coefficients to ngspice runs at each corner, measures the tank's capacitance and loss on the extracted core by an AC run, takes the gate node's noise from a `.noise` run of the real bias, and solves the amplitude and the phase noise at codes 0 and 15. The same bench runs a short kicked tank on transistors and compares the amplitudes (model amplitude row above).
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so every phase-noise figure of this macro is an estimate. The model bench fits the pair's level-1 parameters, its thermal noise factor and its 1/f coefficients to ngspice runs at each corner, measures the tank's capacitance and loss on the extracted core by an AC run, takes the gate node's noise from a `.noise` run of the real bias, and solves the amplitude and the phase noise at codes 0 and 15 with the phasor model. It also measures on the transistors how far the frequency moves with the gate node (26 to 186 MHz/V in the CI run), turns the gate node's noise into phase noise through that pushing, and reports the worse of the two estimates.
 
-| Corner | code 0 | code 15 | loop gain, code 0 / 15 | model amplitude, code 0 / 15 | transistor amplitude, code 0 / 15 |
-|---|---|---|---|---|---|
-| tt | -112.1 dBc/Hz | -114.2 dBc/Hz | 1.85 / 1.73 | 1086 / 951 mV | 1172 / 995 mV |
-| slow | -111.7 dBc/Hz | -110.1 dBc/Hz | 1.68 / 1.34 | 1038 / 745 mV | 1086 / 681 mV |
-| fast | -105.7 dBc/Hz | -108.5 dBc/Hz | 1.67 / 1.90 | 891 / 900 mV | 991 / 999 mV |
+| Corner | Phase noise at 1 MHz, worse code | Gate node noise at 1 MHz | Model amplitude error, worse code |
+|---|---|---|---|
+| tt | -114.0 dBc/Hz | 7.5 nV/rtHz | 9.27 % |
+| slow | -112.7 dBc/Hz | 7.2 nV/rtHz | 10.2 % |
+| fast | -111.4 dBc/Hz | 8.5 nV/rtHz | 12.1 % |
+| fast with VDDC 0.55 V | -107.8 dBc/Hz | 8.5 nV/rtHz | |
 
-The figures are estimates at 1 MHz offset from the model bench in the CI run at commit 4d551bb (extracted core and bank, the other blocks as schematics). The worst corner, fast at code 0, meets the -105 dBc/Hz limit by 0.7 dB, and the stretch goal of -115 dBc/Hz at tt is missed by 2.9 dB. At 1 MHz the pair's 1/f noise is as large as its thermal noise (its 1/f corner is about 21 MHz at every corner), and at fast the noise of the gate node, which the bias block's replica and filter resistor set, adds about as much again.
+The figures are estimates from the model bench in the CI run on a clean clone at commit c74a252 (extracted core and bank, the other blocks as schematics). The last row is the worst vertex of the range map (ff, VDD 1.32 V, VDDC 0.55 V, 85 C, bcs passives), where the swing is smallest. The stretch goal of -115 dBc/Hz at tt is missed by 1.0 dB.
 
 ![Phase noise against offset](datasheet_phase_noise.png)
 
-The curves are drawn from `make model-curves`, which runs the same model code at each corner outside CI, at the working tree that became commit 4d551bb.
+The curves are drawn from `make model-curves`, which runs the phasor model at each corner outside CI, at commit c74a252. They show the phasor estimate alone, without the quasi-static gate term.
 
 ## Layout
 
@@ -214,18 +229,20 @@ The core pair and the trim bank are drawn by gdstk scripts that place the PDK's 
 | Block | Size | Pins |
 |---|---|---|
 | rocco_core | 82.1 x 79.1 um | DP, DN, SP, SN, source tap, VG, KICK, footer, VDD, VSS |
-| rocco_bank | 97.6 x 72.1 um | DP, DN, four trim gates, enable, VDDC, VSS |
+| rocco_bank | 97.6 x 66.1 um | DP, DN, four trim gates, enable, VDDC, VSS |
 
-The sizes are the bounding boxes of the GDS built at commit ee78491.
+The sizes are the bounding boxes of the GDS built at commit c74a252.
 
 ![rocco_core layout](rocco_core_layout.png) ![rocco_bank layout](rocco_bank_layout.png)
 
 ## Limitations
 
-- At ss, 85 C, VDD 1.08 V and VDDC 0.55 V with the passives at wcs, a crossing outside the three corners, code 15 does not sustain oscillation, while code 0 settles. This case is open, and the attempts to mend it are recorded in Design failures ("No oscillation at slow, hot and low supply"). The other four crossings meet every row that was run there (Runs outside CI, "Crossings of the ranges"). At ss, 0 C with VDD 1.32 V and VDDC 0.65 V, the drain peak reads 1.319 V against the 1.32 V limit.
-- The crossing runs were made at commit 765bf1d, before the last changes to the integration step, the trim bench and the output driver, and were not repeated since.
-- Phase noise is an estimate from the phasor model (see Phase noise), with 0.7 dB of margin at fast.
+- At 85 C with VDD 1.08 V and VDDC 0.55 V and the passives at wcs, code 15 does not start at ss, tt or ff (21 mV after the kick at ss in the CI run). With typical passives at tt it settles at 506 mV. Codes near 15 should not be used at that end until the design for the whole range is built (Design for the whole operating range).
+- At 0 C with VDD 1.32 V and VDDC 0.65 V the drain peak at code 0 reads 1.379, 1.384 and 1.392 V at ss, tt and ff (CI run at commit c74a252), over the 1.32 V terminal limit. The amplitude limit that mends this is designed and reviewed but not built.
+- The whole range is mapped by the model and the transistors' growth rate at 56 vertices (Runs outside CI). The start, tank and trim benches have not been run over the whole grid.
+- Phase noise is an estimate (see Phase noise).
 - An EN pulse shorter than one CLK32 period can still cut the gated CLK32 inside the sequencer. A flip-flop of the MCU on CLK32 cannot make one, and the sequencer's testbench does not drive one.
+- TRIM must be static while the macro runs. After a code change the inner nodes of a unit that turns off sit below -0.05 V for 20 to 48 ns.
 - The inductors are ideal inductors with a series resistance for Q = 10. A drawn inductor's own capacitance and its coupling to the core will move the band.
 - Duty cycle and wake-up figures come from noiseless transients. Device noise is present only in the phase-noise estimate.
 
