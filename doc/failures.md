@@ -208,3 +208,7 @@ The first plan for the cold, high-supply end (Design for the whole operating ran
 - At ss, VDD 1.08 V, VDDC 0.65 V, 0 C, wcs, the model's operating-point deck fails ("timestep too small"), so that vertex has no model figure. Not mended.
 - At four vertices the model's amplitude passes alternate between two swings 0.1 to 0.4 % apart. The window retries with passes damped by one half, which reaches the same fixed point.
 - Two ngspice runs side by side in one folder rewrote `.spiceinit` at the same time, and one run at fast read a cut file and loaded no device models. The file is now written under a temporary name and renamed into place.
+
+## Start bench at fast after the 1 Mohm filter
+
+The first clean-clone CI run with the 1 Mohm VG filter (commit 233efc3) gave no core_startup figure at fast. The start bench prints its figure only when VG sits within 1 mV of the replica, summed over both codes, to catch an operating point that failed and fell back to a transient. At fast, 85 C, leakage into VG through the 1 Mohm resistor holds VG about 2.3 mV under the replica in each macro (4.6 mV summed), where 100 kohm gave a tenth of it. The tank itself grew as before (27.9 ns). The guard now allows 10 mV, since a failed operating point leaves VG tens of mV away and still moving, which the 1 mV drift check also catches. The growth bench has the same guard.
