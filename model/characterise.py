@@ -28,12 +28,13 @@ TRAN_RECORDS = (12e-9, 20e-9, 32e-9, 64e-9)   # longer records only while the sw
 SETTLED = 0.003                           # relative change of the swing over the last 10 cycles
 KICK_CHARGE = 0.35e-12                    # differential charge into the drains, as the trim bench
 
-# Frequency pushing. 50 nA into the gate node moves it by about 5.6 mV at tt,
-# through the VG filter resistor, the replica and the gate resistor, and the
-# two runs then differ by 1 to 1.5 MHz. The 6 ps step reads every frequency
-# about 0.08 % low at 2.6 GHz, which scales both runs alike and drops out of the
-# difference. At tt, code 0, a 3 ps step and twice the current each gave the
-# same pushing within 0.2 %.
+# Frequency pushing. 50 nA into the gate node moves it by about 54 mV at tt
+# and 72 mV at slow through the 1 Mohm VG filter resistor, so the figure is a
+# secant over that span. 5 nA reads the local slope within about 10 % at tt
+# and fast, but at slow, code 0 the two runs then differ by only 0.3 MHz and
+# the reading drifts by 5 to 8 % between record halves, so it never settles.
+# The 6 ps step reads every frequency about 0.08 % low at 2.6 GHz, which
+# scales both runs alike and drops out of the difference.
 GATE = "xa.xdut.xcore.gate"
 PUSH_CURRENT = 50e-9
 PUSH_SETTLED = 0.02                       # change of the pushing between the halves of the last 10 cycles
