@@ -28,4 +28,22 @@ XKICK kickg kick vdd vss sg13g2_buf_1
 * OUTPUT
 XOUT dp dn clk_out en_a en_d release vdd vss rocco_outbuf
 
+* WIRE LOADS
+* From the floorplan of Design for the whole operating range: the core in the
+* middle, the bank on its drain side, the inductors around them, the output
+* block beside the bank, bias and gate drive on the other side; 0.15 fF/um.
+XCWDP dp vss cparasitic c=10f
+XCWDN dn vss cparasitic c=10f
+XCWSP sp vss cparasitic c=8f
+XCWSN sn vss cparasitic c=8f
+XCWSTAP stap vss cparasitic c=8f
+XCWVG vg vss cparasitic c=15f
+XCWKICK kickg vss cparasitic c=9f
+XCWT0 tg0 vss cparasitic c=5f $ 10 fF more in rocco_gate
+XCWT1 tg1 vss cparasitic c=5f
+XCWT2 tg2 vss cparasitic c=5f
+XCWT3 tg3 vss cparasitic c=5f
+XCWFOOT foot vss cparasitic c=9f
+XCWEN en_d vss cparasitic c=30f
+
 .ends rocco_analog

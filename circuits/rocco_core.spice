@@ -1,11 +1,12 @@
 .subckt rocco_core dp dn sp sn stap vgb kick foot vdd vss
 
 * PAIR
-* 36u/0.2u runs about 2 mA at the bias replica's current density. gm/gds is
-* only about 16 at this L and longer devices do no better, so the output
-* conductance costs a third of the loop gain and n is set near 0.3.
-XM1 dp gate sp vss sg13_lv_nmos w=36u l=0.2u ng=4 as=6.75p ad=6.75p ps=46.5u pd=46.5u
-XM2 dn gate sn vss sg13_lv_nmos w=36u l=0.2u ng=4 as=6.75p ad=6.75p ps=46.5u pd=46.5u
+* 72u/0.2u runs about 2 mA at the bias replica's current density, at about
+* 100 mV less overdrive than the 36u pair before it. The extra gm/ID starts
+* code 15 at 85 C with the low supplies, where 36u decayed. gm/gds is only
+* about 16 at this L, so n stays near 0.3.
+XM1 dp gate sp vss sg13_lv_nmos w=72u l=0.2u ng=8 as=13.5p ad=13.5p ps=93u pd=93u
+XM2 dn gate sn vss sg13_lv_nmos w=72u l=0.2u ng=8 as=13.5p ad=13.5p ps=93u pd=93u
 XMD1 vss vss vss vss sg13_lv_nmos w=9u l=0.2u ng=1 as=2.7p ad=2.7p ps=18.6u pd=18.6u $ end dummy of the pair array, one finger
 XMD2 vss vss vss vss sg13_lv_nmos w=9u l=0.2u ng=1 as=2.7p ad=2.7p ps=18.6u pd=18.6u $ end dummy at the other end
 
