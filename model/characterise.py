@@ -86,12 +86,18 @@ def without_tank(cells):
     """rocco_analog less the core and the inductors, with the drains as ports:
     what else loads the tank, taken from the parent so the two cannot differ."""
     analog = netlist.cell(cells, "rocco_analog")
+    parsed = [(line, netlist.split_params(line.split())[0]) for line in analog.lines]
+    kept = [(line, words) for line, words in parsed
+            if not (words[0].startswith("x") and words[-1] in ("rocco_core", "rocco_ind"))]
+
+    # Wire loads on nets that only the core and the inductors reach (sources,
+    # centre tap, kick gate) would float here, so the model leaves them out.
+    reached = {"dp", "dn", *analog.ports}
+    for _, words in kept:
+        if words[-1] != "cparasitic":
+            reached.update(words[1:-1])
     lines = [f".subckt model_load dp dn {' '.join(analog.ports)}"]
-    for line in analog.lines:
-        positional = [w for w in netlist.split_params(line.split())[0]]
-        if positional[0].startswith("x") and positional[-1] in ("rocco_core", "rocco_ind"):
-            continue
-        lines.append(line)
+    lines += [line for line, words in kept if words[-1] != "cparasitic" or set(words[1:-1]) <= reached]
     return lines + [".ends model_load", ""]
 
 

@@ -212,3 +212,11 @@ The first plan for the cold, high-supply end (Design for the whole operating ran
 ## Start bench at fast after the 1 Mohm filter
 
 The first clean-clone CI run with the 1 Mohm VG filter (commit 233efc3) gave no core_startup figure at fast. The start bench prints its figure only when VG sits within 1 mV of the replica, summed over both codes, to catch an operating point that failed and fell back to a transient. At fast, 85 C, leakage into VG through the 1 Mohm resistor holds VG about 2.3 mV under the replica in each macro (4.6 mV summed), where 100 kohm gave a tenth of it. The tank itself grew as before (27.9 ns). The guard now allows 10 mV, since a failed operating point leaves VG tens of mV away and still moving, which the 1 mV drift check also catches. The growth bench has the same guard.
+
+## Operating point of the wider pair
+
+With the pair at 72u/0.2u and the floorplan wire loads, on the schematic, the trim bench's operating point at slow failed at code 10 ("singular matrix" at dp during gmin stepping, then source stepping and the transient fallback). A run of that code's operating point alone converged with `rshunt=1e12` and failed with a nodeset on VG or with fifty gmin and source steps. The option is now in the [spice] options of rocco.toml. 1 Tohm on each node carries about 1 pA at 1.2 V, far under any figure the benches print.
+
+## Floating wire loads in the model's tank
+
+The model bench builds the tank's load from rocco_analog without the core and the inductors. Once the macro carried wire loads on the sources, the centre tap and the kick gate, those loads were left on nets that nothing else in the load reached, and the model's AC run failed in source stepping at typical. The load now leaves out a wire load whose nets the remaining blocks do not reach. The model's tank therefore lacks 8 fF on each source (0.5 % of C2's 1.64 pF per side) and the kick gate's 9 fF.
