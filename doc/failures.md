@@ -220,3 +220,8 @@ With the pair at 72u/0.2u and the floorplan wire loads, on the schematic, the tr
 ## Floating wire loads in the model's tank
 
 The model bench builds the tank's load from rocco_analog without the core and the inductors. Once the macro carried wire loads on the sources, the centre tap and the kick gate, those loads were left on nets that nothing else in the load reached, and the model's AC run failed in source stepping at typical. The load now leaves out a wire load whose nets the remaining blocks do not reach. The model's tank therefore lacks 8 fF on each source (0.5 % of C2's 1.64 pF per side) and the kick gate's 9 fF.
+
+## Drawn core with the 72u pair
+
+- DRC found TV1.d at the C2 island after the sp bus grew to 3 um. The island's TopVia1 array went from one row to three, and the TopMetal1 that stopped 0.35 um below the stack's top edge then enclosed the top row by only 0.35 um. The TopMetal1 now runs to the top edge of the stack.
+- The first redraw of the planted dn strap had its Metal3 part under C2 joined to nothing, because the Via3 array sat only on the dn bus. Magic extracted it as a floating net, which still moved core_balance but not as the fault describes. The Metal3 and Metal4 under C2 are now one stack with their own Via3 array.
