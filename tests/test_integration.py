@@ -11,7 +11,7 @@ import pytest
 from measure import waveform
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "signoff" / "rocco.toml"
+CONFIG = ROOT / "signoff" / "rocco.base.toml"
 
 # Transient benches that read no oscillation: the bias block alone and the
 # powered-down macro.
