@@ -1,12 +1,12 @@
 .subckt rocco_analog vddc vdd vss trim0 trim1 trim2 trim3 en_a fastchg kick release clk_out
 
 * TANK INDUCTORS
-* Off the drawn core; the centre taps are VDDC and stap. L1 is 5.85 nH rather
-* than 6 nH to centre the band: with the series resistance fixed by Q at
-* 2.4 GHz, the tank resistance at a given capacitance does not depend on L1,
-* so this moves every code up by 1.3 % and leaves the loop gain.
-XL1P vddc dp rocco_ind l=5.85n
-XL1N vddc dn rocco_ind l=5.85n
+* Off the drawn core; the centre taps are VDDC and stap. L1 centres the band
+* between code 0 at slow and code 15 at fast. With the series resistance
+* fixed by Q at 2.4 GHz, the tank resistance at a given capacitance does not
+* depend on L1, so it moves every code alike and leaves the loop gain.
+XL1P vddc dp rocco_ind l=5.59n
+XL1N vddc dn rocco_ind l=5.59n
 XL2P sp stap rocco_ind l=12n
 XL2N sn stap rocco_ind l=12n
 

@@ -24,11 +24,23 @@ COLUMNS = "ABBAABBA"   # left half, outer end first
 BUS_WIDTH = 3.0        # tank buses on Metal3, 1.5 um for each 36 um of pair
 RING = (-49.5, -41.0, 49.5, 44.0)
 RING_WIDTH = 0.78
+C1_SIZE = 18.1         # 0.495 pF
+C2_SIZE = 22.2         # 0.74 pF
+C1_EDGE = -27.0        # inner MIM edge of C1P, beside the dp island and the sp tab
+C2_EDGE = -15.2        # top MIM edge of C2, below the sp island
+PLATE_OVERLAP = 0.8    # strap overlap into a capacitor plate
 
 
 def box(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
                              layer=layer[0], datatype=layer[1]))
+
+
+def extent(cell, layer, origin):
+    """Bounding box of one layer of a placed cell."""
+    polygons = cell.get_polygons(layer=layer[0], datatype=layer[1])
+    (x0, y0), (x1, y1) = gdstk.Polygon([point for polygon in polygons for point in polygon.points]).bounding_box()
+    return x0 + origin[0], y0 + origin[1], x1 + origin[0], y1 + origin[1]
 
 
 def vias(cell, level, x0, y0, x1, y1):
@@ -116,8 +128,8 @@ def build(out):
     unit = make("nmos", "pair_unit", w="9u", l="0.2u", ng="1")       # one finger of the 72u/0.2u pair
     kick = make("nmos", "kick", w="6u", l="0.13u", ng="1")           # XMK and its dummy
     footer = make("nmos", "footer", w="200u", l="0.13u", ng="20")
-    c1 = make("cmim", "c1", w="19.1u", l="19.1u")                     # 0.55 pF
-    c2 = make("cmim", "c2", w="23.4u", l="23.4u")                     # 0.82 pF
+    c1 = make("cmim", "c1", w=f"{C1_SIZE}u", l=f"{C1_SIZE}u")
+    c2 = make("cmim", "c2", w=f"{C2_SIZE}u", l=f"{C2_SIZE}u")
     ckg = make("cmim", "ckg", w="4.3u", l="4.3u")                     # 30 fF
     rg = make("rppd", "rg", w="1u", l="11.5u", b="0")
     rk1 = make("rhigh", "rk1", w="0.5u", l="3.5u", b="0")
@@ -180,16 +192,21 @@ def build(out):
     box(half, METAL[3], -26.0, sp_bus[0], 0.0, sp_bus[1])
 
     # C1P: top plate dp through an island beside the plate, bottom plate sp through a tab
-    half.add(gdstk.Reference(c1, (-46.1, -9.55)))
+    # C1 is placed by its inner edge and C2 by its top edge. Straps end on the
+    # PCell's own plates, because the TopMetal1 inset changes with the size.
+    c1_origin = (C1_EDGE - C1_SIZE, -C1_SIZE / 2)
+    half.add(gdstk.Reference(c1, c1_origin))
+    c1_top = extent(c1, METAL[6], c1_origin)
+    c1_bottom = extent(c1, METAL[5], c1_origin)
     stack(half, -25.4, 5.5, -22.5, 9.5, 3, 5)
-    box(half, METAL[6], -27.2, 5.0, -22.5, 10.0)
+    box(half, METAL[6], c1_top[2] - PLATE_OVERLAP, 5.0, -22.5, 10.0)
     vias(half, 5, -25.4, 5.5, -22.5, 9.5)
-    box(half, METAL[5], -26.5, sp_bus[0], -22.5, -6.0)
+    box(half, METAL[5], c1_bottom[2] - 0.1, sp_bus[0], -22.5, -6.0)
     stack(half, -26.0, sp_bus[0], -22.5, sp_bus[1], 3, 5)
 
     # Edge connections to the inductors
-    box(half, METAL[6], RING[0], 0.5, -45.9, 12.5)
-    box(half, METAL[5], RING[0], -12.5, -46.6, -0.5)
+    box(half, METAL[6], RING[0], 0.5, c1_top[0] + PLATE_OVERLAP, 12.5)
+    box(half, METAL[5], RING[0], -12.5, c1_bottom[0] + PLATE_OVERLAP, -0.5)
 
     # TOP LEVEL
     top.add(gdstk.Reference(half, (0, 0)))
@@ -335,12 +352,16 @@ def build(out):
 
     # C2 on the axis below: top plate sp through an island under the sp bus,
     # bottom plate sn to the bottom plate of C1N.
-    top.add(gdstk.Reference(c2, (-11.7, -38.6)))
+    c2_origin = (-C2_SIZE / 2, C2_EDGE - C2_SIZE)
+    top.add(gdstk.Reference(c2, c2_origin))
+    c2_top = extent(c2, METAL[6], c2_origin)
+    c2_bottom = extent(c2, METAL[5], c2_origin)
+    c1n_bottom = (-c1_bottom[2], -c1_bottom[3], -c1_bottom[0], -c1_bottom[1])
     stack(top, -2.0, sp_bus[0] - 0.5, 2.0, sp_bus[1], 3, 5)
-    box(top, METAL[6], -2.0, -16.0, 2.0, sp_bus[1])
+    box(top, METAL[6], -2.0, c2_top[3] - PLATE_OVERLAP, 2.0, sp_bus[1])
     vias(top, 5, -2.0, sp_bus[0] - 0.5, 2.0, sp_bus[1])
-    box(top, METAL[5], 11.0, -16.0, 28.0, -14.0)
-    box(top, METAL[5], 26.0, -16.0, 28.0, -10.05)
+    box(top, METAL[5], c2_bottom[2] - PLATE_OVERLAP, -16.0, 28.0, -14.0)
+    box(top, METAL[5], 26.0, -16.0, 28.0, c1n_bottom[1] + PLATE_OVERLAP)
 
     # SUBSTRATE RING
     top.add(gdstk.Reference(tie_edge_x, (RING[0], RING[1])))

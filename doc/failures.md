@@ -225,3 +225,12 @@ The model bench builds the tank's load from rocco_analog without the core and th
 
 - DRC found TV1.d at the C2 island after the sp bus grew to 3 um. The island's TopVia1 array went from one row to three, and the TopMetal1 that stopped 0.35 um below the stack's top edge then enclosed the top row by only 0.35 um. The TopMetal1 now runs to the top edge of the stack.
 - The first redraw of the planted dn strap had its Metal3 part under C2 joined to nothing, because the Via3 array sat only on the dn bus. Magic extracted it as a floating net, which still moved core_balance but not as the fault describes. The Metal3 and Metal4 under C2 are now one stack with their own Via3 array.
+
+## C1 and C2 at the smaller sizes
+
+- With C1 at 18.1 um and C2 at 22.2 um, a core that only changed the PCell sizes and centred each capacitor where the old one stood failed LVS and DRC (TM1.b five times, MIM.e four times). Every strap to a plate was drawn at fixed coordinates. The centred plates moved 0.5 to 0.6 um away from them, and the kit's TopMetal1 inset inside the MIM grew from 0.1 to 0.23 um on C1. The TopMetal1 straps then stopped 0.19 to 0.53 um short of the plates and 0.3 um from the MIM edge, and the Metal5 joins to the bottom plates of C1P and C1N opened too, which cut the dp and dn pins off from the pair.
+- C1 is now placed by its inner edge and C2 by its top edge, which keeps the dp island, the sp tab and the sp island where they were. Each strap is drawn from the PCell's own TopMetal1 and Metal5 and ends 0.8 um inside the plate, and only the straps to the pins grow.
+
+## Band and start of the wider pair
+
+The 72u pair's drains and the floorplan loads narrowed the band. On the extracted core and bank with the 4.55 um bank units, code 0 at slow over code 15 at fast was 1.090, where both ends 1 % outside the band need 1.109. With 5 um units the ratio was 1.123, but code 15 at ss, 85 C, VDD 1.08 V, VDDC 0.55 V grew with a 206 ns time constant (start bench on the schematic: 87 ns, against 31 ns with 4.55 um units). With the inductors' Q fixed at 2.4 GHz the tank resistance falls with the total capacitance, and the larger units also lose more in their switches. The design now takes three smaller steps together: 4.8 um units, C1 and C2 10 % smaller at the same ratio, and a replica of 1/30 of the pair (17 % more current, which alone took that time constant from 206 to 34 ns). On the extracted core and bank the ratio is 1.118, and code 15 starts in 41.7 ns at slow and 85.9 ns at that vertex, which meets the 100 ns row but not the 80 ns target of the range.
