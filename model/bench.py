@@ -78,11 +78,19 @@ def main():
     corner = characterise.characterise(setup)
     report_corner(corner)
 
+    cells = netlist.read(setup.netlist, characterise.ANALOG)
     model_amplitude = {}
     for code in characterise.CODES:
-        solution = characterise.solve(corner, code)
+        natural = characterise.solve(corner, code)
+        peak = characterise.regulated_peak(setup, cells, corner.op, natural.f)
+        if peak is None:
+            setup.note(f"code {code}: the amplitude limit does not act up to the sweep's largest swing")
+        else:
+            figure(f"limit_peak_code{code}_v", peak)
+        if characterise.limit(corner, code, peak):
+            figure(f"natural_amp_diff_code{code}_mv", 1e3 * natural.amp_diff)
         report_code(corner, code)
-        model_amplitude[code] = solution.amp_diff
+        model_amplitude[code] = corner.solutions[code].amp_diff
 
     # TRANSISTOR TANK
     transistor = {}

@@ -3,10 +3,11 @@
 import os
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 from measure import waveform
 from measure.waveform import MeasureError
@@ -36,6 +37,16 @@ KICK_CHARGE = 0.35e-12                    # differential charge into the drains,
 # The 6 ps step reads every frequency about 0.08 % low at 2.6 GHz, which
 # scales both runs alike and drops out of the difference.
 GATE = "xa.xdut.xcore.gate"
+
+# Amplitude limit. Its bias, rail and detector run alone with the drains
+# driven by sines of these single-sided amplitudes and the footer gate held
+# at FOOTER_HELD; the drain peak where the block's current into the footer
+# gate changes sign is where it regulates.
+LIMIT_AMPLITUDES = tuple(np.round(np.arange(0.35, 0.751, 0.05), 3))
+LIMIT_DROPPED = ("rocco_core", "rocco_ind", "rocco_bank", "rocco_outbuf")
+FOOTER = "foot"
+FOOTER_HELD = 0.55
+LIMIT_RECORD = (8e-9, 16e-9)            # settle, then the mean current over the rest
 PUSH_CURRENT = 50e-9
 PUSH_SETTLED = 0.02                       # change of the pushing between the halves of the last 10 cycles
 
@@ -82,13 +93,13 @@ def control(commands):
     return [".control", "set num_threads=1"] + commands + [".endc", ".end", ""]
 
 
-def without_tank(cells):
+def without_tank(cells, dropped=("rocco_core", "rocco_ind"), name="model_load"):
     """rocco_analog less the core and the inductors, with the drains as ports:
     what else loads the tank, taken from the parent so the two cannot differ."""
     analog = netlist.cell(cells, "rocco_analog")
     parsed = [(line, netlist.split_params(line.split())[0]) for line in analog.lines]
     kept = [(line, words) for line, words in parsed
-            if not (words[0].startswith("x") and words[-1] in ("rocco_core", "rocco_ind"))]
+            if not (words[0].startswith("x") and words[-1] in dropped)]
 
     # Wire loads on nets that only the core and the inductors reach (sources,
     # centre tap, kick gate) would float here, so the model leaves them out.
@@ -96,9 +107,9 @@ def without_tank(cells):
     for _, words in kept:
         if words[-1] != "cparasitic":
             reached.update(words[1:-1])
-    lines = [f".subckt model_load dp dn {' '.join(analog.ports)}"]
+    lines = [f".subckt {name} dp dn {' '.join(analog.ports)}"]
     lines += [line for line, words in kept if words[-1] != "cparasitic" or set(words[1:-1]) <= reached]
-    return lines + [".ends model_load", ""]
+    return lines + [f".ends {name}", ""]
 
 
 def macro(name, cell, ports=""):
@@ -423,6 +434,100 @@ def solve(corner, code, passes=10):
     corner.devices[code] = model_device
     corner.solutions[code] = solution
     return solution
+
+
+# AMPLITUDE LIMIT
+
+def limit_crossing(amplitudes, currents):
+    """Amplitude where the current into the footer gate falls through zero,
+    interpolated between the two amplitudes around it; None where the block
+    raises the gate over the whole sweep (it does not regulate there)."""
+    pairs = sorted(zip(amplitudes, currents))
+    if len(pairs) < 2 or not all(np.isfinite(c) for _, c in pairs):
+        raise MeasureError(f"amplitude limit: unusable sweep {pairs}")
+    if pairs[0][1] <= 0:
+        raise MeasureError(f"amplitude limit: the footer gate is pulled down already at "
+                           f"{pairs[0][0]:.3f} V, the smallest amplitude of the sweep")
+    for (a0, c0), (a1, c1) in zip(pairs, pairs[1:]):
+        if c1 <= 0 < c0:
+            return a0 + (a1 - a0) * c0 / (c0 - c1)
+    return None
+
+
+def regulated_peak(setup, cells, op, frequency):
+    """Drain peak at which the amplitude limit holds the footer gate, from the block
+    and its bias driven by sines at the drains; None where it does not act."""
+    vd = op["vd"]
+    lines = head(setup, "amplitude limit") + without_tank(cells, LIMIT_DROPPED, "model_limit")
+    lines += macro("model_limit_macro", "model_limit", "dp dn") + supplies()
+    lines += nodesets(op, lambda name: load_node(name, "xl0."))
+    for k, amplitude in enumerate(LIMIT_AMPLITUDES):
+        lines += [f"xl{k} l{k}dp l{k}dn vdd_src vddc_src {trims(0)} model_limit_macro",
+                  f"vl{k}dp l{k}dp 0 dc {vd:.6f} sin({vd:.6f} {amplitude:.4f} {frequency:.6g})",
+                  f"vl{k}dn l{k}dn 0 dc {vd:.6f} sin({vd:.6f} {-amplitude:.4f} {frequency:.6g})",
+                  f"vf{k} xl{k}.xdut.{FOOTER} 0 dc {FOOTER_HELD}"]
+    settle, record = LIMIT_RECORD
+    step = f"{TRAN_STEP * 1e12:g}p"
+    commands = [f"tran {step} {record * 1e9:g}n 0 {step}"]
+    for k in range(len(LIMIT_AMPLITUDES)):
+        commands += [f"meas tran limit_i{k} avg i(vf{k}) from={settle * 1e9:g}n to={record * 1e9:g}n",
+                     f'echo "limit_i{k} = $&limit_i{k}"']
+    found = spice.run(setup.folder, "model_limit", "\n".join(lines + control(commands)))
+    names = [f"limit_i{k}" for k in range(len(LIMIT_AMPLITUDES))]
+    # i(vf) is the current that the block drives into the held node
+    currents = spice.need(found, names, "amplitude limit")
+    amplitude = limit_crossing(LIMIT_AMPLITUDES, currents)
+    setup.note("amplitude limit, current into the footer gate held at "
+               f"{FOOTER_HELD} V: " + ", ".join(f"{a:.2f} V {1e6 * c:+.2f} uA"
+                                                  for a, c in zip(LIMIT_AMPLITUDES, currents)))
+    return None if amplitude is None else vd + amplitude
+
+
+def limit(corner, code, peak):
+    """The solution at one code held to the amplitude limit's drain peak where its
+    own peak passes it, with the sources raised until the two meet, as the footer
+    does when it limits the pair's DC current. Returns whether it regulates."""
+    natural = corner.solutions[code]
+    if peak is None or natural.drain_peak <= peak:
+        return False
+    vgs = corner.op["vg"] - corner.op["vs"]
+    vds = corner.op["vd"] - corner.op["vs"]
+    target = peak - corner.tanks[code].vddc
+
+    def device_at(shift):
+        window = sweep.swing_window(vgs - shift, vds - shift, natural.n, target)
+        fit = sweep.fit(*corner.sweep, corner.pair.width / corner.pair.length, window)
+        fit["window"] = str(window)
+        return device(corner, fit), fit
+
+    solution, fit, model_tank, shift = regulate(corner.tanks[code], peak, device_at)
+    corner.setup.note(f"code {code}: natural drain peak {natural.drain_peak:.4f} V over the limit's "
+                      f"{peak:.4f} V; sources raised by {1e3 * shift:.1f} mV")
+    corner.fits[code] = fit
+    corner.tanks[code] = model_tank
+    corner.devices[code] = device(corner, fit)
+    corner.solutions[code] = solution
+    return True
+
+
+def regulate(model_tank, peak, device_at, most=0.4):
+    """The solution with the sources raised by the shift that brings its drain peak
+    to the limit's; device_at(shift) gives the device fitted there."""
+    target = peak - model_tank.vddc
+
+    def solution_at(shift):
+        model_device, fit = device_at(shift)
+        shifted = replace(model_tank, vs=model_tank.vs + shift)
+        return phasor.solve(model_device, shifted), fit, shifted
+
+    def excess(shift):
+        try:
+            return solution_at(shift)[0].amplitude - target
+        except ValueError:
+            return -target          # no oscillation left to solve for
+
+    shift = brentq(excess, 0.0, most, xtol=1e-5)
+    return (*solution_at(shift), shift)
 
 
 # TRANSISTOR TANK

@@ -445,6 +445,8 @@ def stand_in(monkeypatch, spoil=None):
     monkeypatch.setattr(characterise, "from_environment", lambda: setup)
     monkeypatch.setattr(characterise, "characterise", lambda setup: corner)
     monkeypatch.setattr(characterise, "solve", solve)
+    monkeypatch.setattr(characterise, "regulated_peak", lambda *args: None)
+    monkeypatch.setattr(netlist, "read", lambda *args: None)
     monkeypatch.setattr(characterise, "transistor_swing", swing)
     monkeypatch.setattr(bench, "report_corner", lambda corner: None)
     monkeypatch.setattr(bench, "report_code", lambda corner, code: None)
@@ -494,3 +496,34 @@ def test_bench_exits_non_zero_on_a_failed_read(monkeypatch):
     with pytest.raises(SystemExit) as stopped:
         runpy.run_module("model.bench", run_name="__main__")
     assert stopped.value.code == "model: swing: 3 whole periods, 20 needed"
+
+
+# AMPLITUDE LIMIT
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_limit_crossing_interpolates_in_either_order(order):
+    amplitudes, currents = [0.3, 0.4, 0.5, 0.6], [3e-6, 2e-6, -2e-6, -5e-6]
+    found = characterise.limit_crossing(amplitudes[::order], currents[::order])
+    assert found == pytest.approx(0.45)
+
+
+def test_limit_crossing_none_where_it_never_pulls_down():
+    assert characterise.limit_crossing([0.3, 0.4, 0.5], [3e-6, 2e-6, 1e-6]) is None
+
+
+@pytest.mark.parametrize("currents", [[-1e-6, -2e-6, -3e-6], [1e-6, float("nan"), -1e-6], [1e-6]])
+def test_limit_crossing_fails_on_a_sweep_it_cannot_read(currents):
+    with pytest.raises(MeasureError):
+        characterise.limit_crossing([0.3, 0.4, 0.5][:len(currents)], currents)
+
+
+def test_regulate_raises_the_sources_to_the_limit():
+    device = phasor.Device(vt=0.35, kp=216e-6, lam=0.08, w=28e-6, l=0.2e-6)
+    tank = phasor.Tank(l1=6e-9, l2=12e-9, c1=0.3e-12, c2s=1.57e-12, cd=0.49e-12, vddc=0.6, vg=0.70)
+    natural = phasor.solve(device, tank)
+    peak = tank.vddc + 0.7 * natural.amplitude
+    solution, _, shifted, shift = characterise.regulate(tank, peak, lambda shift: (device, {}))
+    assert solution.drain_peak == pytest.approx(peak, abs=1e-4)
+    assert shift > 0.005
+    assert shifted.vs == pytest.approx(tank.vs + shift)
+    assert solution.power < natural.power
