@@ -79,10 +79,11 @@ def main():
     report_corner(corner)
 
     cells = netlist.read(setup.netlist, characterise.ANALOG)
+    limited = characterise.has_limit(cells)
     model_amplitude = {}
     for code in characterise.CODES:
         natural = characterise.solve(corner, code)
-        peak = characterise.regulated_peak(setup, cells, corner.op, natural.f)
+        peak = characterise.regulated_peak(setup, cells, corner.op, natural.f) if limited else None
         if peak is None:
             setup.note(f"code {code}: the amplitude limit does not act up to the sweep's largest swing")
         else:

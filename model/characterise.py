@@ -438,6 +438,12 @@ def solve(corner, code, passes=10):
 
 # AMPLITUDE LIMIT
 
+def has_limit(cells):
+    """Whether the macro holds an amplitude limit on the footer gate."""
+    analog = netlist.cell(cells, "rocco_analog")
+    return any(netlist.split_params(line.split())[0][-1] == "rocco_alc" for line in analog.lines)
+
+
 def limit_crossing(amplitudes, currents):
     """Amplitude where the current into the footer gate falls through zero,
     interpolated between the two amplitudes around it; None where the block

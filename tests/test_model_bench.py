@@ -446,6 +446,7 @@ def stand_in(monkeypatch, spoil=None):
     monkeypatch.setattr(characterise, "characterise", lambda setup: corner)
     monkeypatch.setattr(characterise, "solve", solve)
     monkeypatch.setattr(characterise, "regulated_peak", lambda *args: None)
+    monkeypatch.setattr(characterise, "has_limit", lambda cells: False)
     monkeypatch.setattr(netlist, "read", lambda *args: None)
     monkeypatch.setattr(characterise, "transistor_swing", swing)
     monkeypatch.setattr(bench, "report_corner", lambda corner: None)
@@ -527,3 +528,10 @@ def test_regulate_raises_the_sources_to_the_limit():
     assert shift > 0.005
     assert shifted.vs == pytest.approx(tank.vs + shift)
     assert solution.power < natural.power
+
+
+def test_limit_found_only_where_the_macro_has_one():
+    cells = netlist.parse(ANALOG)
+    assert not characterise.has_limit(cells)
+    cells = netlist.parse(ANALOG.replace(".ends rocco_analog", "XALC dp dn stap foot vdd vss rocco_alc\n.ends rocco_analog"))
+    assert characterise.has_limit(cells)
