@@ -26,8 +26,10 @@ cwire clk_out 0 30f
 * operating point at the end of CHARGE (EN_A and FASTCHG high, bias settled):
 * FASTCHG falls and KICK rises at 1 ns for the sequencer's 31.25 ns, the
 * amplitude is read from 70 to 85 ns, a common-mode kick comes at 87 ns and
-* EN_A falls at 97 ns. Only the slow ramp of VG through CHARGE, with the tank
-* quiet, is left out between the two.
+* EN_A falls at 97 ns. Only the slow ramp of VG through CHARGE is left out
+* between the two. Note that at fast, code 0 the tank starts by itself from
+* the bank's imbalance before the enable run ends (10 mV at 47 ns), so the
+* kick run's quiet start is not what the macro does there.
 .param enabled=0
 vsup vdd_src 0 {vdd}
 vcore vddc_src 0 {vcore}

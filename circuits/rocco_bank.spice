@@ -1,5 +1,5 @@
 .subckt rocco_bank dp dn t0 t1 t2 t3 en vddc vss
-.param unit_side=4.8u fixed_side=1.2u $ MIM sides, UNIT_SIDE and FIXED_SIDE of the layout script
+.param unit_side=4.55u fixed_side=1.2u $ MIM sides, UNIT_SIDE and FIXED_SIDE of the layout script
 
 * FIXED PART
 * On the drawn bank the plate strips and buses put about 8 fF from dp to dn
@@ -12,11 +12,10 @@ XCF1 dp dn cap_cmim w={fixed_side} l={fixed_side} $ 2.4 fF, top plate on dp
 XCF2 dn dp cap_cmim w={fixed_side} l={fixed_side} $ 2.4 fF, top plate on dn
 
 * UNIT CELLS
-* Each unit is a 35 fF MIM on each side of a 10u/0.13u switch, so the switch
-* sits at the differential virtual ground (about 60 ohm on, unit Q near 60
-* at 2.4 GHz). The MIM side of 4.8 um gives back the span that the wider
-* pair's drains took; 5 um gave more span but its loss at code 15 stopped
-* the start at 85 C with the low supplies. Its inner nodes are held through
+* Each unit is a 32 fF MIM on each side of a 10u/0.13u switch, so the switch
+* sits at the differential virtual ground (about 60 ohm on, unit Q near 70
+* at 2.4 GHz). The MIM side of 4.55 um gives back the span that the drawn
+* inner nodes take from every off unit. Its inner nodes are held through
 * about 89 kohm, at vddc when off and at hlo, about 60 mV, when on. The hold
 * resistors load the tank only in off units. At 18 kohm they took 630 uS
 * from each drain at fast, code 0, close to the tank's own loss. The 27 um

@@ -36,12 +36,11 @@ XMNCLEAR start en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p p
 XMKICK pbias start vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ slews pbias in a few ns
 
 * REPLICA
-* The replica is 1/30 of the 72u/0.2u core device and sets the core's
-* current density (about 2.4 mA per core device at tt). 17 % more current
-* than 1/25.7 took the growth time constant of code 15 at ss, 85 C and the
-* low supplies from 206 to 34 ns on the extracted core.
+* The replica is 1/25.7 of the 36u/0.2u core device and sets the core's
+* current density (about 2 mA per core device at tt). It was sized for the
+* 28u device of the first cut and kept when the core was widened.
 XMPMAIN replica pbias vdd vdd sg13_lv_pmos w=20.4u l=0.3u ng=17 as=3.24p ad=3.24p ps=27u pd=27u $ 17 units, about 92 uA at tt
-XMREPLICA replica replica vss vss sg13_lv_nmos w=2.4u l=0.2u ng=2 as=0.72p ad=0.36p ps=6.2u pd=3.1u $ core device / 30
+XMREPLICA replica replica vss vss sg13_lv_nmos w=1.4u l=0.2u ng=1 as=0.42p ad=0.42p ps=3.4u pd=3.4u $ core device / 25.7
 XCW3 replica vss cparasitic c=10f
 
 * fast-charge leg
@@ -54,7 +53,7 @@ XMPFAST replica fast_gate vdd vdd sg13_lv_pmos w=40.8u l=0.3u ng=34 as=6.48p ad=
 XMPFTG fast_gate fastchg_n pbias vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ small, little charge at opening
 XMNFTG fast_gate fastchg pbias vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pairs with XMPFTG
 XMPFOFF fast_gate fastchg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ parks the leg off
-XMRFAST replica fast_replica_gate vss vss sg13_lv_nmos w=4.8u l=0.2u ng=4 as=1.08p ad=0.72p ps=8.6u pd=6.2u $ two replicas
+XMRFAST replica fast_replica_gate vss vss sg13_lv_nmos w=2.8u l=0.2u ng=2 as=0.84p ad=0.42p ps=6.8u pd=3.4u $ two replicas
 XMPRTG fast_replica_gate fastchg_n replica vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ gate only, no current
 XMNRTG fast_replica_gate fastchg replica vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ pairs with XMPRTG
 XMNROFF fast_replica_gate fastchg_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ parks it off

@@ -1,12 +1,11 @@
 .subckt rocco_core dp dn sp sn stap vgb kick foot vdd vss
 
 * PAIR
-* 72u/0.2u runs about 2.4 mA at the bias replica's current density, at
-* about 100 mV less overdrive than the 36u pair before it. The extra gm/ID
-* starts code 15 at 85 C with the low supplies, where 36u decayed. gm/gds
-* is only about 16 at this L, so n stays near 0.25.
-XM1 dp gate sp vss sg13_lv_nmos w=72u l=0.2u ng=8 as=13.5p ad=13.5p ps=93u pd=93u
-XM2 dn gate sn vss sg13_lv_nmos w=72u l=0.2u ng=8 as=13.5p ad=13.5p ps=93u pd=93u
+* 36u/0.2u runs about 2 mA at the bias replica's current density. gm/gds is
+* only about 16 at this L and longer devices do no better, so the output
+* conductance costs a third of the loop gain and n is set near 0.3.
+XM1 dp gate sp vss sg13_lv_nmos w=36u l=0.2u ng=4 as=6.75p ad=6.75p ps=46.5u pd=46.5u
+XM2 dn gate sn vss sg13_lv_nmos w=36u l=0.2u ng=4 as=6.75p ad=6.75p ps=46.5u pd=46.5u
 XMD1 vss vss vss vss sg13_lv_nmos w=9u l=0.2u ng=1 as=2.7p ad=2.7p ps=18.6u pd=18.6u $ end dummy of the pair array, one finger
 XMD2 vss vss vss vss sg13_lv_nmos w=9u l=0.2u ng=1 as=2.7p ad=2.7p ps=18.6u pd=18.6u $ end dummy at the other end
 
@@ -17,12 +16,9 @@ XMD2 vss vss vss vss sg13_lv_nmos w=9u l=0.2u ng=1 as=2.7p ad=2.7p ps=18.6u pd=1
 XRG gate vgb vss rppd w=1u l=11.5u b=0
 
 * FEEDBACK DIVIDER
-* With the inductors' Q fixed at 2.4 GHz, the tank resistance falls as the
-* total capacitance grows, so C1 and C2 are 10 % under their first sizes at
-* the same ratio. The wider pair's drains took that much from the band.
-XC1P dp sp cap_cmim w=18.1u l=18.1u $ 0.495 pF
-XC1N dn sn cap_cmim w=18.1u l=18.1u $ 0.495 pF
-XC2 sp sn cap_cmim w=22.2u l=22.2u $ 0.74 pF, 1.48 pF per side
+XC1P dp sp cap_cmim w=19.1u l=19.1u $ 0.55 pF
+XC1N dn sn cap_cmim w=19.1u l=19.1u $ 0.55 pF
+XC2 sp sn cap_cmim w=23.4u l=23.4u $ 0.82 pF, 1.64 pF per side
 
 * FOOTER
 * Carries only the pair's DC and even-harmonic current. About 3 ohm on, so the

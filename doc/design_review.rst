@@ -145,13 +145,13 @@ The plan was reviewed before any design work, by reading and by hand calculation
    * - V1
      - At 85 C with VDD 1.08 V, VDDC 0.55 V and wcs passives, code 15 does not start at ss, tt or ff (23, 79 and 173 mV after the kick), and at 0 C with VDD 1.32 V and VDDC 0.65 V the drain reaches 1.332 V (ff, wcs) and 1.321 V (tt). More reference current does not start the hot end and raises the cold end.
      - high
-     - The window is mapped over every vertex with the model and the transistors' growth rate (``make range-window``). The change is a wider pair at the same current for the hot end and an amplitude limit acting on the footer for the cold end (Design for the whole operating range). It is reviewed (cases A) and not built yet.
+     - The window is mapped over every vertex with the model and the transistors' growth rate (``make range-window``). The change is a wider pair for the hot end and an amplitude limit acting on the footer for the cold end (Design for the whole operating range). The wider pair is built and starts code 15 at that hot vertex in 85.9 ns on the extracted core and bank, and the limit is built in two cuts, but neither is merged, because the pair alone passes 1.32 V at fast and the limit does not yet hold the cold end at slow.
      - ``make range-window`` and ``make crossings`` (Runs outside CI). Rows ``amplitude_hot_low``, ``core_startup_hot_low`` and ``terminal_voltage_cold_high`` of signoff/rocco.toml, listed in ``signoff/pending`` where they miss.
    * - V2
      - The macro level has no wire load on DP, DN, SP, SN, VG, the kick gate, the trim lines, the footer gate or EN_D. 10 fF per drain at slow takes code 0 from 2.532 to 2.514 GHz and code 15's start to 108 ns.
      - high
      - Loads from a stated floorplan (Design for the whole operating range, section Floorplan wire loads), added together with the change, because without the wider pair they fail core_startup at slow.
-     - Not built yet (``macro_wire_loads`` in ``signoff/pending``). Once built, rows ``trim_high``, ``trim_low`` and ``core_startup`` at every corner.
+     - Built with the wider pair, not merged (``macro_wire_loads`` in ``signoff/pending``). Once merged, rows ``trim_high``, ``trim_low`` and ``core_startup`` at every corner.
    * - V3
      - The gate node's noise at fast is 35.6 nV/rtHz at 1 MHz, 82 % of it the reference loop's 1/f, which the 160 kHz VG filter barely attenuates, so phase_noise keeps 0.7 dB.
      - medium
@@ -201,17 +201,17 @@ The plan was reviewed before any design work, by reading and by hand calculation
      - A loop on VG either settles behind the VG filter or puts its own noise on VG.
      - high
      - The amplitude limit acts on the footer gate, not on VG, and VG keeps its filter.
-     - Not built yet (``amplitude_limit`` in ``signoff/pending``).
+     - Built, not merged (``amplitude_limit`` in ``signoff/pending``).
    * - W3
      - One amplitude target at every vertex puts the settled cold end near the edge of oscillation, and the plant gain spreads 13:1.
      - high
      - The limit regulates the drain peak only where the swing passes it, at a settled loop gain of at least 1.15, and its stability is to be shown at the cold and hot vertices.
-     - Not built yet (``amplitude_limit`` in ``signoff/pending``).
+     - Built, not merged: the loop bench (VDDC step and target step at both vertices) showed a 12 ns ring on the first cut (``amplitude_limit`` in ``signoff/pending``).
    * - W4
      - A loop that the operating point does not settle forces every settled bench to simulate its settling.
      - high
-     - The operating point is the loop's start state (footer fully on), and the limit acquires within about 20 ns of the swing reaching its target.
-     - Not built yet (``amplitude_limit`` in ``signoff/pending``). The timed ``.ci/run``.
+     - The operating point is the loop's start state, and the limit acquires within about 20 ns of the swing reaching its target. The second cut presets the footer gate to its current limit while FASTCHG is high, which the tank bench's kick run starts from.
+     - Built, not merged (``amplitude_limit`` in ``signoff/pending``). The timed ``.ci/run``.
    * - W5
      - ``at`` cannot move the passives, so the worst cold vertex (ff, wcs) is out of CI's reach, and the tank bench's own common-mode kick adds to the terminal figure.
      - medium
@@ -220,50 +220,50 @@ The plan was reviewed before any design work, by reading and by hand calculation
    * - A1
      - At 0 C with VDD 1.32 V and VDDC 0.65 V every wake-up passes 1.32 V: with the footer fully on at the kick, code 0 reaches 1.32 V within 0.74 ns (0.40 ns at ff, wcs) and 1.369 V settled, and the peak falls under 1.32 V only once the footer gate is under about 0.69 V, so a loop starting from its high rail leaves 15 to 40 ns above the limit.
      - high
-     - A fast-attack path from the detector that pulls the footer gate down within about a nanosecond once the peak passes the target plus a margin, with the slow integrator behind it.
-     - Not built yet (``amplitude_limit``). Row ``terminal_voltage_cold_high`` on the tank bench, kick through settle.
+     - A fast-attack path from the detector that pulls the footer gate down within about a nanosecond once the peak passes the target plus a margin, with the slow integrator behind it. Built: the cold tank grows from 1.15 to 1.33 V in about 1 ns, faster than detector, comparator and clamp (about 3 ns), and the kick transient still reached 1.374 to 1.386 V. The second cut presets the footer gate to its current limit during CHARGE and reached 1.240 V at tt and 1.317 V at slow (Design failures).
+     - Not merged (``amplitude_limit``). Row ``terminal_voltage_cold_high`` on the tank bench, kick through settle.
    * - A2
      - The drain followers conduct only at the crest while the target follower carries DC, so the hold node sits 54 to 103 mV under the target follower's output for a crest exactly at the target (0 and 85 C, several sizes and currents), and the loop would settle at 1.28 to 1.33 V.
      - high
      - The detector offset is budgeted over PVT and amplitude and taken off the target, or the target follower runs at the crest current.
-     - Not built yet: a bench of the block alone with anti-phase sines at 2.0 to 2.8 GHz, 0 and 85 C, every process corner and mismatch, and a row on the regulated peak.
+     - Built, not merged: benches/alc.sp drives the block alone with anti-phase sines at 2.1, 2.4 and 2.7 GHz and prints the offset at four amplitudes (-133 to -37 mV over the corners on the first cut). Mismatch samples not run.
    * - A3
      - A target of 0.93 VDD makes the loop regulate almost everywhere (1.116 V at tt against natural peaks of 1.225 and 1.191 V), and at ss, 85 C, VDD 1.08 V, VDDC 0.65 V, wcs, code 15 it would regulate at a loop gain of about 1.08, under the 1.15 of the plan.
      - high
      - The target is a fixed level near 1.2 V taken from the bias reference, independent of VDD, so the loop acts only where the natural peak is high.
-     - Not built yet: a growth row with the loop closed at that vertex, code 15.
+     - Built, not met: the first cut's target rose about 20 % with VDD through the reference current, and code 0 regulated at 85 C with the low supplies (``amplitude_limit``).
    * - A4
      - The plant varies from 3.4 V/V with a 0.59 ns envelope (tt, 0 C, high supplies, code 0) to 4.7 V/V with 5.45 ns (ss, 85 C, VDD 1.08 V, VDDC 0.65 V, wcs, code 15), so an integrator tuned on a 1.2 ns envelope has about 19 degrees of margin at the slow plant, and one with 45 degrees there is too slow at the cold end.
      - high
      - Stability checked at the measured plant extremes, with the fast-attack path of A1 and the fixed target of A3, which removes the slow plant near onset.
-     - Not built yet: step responses of the loop on transistors at both points and at VDD 1.08 V, VDDC 0.65 V, 0 C, with overshoot and settling rows.
+     - Built, not merged: benches/alc_loop.sp prints the settling time, the overshoot and the smallest swing after the VDDC and target steps at both vertices. The first cut rang (12 ns period, about 35 mV) and did not settle.
    * - A5
      - A 40 mV VDDC step at the settled cold end raises the drain peak by 87 mV within 2 ns, 2.2 times the step, before the loop can act.
      - high
      - The regulated peak, with offset and mismatch, at or under about 1.23 V.
-     - Not built yet: the tank bench with a 40 mV VDDC step at the settled cold, high-supply corner.
+     - Built, not merged: the VDDC step of benches/alc_loop.sp.
    * - A6
      - The drain troughs reach -0.04 to -0.19 V, so followers with their drains on VDD see 1.36 to 1.51 V from gate to drain.
      - high
      - The follower drains sit on a rail at or under about 1.1 V, and the new devices join the tank bench's terminal groups.
-     - Not built yet. Row ``terminal_voltage`` with the new devices in its groups.
+     - Built, not merged: the followers' drains sit at 0.8 VDD (1.06 V at 1.32 V) and their pairs are in the tank bench's edge group on the branch. Row ``terminal_voltage``.
    * - A7
      - With the replica at 2.8u and the fast-charge replica left at 2.8u, VG ends CHARGE 42 to 67 mV high and keeps it through the 10 us filter.
      - medium
-     - The fast-charge replica goes to 5.6u, two units of the new replica.
-     - Not built yet. The ``bias`` bench's VG error at the end of CHARGE.
+     - The fast-charge replica is two units of the main replica (4.8u with the 2.4u replica of the pair at 1/30).
+     - Built with the wider pair, not merged. The ``bias`` bench's VG error at the end of CHARGE.
    * - A8
      - The model solves the voltage-biased amplitude, so where the loop regulates it would read 27 to 33 % high against the transistors.
      - medium
      - The model takes the smaller of its natural amplitude and the regulated one, with the footer as a current limit, and computes the phase noise there.
-     - Not built yet. Row ``model_amplitude`` at every corner and a closed-form test of the limit.
+     - Built: the model bench drives the block with its bias by sines at the drains, finds the drain peak where its current into the footer gate changes sign, and raises the sources until the solution meets it (1.128 V at tt on the first cut, code 0 held from 1392 to 1104 mV). It runs only where the macro holds the block. Row ``model_amplitude`` at every corner, and tests of the crossing and of the raised sources in tests/test_model_bench.py.
    * - A9
      - A target of 0.93 VDD with the loop's bandwidth above 1 MHz gives a VDD pushing of 22 to 44 MHz/V, so 300 nV/rtHz on VDD costs -107 to -101 dBc/Hz at 1 MHz.
      - medium
      - The target comes from a VDD-independent node filtered at about 10 kHz, and the model bench prints the VDD pushing.
-     - Not built yet. ``model`` bench at every corner.
+     - Not met yet: the first cut's target rises with VDD (A3). ``model`` bench at every corner.
    * - A10
      - Where the loop regulates, the trim (16 ns), duty (26 ns) and power records end before a 20 to 60 ns acquisition, and longer records break the CI time.
      - medium
      - Fast acquisition through the A1 path, or the settled benches start the footer gate at its regulated value found by a short first run in the same bench.
-     - Not built yet. The timed ``.ci/run`` and settled-swing checks in the trim and duty benches.
+     - Built, not merged: the preset of W4 starts the settled benches near the regulated state. The timed ``.ci/run`` and settled-swing checks in the trim and duty benches.

@@ -7,7 +7,7 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).parent))
 import pcell
 
-UNIT_SIDE = 4.8  # unit MIM side (um), unit_side of the bank netlist
+UNIT_SIDE = 4.55  # unit MIM side (um), unit_side of the bank netlist
 FIXED_SIDE = 1.2  # fixed crossed pair MIM side (um), fixed_side of the netlist
 HOLD_WIDTH, HOLD_LENGTH = 60.0, 11.25  # hlo MIM (um), 1 pF
 

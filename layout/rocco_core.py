@@ -20,27 +20,14 @@ VIA_SPACE = {1: 0.22, 2: 0.29, 3: 0.29, 4: 0.29, 5: 0.42}   # array spacing (Vn.
 VIA_MARGIN = {1: 0.06, 2: 0.06, 3: 0.06, 4: 0.06, 5: 0.45}
 
 PITCH = 2.0            # pair column pitch
-COLUMNS = "ABBAABBA"   # left half, outer end first
-BUS_WIDTH = 3.0        # tank buses on Metal3, 1.5 um for each 36 um of pair
-RING = (-49.5, -41.0, 49.5, 44.0)
+BUS_WIDTH = 1.5        # tank buses on Metal3
+RING = (-41.0, -38.0, 41.0, 41.0)
 RING_WIDTH = 0.78
-C1_SIZE = 18.1         # 0.495 pF
-C2_SIZE = 22.2         # 0.74 pF
-C1_EDGE = -27.0        # inner MIM edge of C1P, beside the dp island and the sp tab
-C2_EDGE = -15.2        # top MIM edge of C2, below the sp island
-PLATE_OVERLAP = 0.8    # strap overlap into a capacitor plate
 
 
 def box(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
                              layer=layer[0], datatype=layer[1]))
-
-
-def extent(cell, layer, origin):
-    """Bounding box of one layer of a placed cell."""
-    polygons = cell.get_polygons(layer=layer[0], datatype=layer[1])
-    (x0, y0), (x1, y1) = gdstk.Polygon([point for polygon in polygons for point in polygon.points]).bounding_box()
-    return x0 + origin[0], y0 + origin[1], x1 + origin[0], y1 + origin[1]
 
 
 def vias(cell, level, x0, y0, x1, y1):
@@ -125,11 +112,11 @@ def build(out):
         library.add(cell)
         return cell
 
-    unit = make("nmos", "pair_unit", w="9u", l="0.2u", ng="1")       # one finger of the 72u/0.2u pair
+    unit = make("nmos", "pair_unit", w="9u", l="0.2u", ng="1")       # one finger of the 36u/0.2u pair
     kick = make("nmos", "kick", w="6u", l="0.13u", ng="1")           # XMK and its dummy
     footer = make("nmos", "footer", w="200u", l="0.13u", ng="20")
-    c1 = make("cmim", "c1", w=f"{C1_SIZE}u", l=f"{C1_SIZE}u")
-    c2 = make("cmim", "c2", w=f"{C2_SIZE}u", l=f"{C2_SIZE}u")
+    c1 = make("cmim", "c1", w="19.1u", l="19.1u")                     # 0.55 pF
+    c2 = make("cmim", "c2", w="23.4u", l="23.4u")                     # 0.82 pF
     ckg = make("cmim", "ckg", w="4.3u", l="4.3u")                     # 30 fF
     rg = make("rppd", "rg", w="1u", l="11.5u", b="0")
     rk1 = make("rhigh", "rk1", w="0.5u", l="3.5u", b="0")
@@ -145,17 +132,17 @@ def build(out):
     well_tie = make("ntap1", "well_tie", w="1u", l="3u")
 
     # HALF CORE
-    # The left half holds pair columns 1 to 8 (A B B A A B B A), the dummy,
-    # C1P and the kick device. Its copy turned by 180 degrees about the centre
-    # gives columns 9 to 16 (B A A B B A A B), C1N and the kick dummy with dp
-    # and dn, sp and sn exchanged, so both drains see the same wiring.
+    # The left half holds pair columns 1 to 4 (A B B A), the dummy, C1P and
+    # the kick device. Its copy turned by 180 degrees about the centre gives
+    # columns 5 to 8 (B A A B), C1N and the kick dummy with dp and dn, sp and
+    # sn exchanged, so both drains see the same wiring.
     # Buses: top inner dp, top outer sn, bottom inner dn, bottom outer sp.
-    dp_bus, sn_bus = (6.0, 6.0 + BUS_WIDTH), (7.0 + BUS_WIDTH, 7.0 + 2 * BUS_WIDTH)
-    dn_bus, sp_bus = (-6.0 - BUS_WIDTH, -6.0), (-7.0 - 2 * BUS_WIDTH, -7.0 - BUS_WIDTH)
-    outer = -PITCH * (len(COLUMNS) + 0.5)       # dummy column
+    dp_bus, sn_bus = (6.0, 6.0 + BUS_WIDTH), (8.5, 8.5 + BUS_WIDTH)
+    dn_bus, sp_bus = (-6.0 - BUS_WIDTH, -6.0), (-8.5 - BUS_WIDTH, -8.5)
 
-    for column, kind in enumerate(COLUMNS, start=1):
-        centre = -PITCH * (len(COLUMNS) + 0.5 - column)
+    columns = {1: "A", 2: "B", 3: "B", 4: "A"}
+    for column, kind in columns.items():
+        centre = -PITCH * (4.5 - column)
         device = Mos(half, unit, centre - 0.44, -4.5, 9.0, 0.2)
         if kind == "A":
             device.strap(1, -4.5, dp_bus[1])        # drain to dp
@@ -168,45 +155,40 @@ def build(out):
             vias(half, 2, device.strip(1) - 0.13, dn_bus[0], device.strip(1) + 0.13, dn_bus[1])
             vias(half, 2, device.strip(0) - 0.13, sn_bus[0], device.strip(0) + 0.13, sn_bus[1])
         device.gate_pad(top=True)
-    box(half, METAL[1], outer + PITCH - 0.13, 4.74, 0.15, 5.0)      # gate bus
+    box(half, METAL[1], -PITCH * 3.5 - 0.13, 4.74, 0.15, 5.0)       # gate bus
 
     # End dummy, all terminals to the tie strip
-    dummy = Mos(half, unit, outer - 0.44, -4.5, 9.0, 0.2)
+    dummy = Mos(half, unit, -PITCH * 4.5 - 0.44, -4.5, 9.0, 0.2)
     dummy.gate_pad(top=True)
     box(half, METAL[1], dummy.strip(0) - 0.13, 4.3, dummy.strip(1) + 0.13, 5.0)
-    half.add(gdstk.Reference(tie, (-19.0, -5.0)))
-    box(half, METAL[1], -18.86, 4.54, dummy.strip(0), 5.0)
+    half.add(gdstk.Reference(tie, (-11.0, -5.0)))
+    box(half, METAL[1], -10.86, 4.54, dummy.strip(0), 5.0)
 
     # Kick device: drain to dp, source to the tie strip, gate pad for the level above
-    xmk = Mos(half, kick, -21.2, -3.0, 6.0, 0.13)
+    xmk = Mos(half, kick, -13.2, -3.0, 6.0, 0.13)
     xmk.strap(0, -3.0, dp_bus[1])
     vias(half, 2, xmk.strip(0) - 0.13, dp_bus[0], xmk.strip(0) + 0.13, dp_bus[1])
-    box(half, METAL[1], xmk.strip(1) - 0.13, -3.0, -18.36, -2.6)
+    box(half, METAL[1], xmk.strip(1) - 0.13, -3.0, -10.36, -2.6)
     gx, gy = xmk.gate_pad(top=True)
-    box(half, METAL[1], gx - 0.13, gy - 0.13, -19.9, gy + 0.13)
+    box(half, METAL[1], gx - 0.13, gy - 0.13, -11.9, gy + 0.13)
 
     # Buses
-    box(half, METAL[3], -25.4, dp_bus[0], 0.0, dp_bus[1])
-    box(half, METAL[3], -13.6, sn_bus[0], 0.0, sn_bus[1])
-    box(half, METAL[3], -13.0, dn_bus[0], 0.0, dn_bus[1])
-    box(half, METAL[3], -26.0, sp_bus[0], 0.0, sp_bus[1])
+    box(half, METAL[3], -16.9, dp_bus[0], 0.0, dp_bus[1])
+    box(half, METAL[3], -5.6, sn_bus[0], 0.0, sn_bus[1])
+    box(half, METAL[3], -5.0, dn_bus[0], 0.0, dn_bus[1])
+    box(half, METAL[3], -18.0, sp_bus[0], 0.0, sp_bus[1])
 
     # C1P: top plate dp through an island beside the plate, bottom plate sp through a tab
-    # C1 is placed by its inner edge and C2 by its top edge. Straps end on the
-    # PCell's own plates, because the TopMetal1 inset changes with the size.
-    c1_origin = (C1_EDGE - C1_SIZE, -C1_SIZE / 2)
-    half.add(gdstk.Reference(c1, c1_origin))
-    c1_top = extent(c1, METAL[6], c1_origin)
-    c1_bottom = extent(c1, METAL[5], c1_origin)
-    stack(half, -25.4, 5.5, -22.5, 9.5, 3, 5)
-    box(half, METAL[6], c1_top[2] - PLATE_OVERLAP, 5.0, -22.5, 10.0)
-    vias(half, 5, -25.4, 5.5, -22.5, 9.5)
-    box(half, METAL[5], c1_bottom[2] - 0.1, sp_bus[0], -22.5, -6.0)
-    stack(half, -26.0, sp_bus[0], -22.5, sp_bus[1], 3, 5)
+    half.add(gdstk.Reference(c1, (-37.6, -9.55)))
+    stack(half, -16.9, 5.5, -14.9, 8.0, 3, 5)
+    box(half, METAL[6], -18.7, 5.0, -14.9, 8.5)
+    vias(half, 5, -16.9, 5.0, -14.9, 8.5)
+    box(half, METAL[5], -18.0, -10.15, -16.4, -8.3)
+    stack(half, -17.9, sp_bus[0], -16.4, sp_bus[1], 3, 5)
 
     # Edge connections to the inductors
-    box(half, METAL[6], RING[0], 0.5, c1_top[0] + PLATE_OVERLAP, 12.5)
-    box(half, METAL[5], RING[0], -12.5, c1_bottom[0] + PLATE_OVERLAP, -0.5)
+    box(half, METAL[6], -41.0, 2.0, -37.4, 8.0)
+    box(half, METAL[5], -41.0, -8.0, -38.1, -2.0)
 
     # TOP LEVEL
     top.add(gdstk.Reference(half, (0, 0)))
@@ -218,56 +200,54 @@ def build(out):
     for sign in (1, -1):
         vias(top, 1, -0.15, sign * 4.74, 0.15, sign * 5.0)
         box(top, METAL[2], -0.16, sign * 4.70, 0.16, sign * 5.04)
-    box(top, METAL[2], -0.13, 4.74, 0.13, 14.37)
-    box(top, METAL[2], -0.13, -14.37, 0.13, -4.74)
-    label(top, 2, "gate", 0.0, 13.5)
+    box(top, METAL[2], -0.13, 4.74, 0.13, 11.37)
+    box(top, METAL[2], -0.13, -11.37, 0.13, -4.74)
+    label(top, 2, "gate", 0.0, 10.5)
 
     # XRG on the axis above the buses, vgb to the top edge
-    top.add(gdstk.Reference(rg, (-0.5, 14.5)))
-    vias(top, 1, -0.48, 14.07, 0.48, 14.37)
-    box(top, METAL[2], -0.48, 14.07, 0.48, 14.37)
-    vias(top, 1, -0.48, 26.13, 0.48, 26.43)
-    box(top, METAL[2], -0.48, 26.0, 0.48, 26.5)
-    box(top, METAL[2], -9.0, 26.0, 0.0, 26.5)
-    box(top, METAL[2], -9.0, 26.0, -8.5, RING[3])
+    top.add(gdstk.Reference(rg, (-0.5, 11.5)))
+    vias(top, 1, -0.48, 11.07, 0.48, 11.37)
+    box(top, METAL[2], -0.48, 11.07, 0.48, 11.37)
+    vias(top, 1, -0.48, 23.13, 0.48, 23.43)
+    box(top, METAL[2], -0.48, 23.0, 0.48, 23.5)
+    box(top, METAL[2], -9.0, 23.0, 0.0, 23.5)
+    box(top, METAL[2], -9.0, 23.0, -8.5, RING[3])
     pin(top, 2, "vgb", -9.0, RING[3] - 0.8, -8.5, RING[3])
 
     # FOOTER
     # Gate bar below, sources up into the Metal1 of the top ring, drains on
-    # Metal2 straps to a Metal3 bar and the stap pin. The vss pin sits on the
-    # ring right above the sources, so the pair's DC does not run round the
-    # ring's narrow Metal1.
-    xmf = Mos(top, footer, -5.25, 30.0, 200.0, 0.13, ng=20)
-    box(top, POLY, xmf.gate(0) - 0.15, 29.32, xmf.gate(19) + 0.15, 29.85)
+    # Metal2 straps to a Metal3 bar and the stap pin.
+    xmf = Mos(top, footer, -5.25, 27.0, 200.0, 0.13, ng=20)
+    box(top, POLY, xmf.gate(0) - 0.15, 26.32, xmf.gate(19) + 0.15, 26.85)
     for k in range(20):
         g = xmf.gate(k)
-        box(top, CONT, g - 0.08, 29.5, g + 0.08, 29.66)
-    box(top, METAL[1], -5.6, 29.4, xmf.gate(19) + 0.13, 29.76)
+        box(top, CONT, g - 0.08, 26.5, g + 0.08, 26.66)
+    box(top, METAL[1], -5.6, 26.4, xmf.gate(19) + 0.13, 26.76)
     for k in range(0, 21, 2):
         s = xmf.strip(k)
-        box(top, METAL[1], s - 0.13, 40.0, s + 0.13, 40.3)
-    box(top, METAL[1], xmf.strip(0) - 0.13, 40.25, xmf.strip(20) + 0.13, RING[3] - 0.2)
+        box(top, METAL[1], s - 0.13, 37.0, s + 0.13, 37.3)
+    box(top, METAL[1], xmf.strip(0) - 0.13, 37.25, xmf.strip(20) + 0.13, RING[3] - 0.2)
     for k in range(1, 21, 2):
-        xmf.strap(k, 30.0, 40.0, width=0.52)
+        xmf.strap(k, 27.0, 37.0)
         s = xmf.strip(k)
-        vias(top, 2, s - 0.13, 33.5, s + 0.13, 36.5)
-    box(top, METAL[3], xmf.strip(1) - 0.13, 33.5, xmf.strip(19) + 0.13, 36.5)
-    box(top, METAL[3], -2.0, 33.5, 2.0, RING[3])
-    pin(top, 3, "stap", -2.0, RING[3] - 0.8, 2.0, RING[3])
-    vias(top, 1, -5.6, 29.4, -5.2, 29.76)
-    box(top, METAL[2], -7.0, 29.35, -5.2, 29.81)
-    box(top, METAL[2], -7.0, 29.35, -6.5, RING[3])
+        vias(top, 2, s - 0.13, 30.5, s + 0.13, 33.5)
+    box(top, METAL[3], xmf.strip(1) - 0.13, 30.5, xmf.strip(19) + 0.13, 33.5)
+    box(top, METAL[3], -1.0, 30.5, 1.0, RING[3])
+    pin(top, 3, "stap", -1.0, RING[3] - 0.8, 1.0, RING[3])
+    vias(top, 1, -5.6, 26.4, -5.2, 26.76)
+    box(top, METAL[2], -7.0, 26.35, -5.2, 26.81)
+    box(top, METAL[2], -7.0, 26.35, -6.5, RING[3])
     pin(top, 2, "foot", -7.0, RING[3] - 0.8, -6.5, RING[3])
 
     # KICK DRIVER
     # Inverter (XKIN, XKIP) for kick_b, pull-up XKPU to kg_top, divider
     # XRK1 and XRK2 to kg, release XKPD and hold capacitor XCKG on kg.
-    xkin = Mos(top, nsmall, -38.0, 18.0, 0.5, 0.13)
-    xkpd = Mos(top, npull, -34.0, 18.0, 1.0, 0.13)
-    xkip = Mos(top, psmall, -38.0, 21.5, 1.0, 0.13)
-    xkpu = Mos(top, ppull, -34.0, 21.5, 2.0, 0.13)
-    box(top, NWELL, -39.0, 20.6, -29.5, 24.6)
-    top.add(gdstk.Reference(well_tie, (-31.0, 21.0)))
+    xkin = Mos(top, nsmall, -30.0, 15.0, 0.5, 0.13)
+    xkpd = Mos(top, npull, -26.0, 15.0, 1.0, 0.13)
+    xkip = Mos(top, psmall, -30.0, 18.5, 1.0, 0.13)
+    xkpu = Mos(top, ppull, -26.0, 18.5, 2.0, 0.13)
+    box(top, NWELL, -31.0, 17.6, -21.5, 21.6)
+    top.add(gdstk.Reference(well_tie, (-23.0, 18.0)))
 
     for lower, upper in ((xkin, xkip), (xkpd, xkpu)):
         gx, gy_low = lower.gate_pad(top=True)
@@ -275,93 +255,89 @@ def build(out):
         box(top, METAL[1], gx - 0.13, gy_low - 0.13, gx + 0.13, gy_high + 0.13)
 
     # kick in
-    box(top, METAL[1], -38.6, 19.75, xkin.gate() + 0.13, 20.05)
-    vias(top, 1, -38.6, 19.75, -38.2, 20.05)
-    box(top, METAL[2], -41.0, 19.75, -38.2, 20.05)
-    box(top, METAL[2], -41.0, 19.75, -40.5, RING[3])
-    pin(top, 2, "kick", -41.0, RING[3] - 0.8, -40.5, RING[3])
+    box(top, METAL[1], -30.6, 16.75, xkin.gate() + 0.13, 17.05)
+    vias(top, 1, -30.6, 16.75, -30.2, 17.05)
+    box(top, METAL[2], -33.0, 16.75, -30.2, 17.05)
+    box(top, METAL[2], -33.0, 16.75, -32.5, RING[3])
+    pin(top, 2, "kick", -33.0, RING[3] - 0.8, -32.5, RING[3])
 
     # kick_b
-    xkin.strap(1, 18.0, 18.5)
-    xkip.strap(1, 21.5, 22.5)
-    box(top, METAL[2], xkin.strip(1) - 0.13, 18.0, xkin.strip(1) + 0.13, 22.5)
-    box(top, METAL[2], xkin.strip(1) - 0.13, 19.85, xkpd.gate() + 0.4, 20.15)
-    vias(top, 1, xkpd.gate() - 0.13, 19.85, xkpd.gate() + 0.13, 20.15)
-    label(top, 2, "kick_b", xkin.strip(1), 20.0)
+    xkin.strap(1, 15.0, 15.5)
+    xkip.strap(1, 18.5, 19.5)
+    box(top, METAL[2], xkin.strip(1) - 0.13, 15.0, xkin.strip(1) + 0.13, 19.5)
+    box(top, METAL[2], xkin.strip(1) - 0.13, 16.85, xkpd.gate() + 0.4, 17.15)
+    vias(top, 1, xkpd.gate() - 0.13, 16.85, xkpd.gate() + 0.13, 17.15)
+    label(top, 2, "kick_b", xkin.strip(1), 17.0)
 
     # vss and vdd bars
     for device in (xkin, xkpd):
         s = device.strip(0)
-        box(top, METAL[1], s - 0.13, 17.1, s + 0.13, device.y)
-    box(top, METAL[1], RING[0] + 0.5, 16.9, -23.3, 17.3)
+        box(top, METAL[1], s - 0.13, 14.1, s + 0.13, device.y)
+    box(top, METAL[1], RING[0] + 0.5, 13.9, -15.3, 14.3)
     for device in (xkip, xkpu):
         s = device.strip(0)
-        box(top, METAL[1], s - 0.13, device.y + device.w, s + 0.13, 24.1)
-    box(top, METAL[1], -30.92, 23.8, -30.08, 24.3)
-    box(top, METAL[1], xkip.strip(0) - 0.13, 23.9, -28.0, 24.3)
-    vias(top, 1, -28.6, 23.9, -28.1, 24.3)
-    box(top, METAL[2], -28.6, 23.9, -28.1, RING[3])
-    pin(top, 2, "vdd", -28.6, RING[3] - 0.8, -28.1, RING[3])
+        box(top, METAL[1], s - 0.13, device.y + device.w, s + 0.13, 21.1)
+    box(top, METAL[1], -22.92, 20.8, -22.08, 21.3)
+    box(top, METAL[1], xkip.strip(0) - 0.13, 20.9, -20.0, 21.3)
+    vias(top, 1, -20.6, 20.9, -20.1, 21.3)
+    box(top, METAL[2], -20.6, 20.9, -20.1, RING[3])
+    pin(top, 2, "vdd", -20.6, RING[3] - 0.8, -20.1, RING[3])
 
     # kg_top
-    xkpu.strap(1, 21.5, 23.15)
-    box(top, METAL[2], xkpu.strip(1) - 0.13, 22.85, -26.87, 23.15)
-    top.add(gdstk.Reference(rk1, (-27.25, 18.0)))
-    vias(top, 1, -27.23, 21.65, -26.77, 21.91)
-    box(top, METAL[2], -27.23, 21.65, -26.77, 21.91)
-    box(top, METAL[2], -27.13, 21.65, -26.87, 23.15)
-    label(top, 2, "kg_top", -27.0, 23.0)
+    xkpu.strap(1, 18.5, 20.15)
+    box(top, METAL[2], xkpu.strip(1) - 0.13, 19.85, -18.87, 20.15)
+    top.add(gdstk.Reference(rk1, (-19.25, 15.0)))
+    vias(top, 1, -19.23, 18.65, -18.77, 18.91)
+    box(top, METAL[2], -19.23, 18.65, -18.77, 18.91)
+    box(top, METAL[2], -19.13, 18.65, -18.87, 20.15)
+    label(top, 2, "kg_top", -19.0, 20.0)
 
     # kg
-    top.add(gdstk.Reference(rk2, (-25.0, 18.0)))
-    box(top, METAL[1], -27.23, 17.59, -24.52, 17.85)
-    xkpd.strap(1, 18.0, 19.0)
-    box(top, METAL[2], xkpd.strip(1) - 0.13, 18.35, -19.89, 18.65)
-    vias(top, 1, -27.23, 17.59, -26.77, 17.85)
-    box(top, METAL[2], -27.23, 17.59, -26.77, 17.85)
-    box(top, METAL[2], -27.13, 17.59, -26.87, 18.65)
+    top.add(gdstk.Reference(rk2, (-17.0, 15.0)))
+    box(top, METAL[1], -19.23, 14.59, -16.52, 14.85)
+    xkpd.strap(1, 15.0, 16.0)
+    box(top, METAL[2], xkpd.strip(1) - 0.13, 15.35, -11.89, 15.65)
+    vias(top, 1, -19.23, 14.59, -18.77, 14.85)
+    box(top, METAL[2], -19.23, 14.59, -18.77, 14.85)
+    box(top, METAL[2], -19.13, 14.59, -18.87, 15.65)
     gy = -3.0 + 6.0 + 0.37
-    vias(top, 1, -20.2, gy - 0.13, -19.9, gy + 0.13)
-    box(top, METAL[2], -20.21, gy - 0.13, -19.89, 18.65)
-    label(top, 2, "kg", -20.07, 15.0)
+    vias(top, 1, -12.2, gy - 0.13, -11.9, gy + 0.13)
+    box(top, METAL[2], -12.21, gy - 0.13, -11.89, 15.65)
+    label(top, 2, "kg", -12.07, 12.0)
 
     # XRK2 lower end to vss
-    box(top, METAL[1], -22.98, 17.1, -22.52, 17.85)
+    box(top, METAL[1], -14.98, 14.1, -14.52, 14.85)
 
     # XCKG: top plate to kg through an island, bottom plate to the left ring
-    top.add(gdstk.Reference(ckg, (-37.0, 28.0)))
-    box(top, METAL[6], -33.0, 28.1, -29.1, 30.5)
-    stack(top, -31.1, 28.5, -29.1, 30.5, 3, 5)
-    vias(top, 5, -31.1, 28.1, -29.1, 30.5)
-    box(top, METAL[3], -30.6, 18.35, -29.6, 30.5)
-    vias(top, 2, -30.6, 18.35, -29.6, 18.65)
-    box(top, METAL[2], -30.6, 18.35, -29.6, 18.65)
-    box(top, METAL[5], RING[0] + 0.2, 30.0, -37.4, 32.0)
-    stack(top, RING[0] + 0.2, 30.0, RING[0] + RING_WIDTH - 0.1, 32.0, 1, 5)
+    top.add(gdstk.Reference(ckg, (-29.0, 25.0)))
+    box(top, METAL[6], -25.0, 25.1, -21.1, 27.5)
+    stack(top, -23.1, 25.5, -21.1, 27.5, 3, 5)
+    vias(top, 5, -23.1, 25.1, -21.1, 27.5)
+    box(top, METAL[3], -22.6, 15.35, -21.6, 27.5)
+    vias(top, 2, -22.6, 15.35, -21.6, 15.65)
+    box(top, METAL[2], -22.6, 15.35, -21.6, 15.65)
+    box(top, METAL[5], RING[0] + 0.2, 27.0, -29.4, 29.0)
+    stack(top, RING[0] + 0.2, 27.0, RING[0] + RING_WIDTH - 0.1, 29.0, 1, 5)
 
     # Kick dummy gate to vss, drawn like the kg riser so the buses cross it alike
-    vias(top, 1, 19.9, -gy - 0.13, 20.2, -gy + 0.13)
-    box(top, METAL[2], 19.89, -17.35, 20.21, -gy + 0.13)
-    vias(top, 1, 19.89, -17.3, 20.21, -16.9)
+    vias(top, 1, 11.9, -gy - 0.13, 12.2, -gy + 0.13)
+    box(top, METAL[2], 11.89, -14.35, 12.21, -gy + 0.13)
+    vias(top, 1, 11.89, -14.3, 12.21, -13.9)
 
     # Tie strips beside the dummies to the vss metal
-    box(top, METAL[1], -18.86, 4.5, -18.36, 17.3)
-    box(top, METAL[1], -23.3, 16.9, -18.36, 17.3)
-    box(top, METAL[1], 18.36, -17.3, 18.86, -4.5)
-    box(top, METAL[1], 18.36, -17.3, RING[2] - 0.5, -16.9)
+    box(top, METAL[1], -10.86, 4.5, -10.36, 14.3)
+    box(top, METAL[1], -15.3, 13.9, -10.36, 14.3)
+    box(top, METAL[1], 10.36, -14.3, 10.86, -4.5)
+    box(top, METAL[1], 10.36, -14.3, RING[2] - 0.5, -13.9)
 
     # C2 on the axis below: top plate sp through an island under the sp bus,
     # bottom plate sn to the bottom plate of C1N.
-    c2_origin = (-C2_SIZE / 2, C2_EDGE - C2_SIZE)
-    top.add(gdstk.Reference(c2, c2_origin))
-    c2_top = extent(c2, METAL[6], c2_origin)
-    c2_bottom = extent(c2, METAL[5], c2_origin)
-    c1n_bottom = (-c1_bottom[2], -c1_bottom[3], -c1_bottom[0], -c1_bottom[1])
+    top.add(gdstk.Reference(c2, (-11.7, -35.6)))
     stack(top, -2.0, sp_bus[0] - 0.5, 2.0, sp_bus[1], 3, 5)
-    box(top, METAL[6], -2.0, c2_top[3] - PLATE_OVERLAP, 2.0, sp_bus[1])
+    box(top, METAL[6], -2.0, -13.0, 2.0, -8.85)
     vias(top, 5, -2.0, sp_bus[0] - 0.5, 2.0, sp_bus[1])
-    box(top, METAL[5], c2_bottom[2] - PLATE_OVERLAP, -16.0, 28.0, -14.0)
-    box(top, METAL[5], 26.0, -16.0, 28.0, c1n_bottom[1] + PLATE_OVERLAP)
+    box(top, METAL[5], 11.0, -13.0, 19.0, -11.0)
+    box(top, METAL[5], 17.5, -13.0, 19.5, -10.0)
 
     # SUBSTRATE RING
     top.add(gdstk.Reference(tie_edge_x, (RING[0], RING[1])))
@@ -373,13 +349,13 @@ def build(out):
     for frame in ((x0 + 0.14, y0 + 0.14, x1 - 0.14, y0 + inner), (x0 + 0.14, y1 - inner, x1 - 0.14, y1 - 0.14),
                   (x0 + 0.14, y0 + 0.14, x0 + inner, y1 - 0.14), (x1 - inner, y0 + 0.14, x1 - 0.14, y1 - 0.14)):
         box(top, METAL[1], *frame)
-    pin(top, 1, "vss", 2.5, y1 - inner, 6.5, y1 - 0.14)
+    pin(top, 1, "vss", 0.0, y0 + 0.14, 4.0, y0 + inner)
 
     # PINS ON THE EDGE
-    pin(top, 6, "dp", x0, 0.5, x0 + 1.0, 12.5)
-    pin(top, 6, "dn", x1 - 1.0, -12.5, x1, -0.5)
-    pin(top, 5, "sp", x0, -12.5, x0 + 1.0, -0.5)
-    pin(top, 5, "sn", x1 - 1.0, 0.5, x1, 12.5)
+    pin(top, 6, "dp", x0, 2.0, x0 + 1.0, 8.0)
+    pin(top, 6, "dn", x1 - 1.0, -8.0, x1, -2.0)
+    pin(top, 5, "sp", x0, -8.0, x0 + 1.0, -2.0)
+    pin(top, 5, "sn", x1 - 1.0, 2.0, x1, 8.0)
     box(top, BOUNDARY, x0, y0, x1, y1)
 
     library.write_gds(out)

@@ -65,7 +65,7 @@ The rows of our own at the vertices of the specification's ranges run the same b
 | terminal_voltage_cold_high | at most 1.32 V | 0 C, VDD 1.32 V, VDDC 0.65 V | 1.384 V | 1.379 V | 1.392 V | missed, pending |
 | phase_noise_low_core | at most -105 dBc/Hz | VDDC 0.55 V | | | -107.8 dBc/Hz | met |
 
-The design closed at its corners does not hold over the whole range. Code 15 does not start at 85 C with the low supplies and wcs passives, and the drain passes 1.32 V at 0 C with the high supplies. `make range-window` maps the model and the transistors' growth rate over all 56 vertices (Runs outside CI, "Window over the whole range"). The change that mends both ends, a wider pair for more gm at the same current and an amplitude limit acting on the footer, is written in Design for the whole operating range. A reviewer who had no part in it broke the first version of the amplitude limit with ten cases (design review A1 to A10), so it is not built yet, and the three vertex rows stand in `signoff/pending`.
+The design closed at its corners does not hold over the whole range. Code 15 does not start at 85 C with the low supplies and wcs passives, and the drain passes 1.32 V at 0 C with the high supplies. `make range-window` maps the model and the transistors' growth rate over all 56 vertices (Runs outside CI, "Window over the whole range"). The change that mends both ends, a wider pair for more gm at the same current and an amplitude limit acting on the footer, is written in Design for the whole operating range. A reviewer who had no part in it broke the first version of the amplitude limit with ten cases (design review A1 to A10). The wider pair and two cuts of the limit are now built but not merged (Design for the whole operating range, "As built"): the pair alone passes 1.32 V at fast, and the limit does not yet hold the cold end at slow or let code 15 start at the hot end. The three vertex rows stand in `signoff/pending`.
 
 The repairs from the review of the design closed at its corners that are built change these figures against the CI run at 4d551bb:
 
@@ -79,7 +79,7 @@ The repairs from the review of the design closed at its corners that are built c
 
 The thinnest locked margins are core_startup at slow (97.5 ns against 100 ns), terminal_voltage at fast (1.297 V against 1.32 V) and duty at slow (45.85 % in one sample). The active power fell from 4.197 to 4.018 mW with the new power bench, which reads the tank 12 to 22 ns after a differential charge near the settled swing. A run of the same deck to 56 ns at tt, with L1 at 6 nH, read the analog part within 0.05 % between 16 to 26 ns and 46 to 56 ns.
 
-The model bench (`model`) runs at each corner inside signoff: it fits the pair's level-1 parameters over each code's own swing, its thermal noise factor and 1/f coefficients from `.noise` runs, measures the extracted tank's capacitance and loss by an AC run and the gate node's noise with the real bias, and solves amplitude and phase noise at codes 0 and 15. It then runs a short kicked tank on transistors at the same corner (trapezoidal at 6 ps, as the oscillator benches) for the model_amplitude row, and the same tank with 50 nA into and out of the gate node for the pushing. The paper's divider assumption fails here, because the device loads its own source node, so n comes from the KCL at the source (Design failures, "Model amplitude with the paper's divider"). `make window` and `make model-curves` run the same fits on the same netlists outside CI.
+The model bench (`model`) runs at each corner inside signoff: it fits the pair's level-1 parameters over each code's own swing, its thermal noise factor and 1/f coefficients from `.noise` runs, measures the extracted tank's capacitance and loss by an AC run and the gate node's noise with the real bias, and solves amplitude and phase noise at codes 0 and 15. Where the macro holds an amplitude limit, it drives that block and its bias with sines at the drains, finds the drain peak at which the block's current into the footer gate changes sign, and raises the sources of the phasor solution until its peak meets it. It then runs a short kicked tank on transistors at the same corner (trapezoidal at 6 ps, as the oscillator benches) for the model_amplitude row, and the same tank with 50 nA into and out of the gate node for the pushing. The paper's divider assumption fails here, because the device loads its own source node, so n comes from the KCL at the source (Design failures, "Model amplitude with the paper's divider"). `make window` and `make model-curves` run the same fits on the same netlists outside CI.
 
 The sequencer's testbench (`seq`) compares three copies of the RTL, with different counts, against a reference model of the sequence on every edge, sweeps EN, RST_N and a stopped CLK32 through every state, and checks in real time that each pulse of the gated clock is whole. The `flow` bench takes the RTL through the kit's stock OpenROAD flow with our own configuration and constraints (flow/), runs the kit's KLayout deck without its density rules on the routed block, and times the result with OpenSTA, one Liberty corner at a time.
 
@@ -118,7 +118,7 @@ make phase-sweep   # outside CI: release and stop at 8 phases of the sampling cl
 make reset-in-run  # outside CI: a reset in RUN and a second wake-up
 ```
 
-`.ci/run` installs the Python packages of `requirements.txt`, builds everything, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The three configurations run side by side. The run on a clean clone at c74a252, with an empty HOME, took 31.6 minutes of wall time on this 8-core machine, of which about 3 minutes were the three planted faults of rocco.toml, which signoff runs once every bench has ended. That is 1.6 minutes over the 30-minute aim, which stands in `signoff/pending` (ci_time). The wake runs (11 to 16 minutes each) and the eight tank runs, five of them for the vertex rows, set its length.
+`.ci/run` installs the Python packages of `requirements.txt`, builds everything, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The macro's cells, benches and drawn blocks are in signoff/rocco.base.toml, which rocco.toml and the configurations outside CI include, so those run no vertex rows at their own corners. The three configurations run side by side. The run on a clean clone at c74a252, with an empty HOME, took 31.6 minutes of wall time on this 8-core machine, of which about 3 minutes were the three planted faults of rocco.toml, which signoff runs once every bench has ended. That is 1.6 minutes over the 30-minute aim, which stands in `signoff/pending` (ci_time). The wake runs (11 to 16 minutes each) and the eight tank runs, five of them for the vertex rows, set its length.
 
 ## Sign-off
 

@@ -234,3 +234,19 @@ The model bench builds the tank's load from rocco_analog without the core and th
 ## Band and start of the wider pair
 
 The 72u pair's drains and the floorplan loads narrowed the band. On the extracted core and bank with the 4.55 um bank units, code 0 at slow over code 15 at fast was 1.090, where both ends 1 % outside the band need 1.109. With 5 um units the ratio was 1.123, but code 15 at ss, 85 C, VDD 1.08 V, VDDC 0.55 V grew with a 206 ns time constant (start bench on the schematic: 87 ns, against 31 ns with 4.55 um units). With the inductors' Q fixed at 2.4 GHz the tank resistance falls with the total capacitance, and the larger units also lose more in their switches. The design now takes three smaller steps together: 4.8 um units, C1 and C2 10 % smaller at the same ratio, and a replica of 1/30 of the pair (17 % more current, which alone took that time constant from 206 to 34 ns). On the extracted core and bank the ratio is 1.118, and code 15 starts in 41.7 ns at slow and 85.9 ns at that vertex, which meets the 100 ns row but not the 80 ns target of the range.
+
+## Amplitude limit, first cut
+
+The first rocco_alc (peak detector on the drains, a target from the reference current, an integrator into the footer gate and an attack comparator that clamps the gate at a footer replica's level) held the settled drain peak on the schematic (1.165, 1.264 and 1.285 V at slow, tt and fast) but missed in three ways.
+- At 0 C, VDD 1.32 V and VDDC 0.65 V the kick transient reached 1.374 to 1.386 V. The cold tank grows from 1.15 to 1.33 V in about 1 ns, while detector, comparator, clamp and plant need about 3 ns. A faster comparator (16.5 uA tail), a smaller hold, a larger clamp and a doubled mirror left the peak at 1.36 to 1.39 V.
+- The loop rang with a period of about 12 ns and about 35 mV, and a fifth of the integrator current did not damp it. With the ring, the model bench's transistor tank was still moving by 1.09 % after its longest record at tt.
+- The target rose with VDD, because the reference current grows about 20 % from 1.08 to 1.32 V, so code 0 regulated even at 85 C with the low supplies. A follower rail at 0.6 VDD to offset it clipped the hold under the target.
+A rail of 32 kohm Thevenin for the follower drains sagged to 0.81 V under the crest current, and the loop never regulated until the rail was made stiffer.
+
+## Amplitude limit, second cut
+
+Since no feedback catches the cold tank, the second cut starts the footer limited: FASTCHG presets the footer gate to the clamp, and once running the gate rises only while the peak is under the target. On the extracted core and bank the cold, high-supply peak fell to 1.240 V at tt and 1.139 V at fast for code 0, but stayed at 1.317 V at slow. With the kick logic added for the weak tank, code 15 at ss, 85 C and the low supplies no longer reached 400 mV within the start bench's 105 ns, where the same pair without the block started in 85.9 ns. This cut is not merged.
+
+## The wider pair without the limit
+
+With the 72u pair, the replica at 1/25.7 and no amplitude limit, the tank bench at fast read a terminal figure of 1.482 V, code 0's drain, against 1.297 V with the 36u pair. So the wider pair cannot go in ahead of the limit, and the macro keeps the 36u pair, the 4.55 um bank units and L1 at 5.85 nH until both are ready together.

@@ -102,7 +102,15 @@ A reviewer who had no part in the plan worked cases through it on a copy of the 
 - The follower drains sit on a rail at or under about 1.1 V, since the drain troughs reach -0.19 V (A6). The fast-charge replica goes to 5.6u with the main one (A7).
 - The model takes the smaller of its natural amplitude and the regulated one (A8), and the settled benches either acquire within their records through the fast path or start the footer gate at its regulated value (A10).
 
-The change stays unbuilt until these points are designed and the block's own bench shows them.
+## As built
+
+The wider pair and the amplitude limit are built but not merged into the macro, which keeps the 36u pair. They live on the branches whole-range (pair, band, floorplan loads, drawn core) and alc (the limit on top of it).
+
+The pair went in with the floorplan loads. On the extracted core and bank it narrowed the band, since its drains and the loads add fixed capacitance, so three steps came with it: bank units of 4.8 um, C1 and C2 10 % smaller at the same ratio, and a replica of 1/30 of the pair (17 % more current). With the inductors' Q fixed at 2.4 GHz the tank resistance falls with the total capacitance, so larger bank units alone (5 um) stopped the hot end again. With L1 at 5.59 nH, the trim bench read code 0 at 2.539 GHz at slow and code 15 at 2.279 GHz at fast, and the start bench, run with L1 at 5.22 nH before the band was centred, 41.7 ns at slow and 85.9 ns at slow with 85 C and the low supplies (extracted core and bank, runs outside CI).
+
+The limit's first cut held the settled peak but could not catch the cold tank after the kick and rang with a 12 ns period. The second cut presets the footer gate to a current limit while FASTCHG is high. It held the cold, high-supply peak to 1.240 V at tt and 1.139 V at fast but left 1.317 V at slow, and its kick logic stopped code 15 from starting at the hot, low-supply vertex (Design failures). Without the limit the wider pair reads 1.482 V at fast, so neither can be merged alone.
+
+The model bench already takes the limit where the macro holds it (A8). It drives the block and its bias with sines at the drains, finds the drain peak at which the block's current into the footer gate changes sign, and raises the sources of the phasor solution until its peak meets that level.
 
 ## Floorplan wire loads
 
