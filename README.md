@@ -29,7 +29,7 @@ The datasheet (doc/datasheet.md) gives the pins, the wake-up timing, the electri
 
 ## Results
 
-Every figure in this table comes from the `signoff run` of `.ci/run` on a clean clone at commit c74a252, every analog block on transistors, with the core and the trim bank extracted from their layouts and the other blocks as schematics with estimated wire loads. The corners are typical (tt, VDD 1.2 V, VDDC 0.6 V, 27 C), slow (ss, 1.08 V, 0.55 V, 0 C, passives wcs) and fast (ff, 1.32 V, 0.65 V, 85 C, passives bcs). rocco.toml ended SIGNOFF OPEN: every locked row is met, and the rows that miss are the rows of our own at the vertices of the ranges, which stand in `signoff/pending`. rocco_core.toml and rocco_bank.toml ended SIGNOFF PASS.
+Every figure in this table comes from the `signoff run` of `.ci/run` on a clean clone at commit 842099d, every analog block on transistors, with the core and the trim bank extracted from their layouts and the other blocks as schematics with estimated wire loads. The corners are typical (tt, VDD 1.2 V, VDDC 0.6 V, 27 C), slow (ss, 1.08 V, 0.55 V, 0 C, passives wcs) and fast (ff, 1.32 V, 0.65 V, 85 C, passives bcs). rocco.toml ended SIGNOFF OPEN: every locked row is met, and the rows that miss are the rows of our own at the vertices of the ranges, which stand in `signoff/pending`. rocco_core.toml and rocco_bank.toml ended SIGNOFF PASS.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -40,18 +40,18 @@ Every figure in this table comes from the `signoff run` of `.ci/run` on a clean 
 | trim_high (code 0) | at least 2.50 GHz | 2.620 GHz | 2.528 GHz | 2.728 GHz | trim |
 | trim_step | at most 2.0 % | 1.599 % | 1.683 % | 1.530 % | trim |
 | amplitude (differential, worse of codes 0 and 15) | at least 400 mV | 989 mV | 655 mV | 992 mV | tank |
-| terminal_voltage | at most 1.32 V | 1.240 V | 1.127 V | 1.297 V | tank |
-| core_startup (1 mV to 400 mV, worse code) | at most 100 ns | 30.5 ns | 97.5 ns | 27.9 ns | start |
+| terminal_voltage | at most 1.32 V | 1.240 V | 1.128 V | 1.298 V | tank |
+| core_startup (1 mV to 400 mV, worse code) | at most 100 ns | 30.5 ns | 97.7 ns | 27.9 ns | start |
 | bias_startup (from EN_A) | at most 100 ns | 8.41 ns | 10.13 ns | 4.71 ns | bias |
 | buffer_stability | at most 50 ns | 3.17 ns | 8.05 ns | 1.59 ns | outbuf |
-| pd_current | at most 2.0 uA | | | 1.148 uA | pd |
+| pd_current | at most 2.0 uA | | | 1.149 uA | pd |
 | active_power (worse of codes 0 and 15) | at most 5.0 mW | 4.018 mW | | | power |
-| duty (20 mismatch samples at each corner) | 45 to 55 % | 47.49 to 51.24 % | 45.85 to 52.14 % | 48.09 to 51.38 % | duty |
-| release_pulse (narrowest pulse after READY) | at least 45 % of the period | 49.53 % | 48.83 % | 50.00 % | wake |
+| duty (20 mismatch samples at each corner) | 45 to 55 % | 47.49 to 51.24 % | 45.86 to 52.14 % | 48.09 to 51.38 % | duty |
+| release_pulse (narrowest pulse after READY) | at least 45 % of the period | 49.53 % | 48.84 % | 50.00 % | wake |
 | pulses_before_ready, runts | none | 0, 0 | 0, 0 | 0, 0 | wake |
-| phase_noise (1 MHz, worse code, estimate from the model) | at most -105 dBc/Hz | -114.0 dBc/Hz | -112.7 dBc/Hz | -111.4 dBc/Hz | model |
+| phase_noise (1 MHz, worse code, estimate from the model) | at most -105 dBc/Hz | -114.0 dBc/Hz | -112.7 dBc/Hz | -111.3 dBc/Hz | model |
 | phase_noise_typ (stretch, printed only) | at most -115 dBc/Hz | -114.0 dBc/Hz, missed | | | model |
-| model_amplitude (model against transistors, worse code) | at most 15 % | 9.27 % | 10.2 % | 12.1 % | model |
+| model_amplitude (model against transistors, worse code) | at most 15 % | 9.27 % | 10.3 % | 12.8 % | model |
 | logic_bench (failed checks) | 0 | 0 | | | seq |
 | flow_violations | 0 | 0 | | | flow |
 | flow_setup, flow_hold (worse of slow and fast Liberty, 5 % derate) | at least 0 ns | 8.253 ns, 0.153 ns | | | flow |
@@ -77,7 +77,7 @@ The repairs from the review of the design closed at its corners that are built c
 - The model bench measures the frequency pushing of the gate node on the transistors and takes the worse of the phasor estimate and the quasi-static one. Every phase-noise figure is an estimate, because ngspice has no periodic noise analysis.
 - The duty bench prints the settled differential amplitude of each mismatch sample, which holds the replica's mismatch against the pair: 1170 to 1190 mV at tt, 954 to 1022 mV at slow and 1142 to 1218 mV at fast over the 20 samples at code 8.
 
-The thinnest locked margins are core_startup at slow (97.5 ns against 100 ns), terminal_voltage at fast (1.297 V against 1.32 V) and duty at slow (45.85 % in one sample). The active power fell from 4.197 to 4.018 mW with the new power bench, which reads the tank 12 to 22 ns after a differential charge near the settled swing. A run of the same deck to 56 ns at tt, with L1 at 6 nH, read the analog part within 0.05 % between 16 to 26 ns and 46 to 56 ns.
+The thinnest locked margins are core_startup at slow (97.7 ns against 100 ns), terminal_voltage at fast (1.298 V against 1.32 V) and duty at slow (45.86 % in one sample). The active power fell from 4.197 to 4.018 mW with the new power bench, which reads the tank 12 to 22 ns after a differential charge near the settled swing. A run of the same deck to 56 ns at tt, with L1 at 6 nH, read the analog part within 0.05 % between 16 to 26 ns and 46 to 56 ns.
 
 The model bench (`model`) runs at each corner inside signoff: it fits the pair's level-1 parameters over each code's own swing, its thermal noise factor and 1/f coefficients from `.noise` runs, measures the extracted tank's capacitance and loss by an AC run and the gate node's noise with the real bias, and solves amplitude and phase noise at codes 0 and 15. Where the macro holds an amplitude limit, it drives that block and its bias with sines at the drains, finds the drain peak at which the block's current into the footer gate changes sign, and raises the sources of the phasor solution until its peak meets it. It then runs a short kicked tank on transistors at the same corner (trapezoidal at 6 ps, as the oscillator benches) for the model_amplitude row, and the same tank with 50 nA into and out of the gate node for the pushing. The paper's divider assumption fails here, because the device loads its own source node, so n comes from the KCL at the source (Design failures, "Model amplitude with the paper's divider"). `make window` and `make model-curves` run the same fits on the same netlists outside CI.
 
@@ -118,7 +118,7 @@ make phase-sweep   # outside CI: release and stop at 8 phases of the sampling cl
 make reset-in-run  # outside CI: a reset in RUN and a second wake-up
 ```
 
-`.ci/run` installs the Python packages of `requirements.txt`, builds everything, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The macro's cells, benches and drawn blocks are in signoff/rocco.base.toml, which rocco.toml and the configurations outside CI include, so those run no vertex rows at their own corners. The three configurations run side by side. The run on a clean clone at c74a252, with an empty HOME, took 31.6 minutes of wall time on this 8-core machine, of which about 3 minutes were the three planted faults of rocco.toml, which signoff runs once every bench has ended. That is 1.6 minutes over the 30-minute aim, which stands in `signoff/pending` (ci_time). The wake runs (11 to 16 minutes each) and the eight tank runs, five of them for the vertex rows, set its length.
+`.ci/run` installs the Python packages of `requirements.txt`, builds everything, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The macro's cells, benches and drawn blocks are in signoff/rocco.base.toml, which rocco.toml and the configurations outside CI include, so those run no vertex rows at their own corners. The three configurations run side by side. The run on a clean clone at 842099d, with an empty HOME, took 44.4 minutes of wall time on this 8-core machine, while three other simulations of the amplitude limit shared its cores; the run at c74a252, with the machine to itself, took 31.6 minutes. Both miss the 30-minute aim, which stands in `signoff/pending` (ci_time). signoff starts the rows' runs at the vertices (five tank and two start runs, 5 to 9 minutes each) only after every corner run has started, so they and the three planted faults, which run once every bench has ended, set its end.
 
 ## Sign-off
 

@@ -79,12 +79,12 @@ EN passes a two-flop synchroniser first. The clock gate ahead of the flip-flops 
 RELEASE reaches the full-rate clock gate through a synchroniser on the oscillator clock divided by 4 and two full-rate flip-flops, so the first CLK_OUT pulse comes a few nanoseconds after READY. The gate opens and closes only on whole periods. The first clean edge is the first CLK_OUT edge at full swing whose period is within 2 % of the final one.
 
 <!-- BEGIN wake: written by scripts/datasheet_tables.py -->
-Wake bench at code 8, sequencer co-simulated, extracted core and bank, CI run on a clean clone at commit c74a252. Times from EN rising.
+Wake bench at code 8, sequencer co-simulated, extracted core and bank, CI run at 842099d. Times from EN rising.
 
 | Corner | EN to READY | READY to first clean edge | EN to first clean edge | CLK_OUT frequency | narrowest pulse after READY |
 |---|---|---|---|---|---|
 | tt | 584.8 ns | 5.0 ns | 589.8 ns | 2.344 GHz | 49.53 % |
-| slow | 584.9 ns | 4.9 ns | 589.8 ns | 2.248 GHz | 48.83 % |
+| slow | 584.9 ns | 4.9 ns | 589.8 ns | 2.248 GHz | 48.84 % |
 | fast | 584.8 ns | 4.5 ns | 589.3 ns | 2.452 GHz | 50.00 % |
 <!-- END wake -->
 
@@ -101,7 +101,7 @@ The bank adds capacitance in binary steps, so the frequency falls as the code ri
 ![Frequency against trim code](datasheet_trim.png)
 
 <!-- BEGIN trim: written by scripts/datasheet_tables.py -->
-Trim bench, extracted core and bank, CI run on a clean clone at commit c74a252. Frequencies in GHz.
+Trim bench, extracted core and bank, CI run at 842099d. Frequencies in GHz.
 
 | Code | tt | slow | fast |
 |---|---|---|---|
@@ -112,7 +112,7 @@ Trim bench, extracted core and bank, CI run on a clean clone at commit c74a252. 
 | 4 | 2.4675 | 2.3739 | 2.5756 |
 | 5 | 2.4340 | 2.3399 | 2.5420 |
 | 6 | 2.4011 | 2.3068 | 2.5091 |
-| 7 | 2.3709 | 2.2761 | 2.4787 |
+| 7 | 2.3708 | 2.2761 | 2.4787 |
 | 8 | 2.3428 | 2.2476 | 2.4507 |
 | 9 | 2.3139 | 2.2184 | 2.4216 |
 | 10 | 2.2871 | 2.1913 | 2.3946 |
@@ -129,7 +129,7 @@ Trim bench, extracted core and bank, CI run on a clean clone at commit c74a252. 
 Min and max are the extremes over the three corners, with the corner (and mismatch sample) in parentheses, and typ is the figure at tt. A row judged at one corner only has its figure in the matching column. The margin is the distance from the worst figure to the limit, in the row's unit. The limits are those of the specification.
 
 <!-- BEGIN characteristics: written by scripts/datasheet_tables.py -->
-Figures from the CI run on a clean clone at commit c74a252. Where the source reads extracted, the blocks named there were simulated as extracted from their layouts and every other block as a schematic with estimated wire loads.
+Figures from the CI run at 842099d. Where the source reads extracted, the blocks named there were simulated as extracted from their layouts and every other block as a schematic with estimated wire loads.
 
 | Parameter | Condition | Min | Typ | Max | Limit | Margin | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -138,21 +138,21 @@ Figures from the CI run on a clean clone at commit c74a252. Where the source rea
 | Lowest frequency | code 15 | 2.069 (slow) | 2.166 | 2.273 (fast) | at most 2.3 | 0.027 | GHz | extracted core and bank |
 | Largest step between adjacent codes | over the lower frequency | 1.53 (fast) | 1.599 | 1.683 (slow) | at most 2 | 0.317 | % | extracted core and bank |
 | CLK_OUT swing | share of VDD, last 20 ns of the wake-up run | 99.19 (slow) | 99.59 | 99.6 (fast) | at least 90 | 9.19 | % | extracted core and bank |
-| CLK_OUT duty cycle | 20 mismatch samples per corner, typ is the mean at tt | 45.85 (slow, sample 4) | 49.57 | 52.14 (slow, sample 8) | 45 to 55 | 0.85 | % | extracted core and bank |
-| Narrowest CLK_OUT pulse after READY | share of the final period | 48.83 (slow) | 49.53 | 50 (fast) | at least 45 | 3.83 | % | extracted core and bank |
+| CLK_OUT duty cycle | 20 mismatch samples per corner, typ is the mean at tt | 45.86 (slow, sample 4) | 49.57 | 52.14 (slow, sample 8) | 45 to 55 | 0.86 | % | extracted core and bank |
+| Narrowest CLK_OUT pulse after READY | share of the final period | 48.84 (slow) | 49.53 | 50 (fast) | at least 45 | 3.84 | % | extracted core and bank |
 | CLK_OUT pulses before READY | whole wake-up run | 0 (tt) | 0 | 0 (tt) | at most 0 | 0 |  | extracted core and bank |
 | CLK_OUT runt pulses | 10 % to 90 % of VDD, whole wake-up run | 0 (tt) | 0 | 0 (tt) | at most 0 | 0 |  | extracted core and bank |
 | EN to first clean CLK_OUT edge | full swing, period within 2 % of final | 589.3 (fast) | 589.8 | 589.8 (tt) | at most 1000 | 410.2 | ns | extracted core and bank |
 | Bias start-up | EN_A to reference current within 10 % | 4.709 (fast) | 8.41 | 10.13 (slow) | at most 100 | 89.87 | ns | schematic |
-| Core start-up | 1 mV to 400 mV differential, kick held off, worse of codes 0 and 15 | 27.86 (fast) | 30.45 | 97.46 (slow) | at most 100 | 2.539 | ns | extracted core and bank |
-| Output block settling | quiet tank, first stages within 20 mV | 1.591 (fast) | 3.165 | 8.048 (slow) | at most 50 | 41.95 | ns | schematic |
-| Differential tank amplitude | peak, settled, worse of codes 0 and 15 | 655 (slow) | 989.2 | 992 (fast) | at least 400 | 255 | mV | extracted core and bank |
-| Largest terminal-pair voltage | every tank and bank device, enable to settled | 1.127 (slow) | 1.24 | 1.297 (fast) | at most 1.32 | 0.02265 | V | extracted core and bank |
-| Active power | VDD and VDDC, worse of codes 0 and 15 |  | 4.018 |  | at most 5 | 0.9817 | mW | extracted core and bank |
-| Power-down current | VDD and VDDC, EN low, CLK32 running |  |  | 1.148 (fast) | at most 2 | 0.8525 | uA | extracted core and bank |
-| Phase noise at 1 MHz offset (estimate) | worse code, worse of the phasor and quasi-static estimates | -114 (tt) | -114 | -111.4 (fast) | at most -105 | 6.4 | dBc/Hz | model |
+| Core start-up | 1 mV to 400 mV differential, kick held off, worse of codes 0 and 15 | 27.86 (fast) | 30.45 | 97.69 (slow) | at most 100 | 2.306 | ns | extracted core and bank |
+| Output block settling | quiet tank, first stages within 20 mV | 1.591 (fast) | 3.165 | 8.053 (slow) | at most 50 | 41.95 | ns | schematic |
+| Differential tank amplitude | peak, settled, worse of codes 0 and 15 | 655 (slow) | 989.2 | 992.2 (fast) | at least 400 | 255 | mV | extracted core and bank |
+| Largest terminal-pair voltage | every tank and bank device, enable to settled | 1.128 (slow) | 1.24 | 1.298 (fast) | at most 1.32 | 0.02247 | V | extracted core and bank |
+| Active power | VDD and VDDC, worse of codes 0 and 15 |  | 4.018 |  | at most 5 | 0.9818 | mW | extracted core and bank |
+| Power-down current | VDD and VDDC, EN low, CLK32 running |  |  | 1.149 (fast) | at most 2 | 0.8515 | uA | extracted core and bank |
+| Phase noise at 1 MHz offset (estimate) | worse code, worse of the phasor and quasi-static estimates | -114 (tt) | -114 | -111.3 (fast) | at most -105 | 6.3 | dBc/Hz | model |
 | Phase noise at 1 MHz offset (estimate, stretch) | worse of the phasor and quasi-static estimates |  | -114 |  | at most -115 | -1 | dBc/Hz | model |
-| Model amplitude against transistors | magnitude of the difference | 9.27 (tt) | 9.27 | 12.1 (fast) | at most 15 | 2.9 | % | model |
+| Model amplitude against transistors | magnitude of the difference | 9.27 (tt) | 9.27 | 12.8 (fast) | at most 15 | 2.2 | % | model |
 | Sequencer bench failures | self-checking bench with reset test |  | 0 |  | at most 0 | 0 |  | RTL in Icarus |
 | Sequencer routing and DRC violations | stock OpenROAD flow |  | 0 |  | at most 0 | 0 |  | routed sequencer |
 | Sequencer setup slack | slow and fast Liberty, 5 % derate |  | 8.253 |  | at least 0 | 8.253 | ns | routed sequencer |
@@ -170,7 +170,7 @@ Rows at points of the specification's ranges that the corners leave out:
 | Parameter | Condition | Corner | Figure | Limit | Unit |
 |---|---|---|---|---|---|
 | Differential tank amplitude | 85 C, VDD 1.08 V, VDDC 0.55 V | slow | 20.71 | at least 400 | mV |
-| Differential tank amplitude | 85 C, VDD 1.08 V, VDDC 0.55 V | tt | 505.5 | at least 400 | mV |
+| Differential tank amplitude | 85 C, VDD 1.08 V, VDDC 0.55 V | tt | 505.6 | at least 400 | mV |
 | Core start-up | 85 C, VDD 1.08 V, VDDC 0.55 V | slow | no figure | at most 100 | ns |
 | Core start-up | 85 C, VDD 1.08 V, VDDC 0.55 V | tt | no figure | at most 100 | ns |
 | Largest terminal-pair voltage | 0 C, VDD 1.32 V, VDDC 0.65 V | slow | 1.379 | at most 1.32 | V |
@@ -182,13 +182,13 @@ Rows at points of the specification's ranges that the corners leave out:
 ### Tank
 
 <!-- BEGIN tank: written by scripts/datasheet_tables.py -->
-Tank bench, extracted core and bank, CI run on a clean clone at commit c74a252. Settled differential amplitude (peak), highest drain voltage and lowest source voltage.
+Tank bench, extracted core and bank, CI run at 842099d. Settled differential amplitude (peak), highest drain voltage and lowest source voltage.
 
 | Corner | amplitude, code 0 | amplitude, code 15 | drain peak, code 0 | drain peak, code 15 | source minimum |
 |---|---|---|---|---|---|
 | tt | 1354 mV | 989 mV | 1.240 V | 1.071 V | -0.191 V |
-| slow | 1225 mV | 655 mV | 1.127 V | 0.868 V | -0.162 V |
-| fast | 1343 mV | 992 mV | 1.297 V | 1.122 V | -0.200 V |
+| slow | 1225 mV | 655 mV | 1.128 V | 0.868 V | -0.162 V |
+| fast | 1343 mV | 992 mV | 1.298 V | 1.122 V | -0.200 V |
 <!-- END tank -->
 
 The terminal-voltage row also counts the gate, bulk and inner-node pairs of every device on the tank and bank nodes. At fast its worst figure is the drain peak at code 0, and each trim line's MIM holds the gate lines 23 mV over their rail at the release of the kick.
@@ -196,13 +196,13 @@ The terminal-voltage row also counts the gate, bulk and inner-node pairs of ever
 ### Supply
 
 <!-- BEGIN supply: written by scripts/datasheet_tables.py -->
-Power bench at tt and power-down bench at fast, extracted core and bank, CI run on a clean clone at commit c74a252.
+Power bench at tt and power-down bench at fast, extracted core and bank, CI run at 842099d.
 
 | Condition | VDD and VDDC | part |
 |---|---|---|
 | running, tt, code 0 | 4.011 mW | sequencer 17 uW |
 | running, tt, code 15 | 4.018 mW | sequencer 17 uW |
-| power-down, fast, 85 C | 1.148 uA | VDD 0.982 uA, VDDC 0.165 uA |
+| power-down, fast, 85 C | 1.149 uA | VDD 0.983 uA, VDDC 0.165 uA |
 <!-- END supply -->
 
 ## Phase noise
@@ -212,11 +212,11 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 | Corner | Phase noise at 1 MHz, worse code | Gate node noise at 1 MHz | Model amplitude error, worse code |
 |---|---|---|---|
 | tt | -114.0 dBc/Hz | 7.5 nV/rtHz | 9.27 % |
-| slow | -112.7 dBc/Hz | 7.2 nV/rtHz | 10.2 % |
-| fast | -111.4 dBc/Hz | 8.5 nV/rtHz | 12.1 % |
+| slow | -112.7 dBc/Hz | 7.2 nV/rtHz | 10.3 % |
+| fast | -111.3 dBc/Hz | 8.5 nV/rtHz | 12.8 % |
 | fast with VDDC 0.55 V | -107.8 dBc/Hz | 8.5 nV/rtHz | |
 
-The figures are estimates from the model bench in the CI run on a clean clone at commit c74a252 (extracted core and bank, the other blocks as schematics). The last row is the worst vertex of the range map (ff, VDD 1.32 V, VDDC 0.55 V, 85 C, bcs passives), where the swing is smallest. The stretch goal of -115 dBc/Hz at tt is missed by 1.0 dB.
+The figures are estimates from the model bench in the CI run on a clean clone at commit 842099d (extracted core and bank, the other blocks as schematics). The last row is the worst vertex of the range map (ff, VDD 1.32 V, VDDC 0.55 V, 85 C, bcs passives), where the swing is smallest. The stretch goal of -115 dBc/Hz at tt is missed by 1.0 dB.
 
 ![Phase noise against offset](datasheet_phase_noise.png)
 
@@ -238,7 +238,7 @@ The sizes are the bounding boxes of the GDS built at commit c74a252.
 ## Limitations
 
 - At 85 C with VDD 1.08 V and VDDC 0.55 V and the passives at wcs, code 15 does not start at ss, tt or ff (21 mV after the kick at ss in the CI run). With typical passives at tt it settles at 506 mV. Codes near 15 should not be used at that end until the design for the whole range is built (Design for the whole operating range).
-- At 0 C with VDD 1.32 V and VDDC 0.65 V the drain peak at code 0 reads 1.379, 1.384 and 1.392 V at ss, tt and ff (CI run at commit c74a252), over the 1.32 V terminal limit. The amplitude limit that mends this is designed and reviewed but not built.
+- At 0 C with VDD 1.32 V and VDDC 0.65 V the drain peak at code 0 reads 1.379, 1.384 and 1.392 V at ss, tt and ff (CI run at commit 842099d), over the 1.32 V terminal limit. The amplitude limit that mends this is built in two cuts but not merged, because neither cut yet holds both ends of the range (Design for the whole operating range, "As built").
 - The whole range is mapped by the model and the transistors' growth rate at 56 vertices (Runs outside CI). The start, tank and trim benches have not been run over the whole grid.
 - Phase noise is an estimate (see Phase noise).
 - An EN pulse shorter than one CLK32 period can still cut the gated CLK32 inside the sequencer. A flip-flop of the MCU on CLK32 cannot make one, and the sequencer's testbench does not drive one.

@@ -215,7 +215,7 @@ The first clean-clone CI run with the 1 Mohm VG filter (commit 233efc3) gave no 
 
 ## Operating point of the wider pair
 
-With the pair at 72u/0.2u and the floorplan wire loads, on the schematic, the trim bench's operating point at slow failed at code 10 ("singular matrix" at dp during gmin stepping, then source stepping and the transient fallback). A run of that code's operating point alone converged with `rshunt=1e12` and failed with a nodeset on VG or with fifty gmin and source steps. The option is now in the [spice] options of rocco.toml. 1 Tohm on each node carries about 1 pA at 1.2 V, far under any figure the benches print.
+With the pair at 72u/0.2u and the floorplan wire loads, on the schematic, the trim bench's operating point at slow failed at code 10 ("singular matrix" at dp during gmin stepping, then source stepping and the transient fallback). A run of that code's operating point alone converged with `rshunt=1e12` and failed with a nodeset on VG or with fifty gmin and source steps. The option is now in the [spice] options of rocco.base.toml. 1 Tohm on each node carries about 1 pA at 1.2 V. In the CI run at 842099d, with the 36u pair, it moved core_startup at slow from 97.46 to 97.69 ns and no other figure by more than 0.1 %.
 
 ## Floating wire loads in the model's tank
 
