@@ -256,7 +256,7 @@ The plan was reviewed before any design work, by reading and by hand calculation
      - The model solves the voltage-biased amplitude, so where the loop regulates it would read 27 to 33 % high against the transistors.
      - medium
      - The model takes the smaller of its natural amplitude and the regulated one, with the footer as a current limit, and computes the phase noise there.
-     - Built: the model bench drives the block with its bias by sines at the drains, finds the drain peak where its current into the footer gate changes sign, and raises the sources until the solution meets it (1.128 V at tt on the first cut, code 0 held from 1392 to 1104 mV). It runs only where the macro holds the block. Row ``model_amplitude`` at every corner, and tests of the crossing and of the raised sources in tests/test_model_bench.py.
+     - Built: the model bench drives the block with its bias by sines at the drains, finds the drain peak where its current into the footer gate changes sign, and raises the sources until the solution meets it (1.128 V in a run at tt on the schematic of the branch alc, early in its second cut, with code 0 held from 1392 to 1104 mV). It runs only where the macro holds the block. Row ``model_amplitude`` at every corner, and tests of the crossing and of the raised sources in tests/test_model_bench.py.
    * - A9
      - A target of 0.93 VDD with the loop's bandwidth above 1 MHz gives a VDD pushing of 22 to 44 MHz/V, so 300 nV/rtHz on VDD costs -107 to -101 dBc/Hz at 1 MHz.
      - medium
