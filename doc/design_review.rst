@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and by hand calculation, and a second reading of the plan and the specification added cases S1 to S4. Cases C1 to C12 come from a review of the first circuit: its netlists, its benches, the logs of a whole CI run, and runs of the analog macro at the three corners with and without the kick. Cases V1 to V10 come from a review of the design closed at its corners, which ran the tank and start benches at vertices of the specification's ranges that the sign-off corners leave out. Cases W1 to W5 come from a reading of the plan for the whole range, and cases A1 to A10 from transistor runs of the change in Design for the whole operating range by a reviewer who had no part in it. Every finding below changed the plan or the circuit. The last column names the bench or test that covers the case, or says plainly that it is not built yet. Open items stand in ``signoff/pending`` under the key given.
+The plan was reviewed before any design work, by reading and by hand calculation, and a second reading of the plan and the specification added cases S1 to S4. Cases C1 to C12 come from a review of the first circuit: its netlists, its benches, the logs of a whole CI run, and runs of the analog macro at the three corners with and without the kick. Cases V1 to V10 come from a review of the design closed at its corners, which ran the tank and start benches at vertices of the specification's ranges that the sign-off corners leave out. Cases W1 to W5 come from a reading of the plan for the whole range, and cases A1 to A10 from transistor runs of the change in Design for the whole operating range by a reviewer who had no part in it. Cases U1 and U2 come from runs of the built macro as a user would set it. Every finding below changed the plan, the circuit or its documents. The last column names the bench or test that covers the case, or says plainly that it is not built yet. Open items stand in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -267,3 +267,8 @@ The plan was reviewed before any design work, by reading and by hand calculation
      - medium
      - Fast acquisition through the A1 path, or the settled benches start the footer gate at its regulated value found by a short first run in the same bench.
      - Built, not merged: the preset of W4 starts the settled benches near the regulated state. The timed ``.ci/run`` and settled-swing checks in the trim and duty benches.
+   * - U1
+     - The cold drain miss was given at VDD 1.32 V only, though 1.08 V fails too, and RST_N had no power-up rule, though the sequencer's flip-flops power up in any state.
+     - medium
+     - Datasheet and open items corrected.
+     - Datasheet, RST_N and Limitations.

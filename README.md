@@ -65,7 +65,7 @@ The rows of our own at the vertices of the specification's ranges run the same b
 | terminal_voltage_cold_high | at most 1.32 V | 0 C, VDD 1.32 V, VDDC 0.65 V | 1.384 V | 1.379 V | 1.392 V | missed, pending |
 | phase_noise_low_core | at most -105 dBc/Hz | VDDC 0.55 V | | | -107.8 dBc/Hz | met |
 
-The design closed at its corners does not hold over the whole range. Code 15 does not start at 85 C with the low supplies and wcs passives, and the drain passes 1.32 V at 0 C with the high supplies. `make range-window` maps the model and the transistors' growth rate over all 56 vertices (Runs outside CI, "Window over the whole range"). The change that mends both ends, a wider pair for more gm at the same current and an amplitude limit acting on the footer, is written in Design for the whole operating range. A reviewer who had no part in it broke the first version of the amplitude limit with ten cases (design review A1 to A10). The wider pair and two cuts of the limit are now built but not merged (Design for the whole operating range, "As built"): the pair alone passes 1.32 V at fast, and the limit does not yet hold the cold end at slow or let code 15 start at the hot end. The three vertex rows stand in `signoff/pending`.
+The design closed at its corners does not hold over the whole range. Code 15 does not start at 85 C with the low supplies and wcs passives, and the drain passes 1.32 V at 0 C with VDDC 0.65 V at either VDD. `make range-window` maps the model and the transistors' growth rate over all 56 vertices (Runs outside CI, "Window over the whole range"). The change that mends both ends, a wider pair for more gm at the same current and an amplitude limit acting on the footer, is written in Design for the whole operating range. A reviewer who had no part in it broke the first version of the amplitude limit with ten cases (design review A1 to A10). The wider pair and two cuts of the limit are now built but not merged (Design for the whole operating range, "As built"): the pair alone passes 1.32 V at fast, and the limit does not yet hold the cold end at slow or let code 15 start at the hot end. The three vertex rows stand in `signoff/pending`.
 
 The repairs from the review of the design closed at its corners that are built change these figures against the CI run at 4d551bb:
 

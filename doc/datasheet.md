@@ -41,7 +41,7 @@ The four inductors are placed outside the drawn core and connect to its pins DP,
 | VDD | supply | | 1.08 to 1.32 V | bias, output buffer and sequencer |
 | VSS | ground | | 0 V | common ground |
 | CLK32 | input | VDD | CMOS | MCU clock, 32 MHz, gated off inside the macro while it is off |
-| RST_N | input | VDD | CMOS, low active | asynchronous reset, clears every sequencer output at once |
+| RST_N | input | VDD | CMOS, low active | asynchronous reset, clears every sequencer output at once; hold low until VDD is within its range |
 | EN | input | VDD | CMOS | clock request, high to run |
 | TRIM[3:0] | input | VDD | CMOS, static | binary frequency trim, code 0 is the highest frequency |
 | CLK_OUT | output | VDD | CMOS, rail to rail | 2.4 GHz clock, held low until released |
@@ -92,7 +92,7 @@ Wake bench at code 8, sequencer co-simulated, extracted core and bank, CI run at
 
 The upper traces span the whole wake-up run at tt, and the lower one shows the release of CLK_OUT after READY.
 
-When EN falls in RUN, RELEASE and READY fall once EN has passed the synchroniser, CLK_OUT stops low after a whole period, and EN_A falls two CLK32 cycles later. The analog blocks act on EN_A only after at least 3 ns, so the gate has closed before the tank stops. RST_N clears every sequencer output at once, whatever the state.
+When EN falls in RUN, RELEASE and READY fall once EN has passed the synchroniser, CLK_OUT stops low after a whole period, and EN_A falls two CLK32 cycles later. The analog blocks act on EN_A only after at least 3 ns, so the gate has closed before the tank stops. RST_N clears every sequencer output at once, whatever the state. The sequencer's flip-flops power up in an unknown state that only RST_N clears, so RST_N must be held low while VDD comes up. With RST_N high from power-up the macro can stay on with EN low, or not wake.
 
 ## Frequency trim
 
@@ -238,7 +238,7 @@ The sizes are the bounding boxes of the GDS built at commit c74a252.
 ## Limitations
 
 - At 85 C with VDD 1.08 V and VDDC 0.55 V and the passives at wcs, code 15 does not start at ss, tt or ff (21 mV after the kick at ss in the CI run). With typical passives at tt it settles at 506 mV. Codes near 15 should not be used at that end until the design for the whole range is built (Design for the whole operating range).
-- At 0 C with VDD 1.32 V and VDDC 0.65 V the drain peak at code 0 reads 1.379, 1.384 and 1.392 V at ss, tt and ff (CI run at commit 842099d), over the 1.32 V terminal limit. The amplitude limit that mends this is built in two cuts but not merged, because neither cut yet holds both ends of the range (Design for the whole operating range, "As built").
+- At 0 C with VDDC 0.65 V the drain peak at code 0 passes the 1.32 V terminal limit at either VDD. At VDD 1.32 V it reads 1.379, 1.384 and 1.392 V at ss, tt and ff (CI run at 842099d). The amplitude limit that mends this is built in two cuts but not merged, because neither cut yet holds both ends of the range (Design for the whole operating range, "As built").
 - The whole range is mapped by the model and the transistors' growth rate at 56 vertices (Runs outside CI). The start, tank and trim benches have not been run over the whole grid.
 - Phase noise is an estimate (see Phase noise).
 - An EN pulse shorter than one CLK32 period can still cut the gated CLK32 inside the sequencer. A flip-flop of the MCU on CLK32 cannot make one, and the sequencer's testbench does not drive one.

@@ -138,7 +138,7 @@ The make target ends with an error, because one vertex has no model figures. At 
 - Start misses the 80 ns target at 12 vertices, each at code 15 and with wcs or typical passives, and 11 of them at 85 C. Code 15 decays at ss_108_055_85_wcs (36.1 ns) and barely moves at tt_108_055_85_wcs (a decay of 945 ns). The slow sign-off corner (ss_108_055_0_wcs) grows with 15.2 ns, which meets the core_startup row's 100 ns (94.3 ns in CI) but not the 80 ns target.
 - At the hot end VDD is a lever as strong as VDDC. At ss, 85 C, VDDC 0.65 V and wcs, code 15 grows with 92.1 ns at VDD 1.08 V and with 15.5 ns at 1.32 V. VDD sets the bias and the 0.93 VDD rail of the bank switch and footer gates.
 - The model's amplitude misses 500 mV only at code 15 at 85 C with wcs passives: no solution at five vertices, 410 mV at tt_132_055_85_wcs and 428 mV at ff_132_055_85_wcs.
-- The model's drain peak passes 1.29 V at tt_108_065_0_wcs and ff_108_065_0_wcs (1.301 V) and just passes it at tt_108_065_0_typ (1.290 V), all at code 0 and 0 C with VDDC 0.65 V. The model reads the drain peak about 45 mV under the transistors (below), so these cold vertices are worse on transistors. The tank bench has not been run at VDD 1.08 V with VDDC 0.65 V.
+- The model's drain peak passes 1.29 V at tt_108_065_0_wcs and ff_108_065_0_wcs (1.301 V) and just passes it at tt_108_065_0_typ (1.290 V), all at code 0 and 0 C with VDDC 0.65 V. The model reads the drain peak about 45 mV under the transistors (below), so these cold vertices are worse on transistors. At VDD 1.08 V with VDDC 0.65 V the transistors' drain also passes 1.32 V at code 0.
 - Phase noise misses -108 dBc/Hz at 14 vertices, mostly at code 0 with bcs passives. Five miss the specification's -105 dBc/Hz, all at 85 C with VDDC 0.55 V and bcs passives, where both codes swing only 520 to 615 mV: ff_132_055_85_bcs (-99.7 dBc/Hz, the worst), tt_132_055_85_bcs (-100.2), ss_132_055_85_bcs (-100.7), ff_108_055_85_bcs (-103.5) and tt_108_055_85_bcs (-104.6). tt_132_055_85_typ reads -105.02 dBc/Hz.
 - The model's loop gain does not measure the start margin. At code 15 a loop gain of 1.34 goes with 15.2 ns (ss_108_055_0_wcs), 15.8 ns (ff_108_065_85_wcs) and 72.0 ns (ss_132_055_85_wcs), and loop gains of 1.18 to 1.29 go with growth of 23.3 to 92.1 ns or a decay. On this grid every code 15 with a loop gain of 1.41 or more met the start target and every one at 1.38 or less missed it.
 

@@ -1,6 +1,6 @@
 # Design for the whole operating range
 
-The design closed at the three sign-off corners fails at two ends of the specification's ranges. Code 15 does not start at 85 C with VDD 1.08 V, VDDC 0.55 V and wcs passives, at any process, and the drain passes 1.32 V at 0 C with VDD 1.32 V and VDDC 0.65 V (tt and ff). These runs used the tank and start benches on the extracted core and bank at commit 2f3b1e8, 6 ps trapezoidal steps:
+The design closed at the three sign-off corners fails at two ends of the specification's ranges. Code 15 does not start at 85 C with VDD 1.08 V, VDDC 0.55 V and wcs passives, at any process, and the drain passes 1.32 V at 0 C with VDDC 0.65 V (tt and ff). These runs used the tank and start benches on the extracted core and bank at commit 2f3b1e8, 6 ps trapezoidal steps:
 
 | vertex (process, VDD, VDDC, temperature, passives) | amplitude, code 0 / 15 | largest terminal pair | core start, worse code |
 |---|---|---|---|
