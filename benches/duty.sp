@@ -1,10 +1,18 @@
-* ROCCO CLK_OUT duty cycle at the settled amplitude, gate released, code 8
+* ROCCO CLK_OUT duty cycle at the settled amplitude, gate released
 .include $ROOT/circuits/rocco_analog.spice
 .include $ROOT/benches/kicked.spice
 
 vsup vdd_src 0 {vdd}
 vcore vddc_src 0 {vcore}
-xm vdd_src vddc_src vdd_src 0 0 0 vdd_src clk_out kicked_macro
+xm vdd_src vddc_src vdd_src trim0_src trim1_src trim2_src trim3_src clk_out kicked_macro
+
+* TRIM CODE
+* Code 8 for the locked row; rows of our own move it with at.
+.param code=8
+vtrim0 trim0_src 0 {vdd*(code - 2*floor(code/2))}
+vtrim1 trim1_src 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vtrim2 trim2_src 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vtrim3 trim3_src 0 {vdd*floor(code/8)}
 
 * DIFFERENTIAL CHARGE
 * The duty cycle is a figure of the settled clock, not of the start. The

@@ -38,6 +38,23 @@ def test_duty_swing_of_a_quiet_tank_fails():
         duty.figures(time, clock, np.full_like(time, 0.3), VDD)
 
 
+def test_duty_of_a_stopped_clock_is_its_level():
+    time, _ = square(2.4e9, 0.5, 100)
+    tank = tank_swing(time, 0.4)
+    low = duty.figures(time, np.zeros_like(time), tank, VDD)
+    assert low["duty_pct"] == 0 and low["clock_rises"] == 0
+    assert low["f_ghz"] == pytest.approx(2.4, rel=1e-3)
+    assert duty.figures(time, np.full_like(time, VDD), tank, VDD)["duty_pct"] == 100
+
+
+def test_duty_of_a_single_pulse_is_not_a_duty_cycle():
+    time, _ = square(2.4e9, 0.5, 100)
+    clock = np.where((time > time[-1] - 3e-9) & (time < time[-1] - 2.8e-9), VDD, 0.0)
+    figures = duty.figures(time, clock, tank_swing(time, 0.4), VDD)
+    assert figures["clock_rises"] == 1
+    assert figures["duty_pct"] == pytest.approx(2.0, abs=0.1)
+
+
 def wake_record(ready_at, first_at=40e-9, end=80e-9):
     """EN at 10 ns, a clock from first_at, READY from ready_at."""
     time = np.linspace(0, end, 400001)
