@@ -16,7 +16,7 @@ LABELS = {
     "trim_low": ("Lowest frequency", "code 15"),
     "trim_step": ("Largest step between adjacent codes", "over the lower frequency"),
     "function": ("CLK_OUT swing", "share of VDD, last 20 ns of the wake-up run"),
-    "duty": ("CLK_OUT duty cycle", "20 mismatch samples per corner, typ is the mean at tt"),
+    "duty": ("CLK_OUT duty cycle", "20 mismatch samples, code 8 at each corner and code 15 at slow, typ is the mean of code 8 at tt"),
     "release_pulse": ("Narrowest CLK_OUT pulse after READY", "share of the final period"),
     "pulses_before_ready": ("CLK_OUT pulses before READY", "whole wake-up run"),
     "runts": ("CLK_OUT runt pulses", "10 % to 90 % of VDD, whole wake-up run"),
@@ -43,6 +43,8 @@ LABELS = {
     "terminal_voltage_cold_high": ("Largest terminal-pair voltage", "0 C, VDD 1.32 V, VDDC 0.65 V"),
     "phase_noise_low_core": ("Phase noise at 1 MHz offset (estimate)", "VDDC 0.55 V"),
 }
+# Rows shown on another row's line, their places named with their at values
+JOINED = {"duty_code15": "duty"}
 SOURCES = {"model": "model", "seq": "RTL in Icarus", "flow": "routed sequencer"}
 COUNT_ROWS = {"pulses_before_ready", "runts", "logic_bench", "flow_violations"}
 TANK_FIGURES = ["amp_diff_c0_mv", "amp_diff_c15_mv", "drain_peak_c0_v", "drain_peak_c15_v",
@@ -59,19 +61,30 @@ def number(value, count=False):
 
 # ROWS
 
+PLACE = re.compile(r"(\w+)((?: \w+=[-+.\deE]+)*)(?: sample (\d+))?")
+
+
 def corner_of(where):
-    """'slow sample 17' -> ('slow', '17'); 'tt' -> ('tt', None)."""
-    match = re.fullmatch(r"(\w+)(?: sample (\d+))?", where)
+    """'slow sample 17' -> ('slow', '17'); 'tt' -> ('tt', None); 'slow code=15.0 sample 3' -> ('slow', '3')."""
+    match = PLACE.fullmatch(where)
     if not match:
         raise InputError(f"unparsed place {where!r} in values.csv")
-    return match.group(1), match.group(2)
+    return match.group(1), match.group(3)
+
+
+def settings_of(where):
+    """'slow code=15.0 sample 3' -> ['code 15']; 'slow' -> []."""
+    match = PLACE.fullmatch(where)
+    if not match:
+        raise InputError(f"unparsed place {where!r} in values.csv")
+    return [f"{name} {float(value):g}" for name, value in (item.split("=") for item in match.group(2).split())]
 
 
 def summarise(row, values):
     """Least and greatest (where, value) of one row and its typical value; None where the column is empty."""
     least = min(values, key=lambda item: item[1])
     greatest = max(values, key=lambda item: item[1])
-    typical = [value for where, value in values if corner_of(where)[0] == "tt"]
+    typical = [value for where, value in values if corner_of(where)[0] == "tt" and not settings_of(where)]
     typ = sum(typical) / len(typical) if typical else None
     if len(values) == 1:
         if corner_of(values[0][0])[0] == "tt":
@@ -111,7 +124,10 @@ def source_of(run, row):
 
 def where_text(item):
     corner, sample = corner_of(item[0])
-    return corner if sample is None else f"{corner}, sample {sample}"
+    parts = [corner, *settings_of(item[0])]
+    if sample is not None:
+        parts.append(f"sample {sample}")
+    return ", ".join(parts)
 
 
 def cell(item, count=False):
@@ -132,10 +148,16 @@ def characteristics(runs, label):
         verdicts.append(f"{run.name} {verdict_of(run)}")
         rows, _ = read_config(config_of(run))
         values = read_values(run)
+        names = {row["name"] for row in rows}
         for row in rows:
-            if row["name"] not in LABELS:
+            if row["name"] in JOINED:
+                if JOINED[row["name"]] not in names:
+                    raise InputError(f"row {row['name']} joins row {JOINED[row['name']]}, which {config_of(run)} lacks")
+                if row["name"] in values:
+                    values.setdefault(JOINED[row["name"]], []).extend(values[row["name"]])
+            elif row["name"] not in LABELS:
                 raise InputError(f"row {row['name']} of {config_of(run)} has no datasheet label")
-        for row in sorted(rows, key=lambda row: order.index(row["name"])):
+        for row in sorted((row for row in rows if row["name"] not in JOINED), key=lambda row: order.index(row["name"])):
             name = row["name"]
             parameter, condition = LABELS[name]
             if "at" in row:

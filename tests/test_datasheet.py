@@ -153,6 +153,27 @@ def test_characteristics_pick_the_worst(case, reverse):
     assert "Phase noise at 1 MHz offset (estimate), row phase_noise, at most -105 dBc/Hz" in text
 
 
+def test_joined_row_shares_the_duty_line(case):
+    _, run = case
+    path = run / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("duty_code15,slow code=15.0 sample 2,47", "duty_code15,slow code=15.0 sample 2,44.5"))
+    text, rows = characteristic_rows(run)
+    duty = rows["CLK_OUT duty cycle"]
+    assert duty[2:7] == ["44.5 (slow, code 15, sample 2)", "50", "53.5 (slow, sample 1)", "45 to 55", "-0.5"]
+    assert "duty_code15" not in text
+
+
+def test_joined_row_without_its_host_fails(case):
+    root, run = case
+    limits = root / "signoff" / "limits.toml"
+    text = limits.read_text()
+    start = text.rindex("[[spec]]", 0, text.index('name = "duty"'))
+    end = text.index("[[spec]]", start + 1)
+    limits.write_text(text[:start] + text[end:])
+    with pytest.raises(InputError, match="joins row duty"):
+        characteristic_rows(run)
+
+
 def test_missed_limit_gives_a_negative_margin(case):
     _, run = case
     path = run / "spec" / "values.csv"

@@ -4,3 +4,14 @@ include = "signoff/limits.toml"
 name = "runts"
 figure = "wake.runts"
 max = 0
+
+[[spec]]
+name = "duty_code15"
+figure = "duty.duty_pct"
+min = 45
+max = 55
+unit = "%"
+samples = 2
+corners = ["slow"]
+at = {code = 15}
+reason = "code 15 at slow"
