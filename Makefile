@@ -1,7 +1,7 @@
 PYTHON ?= python3
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all test tables window range-window model-curves rtl gates sim check-gates layout crossings phase-sweep reset-in-run datasheet datasheet-plots datasheet-tables seq-bench flow clean
+.PHONY: all test tables window range-window model-curves rtl gates sim check-gates layout crossings phase-sweep reset-in-run duty-codes datasheet datasheet-plots datasheet-tables seq-bench flow clean
 
 all: rtl tables layout
 
@@ -94,6 +94,15 @@ phase-sweep: rtl
 reset-in-run: rtl
 	mkdir -p build/sweeps
 	signoff sim sweeps/rocco.toml reset --corner tt,slow,fast 2>&1 | tee build/sweeps/reset.txt
+
+# Outside CI: the duty bench at the two ends of the trim range, 20 mismatch
+# samples at each corner. Code 15 has the least swing, code 0 the highest
+# frequency; CI runs code 8 at every corner and code 15 at slow.
+duty-codes: layout
+	mkdir -p build/sweeps
+	signoff sim sweeps/rocco.toml duty --corner tt,slow,fast --at code=0,15 --samples 20 \
+	  --out build/sweeps/duty_codes > build/sweeps/duty_codes.txt 2>&1; \
+	  status=$$?; cat build/sweeps/duty_codes.txt; exit $$status
 
 # DATASHEET
 # Plots and tables of doc/datasheet.md from a sign-off run folder. RUN_NAME
