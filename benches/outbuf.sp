@@ -30,8 +30,8 @@ cwire clk_out 0 30f
 
 .control
 set num_threads=1
-save xdut.s_p xdut.s_n en_a
+save xdut.s_p xdut.s_n en_a xdut.t_p xdut.t_n
 tran 5p 80n 0 5p
-wrdata outbuf.txt v(xdut.s_p) v(xdut.s_n) v(en_a)
+wrdata outbuf.txt v(xdut.s_p) v(xdut.s_n) v(en_a) v(xdut.t_p) v(xdut.t_n)
 .endc
 .end

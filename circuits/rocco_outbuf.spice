@@ -3,46 +3,138 @@
 * CONTROL
 XINVEND en_d_n en_d vdd vss sg13g2_inv_1
 
+* WHY THE GATES ARE SPLIT
+* A self-biased 1u/2u inverter at its own trip point carries 3 uA at slow
+* (ss, 1.08 V, 0 C) against 22 uA at tt: both devices sit near threshold,
+* and a stage with one gate for both devices had a gain near 1 at 2.5 GHz
+* there, so a tank swing under about 0.6 V never toggled the clock. Each
+* inverter of the first two stages therefore has one coupling capacitor for
+* each gate. Each gate takes its bias from a divider between the stage's
+* output and a rail: 60 kohm to the output and 90 kohm to vdd for the NMOS
+* gate, to vss for the PMOS gate. The NMOS gate then sits 0.4 of the way
+* from the output level to vdd and the PMOS gate 0.4 of the way to vss, both
+* devices carry several times the current of a plain self-biased stage, and
+* the feedback through the 60 kohm still holds the output at the level where
+* the two currents match. The stages stay AC-coupled and self-biased, so
+* their duty cycle follows the zero crossings of the drive.
+
 * INPUT COUPLING
-* 40 fF in series with about 10 fF of inverter input keeps the tank load
-* near 8 fF per side and passes 80 % of the swing.
-XCCP dp in_p cap_cmim w=5.2u l=5.2u
-XCCN dn in_n cap_cmim w=5.2u l=5.2u
-XCWINP in_p vss cparasitic c=3f
-XCWINN in_n vss cparasitic c=3f
+* About 20 fF into the NMOS gate and 25 fF into the PMOS gate, each several
+* times its gate's capacitance.
+XCCNP dp gn_p cap_cmim w=3.6u l=3.6u
+XCCPP dp gp_p cap_cmim w=4.1u l=4.1u
+XCCNN dn gn_n cap_cmim w=3.6u l=3.6u
+XCCPN dn gp_n cap_cmim w=4.1u l=4.1u
+XCWGNP gn_p vss cparasitic c=2f
+XCWGPP gp_p vss cparasitic c=2f
+XCWGNN gn_n vss cparasitic c=2f
+XCWGPN gp_n vss cparasitic c=2f
 
 * FIRST STAGE
-XM1NP s_p in_p vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u $ gain at 2.75 GHz from 0.2 V input
-XM1PP s_p in_p vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ trip point near vdd/2
-XM1NN s_n in_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u $ matches the p side
-XM1PN s_n in_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ matches the p side
+XM1NP s_p gn_p vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u $ gain of 1.5 to 2 at 2.55 GHz at slow from a 0.4 V tank swing
+XM1PP s_p gp_p vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ twice the NMOS, output level near vdd/2
+XM1NN s_n gn_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u $ matches the p side
+XM1PN s_n gp_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ matches the p side
 XCWSP s_p vss cparasitic c=5f
 XCWSN s_n vss cparasitic c=5f
 
+* neutralisation
+* Each gate also takes the opposite output through the smallest MIM (about
+* 2.2 fF), which cancels the current of its gate-drain capacitance. Without
+* them the stage's gain, lagging at 2 GHz, turns that capacitance into 56 to
+* 62 uS of loss on each drain at slow, and code 15 then does not grow to
+* 400 mV within 105 ns at slow. With them each drain sees -4 to -2 uS at
+* slow, 4 to 8 uS at tt and 38 to 58 uS at fast, and 8 to 13 fF, between
+* 2.0 and 2.6 GHz (AC runs of the enabled block).
+XCNNP gn_p s_n cap_cmim w=1.14u l=1.14u
+XCNPP gp_p s_n cap_cmim w=1.14u l=1.14u
+XCNNN gn_n s_p cap_cmim w=1.14u l=1.14u
+XCNPN gp_n s_p cap_cmim w=1.14u l=1.14u
+
 * self-bias
-* About 30 kohm. With 110 kohm the cross-coupled pair and the two bias loops
-* rang differentially near 370 MHz for tens of ns after a start, which moved
-* every edge by up to 8 ps. The shorter resistor damps that within 2 ns.
-XRFBP in_p fb_p vss rhigh w=0.5u l=10u b=0
-XRFBN in_n fb_n vss rhigh w=0.5u l=10u b=0
-XMFNP fb_p en_d s_p vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, in series with 30 kohm
-XMFPP fb_p en_d_n s_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, in series with 30 kohm
-XMFNN fb_n en_d s_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, in series with 30 kohm
-XMFPN fb_n en_d_n s_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small, in series with 30 kohm
+* The dividers draw about 4 uA each. With a gate time constant near 1 ns the
+* outputs settle within about 5 ns of enable at slow.
+XRFNP s_p bn_p vss rhigh w=0.5u l=20u b=0
+XRLNP bn_p lift_p vss rhigh w=0.5u l=30u b=0
+XRFPP s_p bp_p vss rhigh w=0.5u l=20u b=0
+XRSPP bp_p sink_p vss rhigh w=0.5u l=30u b=0
+XRFNN s_n bn_n vss rhigh w=0.5u l=20u b=0
+XRLNN bn_n lift_n vss rhigh w=0.5u l=30u b=0
+XRFPN s_n bp_n vss rhigh w=0.5u l=20u b=0
+XRSPN bp_n sink_n vss rhigh w=0.5u l=30u b=0
+* Each divider has its own rail switch: a switch shared between the two
+* sides would pass current from one side's parked output to the other's.
+XMLIFTP lift_p en_d_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ carries 4 uA
+XMLIFTN lift_n en_d_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ carries 4 uA
+XMSINKP sink_p en_d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ carries 4 uA
+XMSINKN sink_n en_d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ carries 4 uA
+* The transmission gates sit between each divider and its gate, where no DC
+* current flows, so their resistance does not move the bias.
+XMTNNP bn_p en_d gn_p vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ in series with 36 kohm
+XMTNPP bn_p en_d_n gn_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ in series with 36 kohm
+XMTPNP bp_p en_d gp_p vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ in series with 36 kohm
+XMTPPP bp_p en_d_n gp_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ in series with 36 kohm
+XMTNNN bn_n en_d gn_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ in series with 36 kohm
+XMTNPN bn_n en_d_n gn_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ in series with 36 kohm
+XMTPNN bp_n en_d gp_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ in series with 36 kohm
+XMTPPN bp_n en_d_n gp_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ in series with 36 kohm
 
 * power-down parking
-* The inputs are parked at opposite rails, the state that the cross-coupled
-* pairs then hold, so no stage fights another in power-down.
-XMPARKP in_p en_d_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ only holds a capacitor
-XMPARKN in_n en_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ only holds a capacitor
+* Both gates of a side go to one rail, the DP side's to vss and the DN
+* side's to vdd, so s_p rests high and s_n low, the state that the
+* cross-coupled pair of the clock stage then holds, and no divider carries
+* current.
+XMPKNP gn_p en_d_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ only holds a capacitor
+XMPKPP gp_p en_d_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ only holds a capacitor
+XMPKNN gn_n en_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ only holds a capacitor
+XMPKPN gp_n en_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ only holds a capacitor
 
-* SQUARING STAGES
+* SECOND STAGE
+* The same split-gate stage again, AC-coupled from the first. A second stage
+* driven directly by s_p sat at its own trip point, where at slow it carries
+* too little current to follow the first stage above about 2.5 GHz. Being
+* AC-coupled, it also takes no offset from the first stage's output level.
+XCC2NP s_p hn_p cap_cmim w=3.6u l=3.6u
+XCC2PP s_p hp_p cap_cmim w=4.1u l=4.1u
+XCC2NN s_n hn_n cap_cmim w=3.6u l=3.6u
+XCC2PN s_n hp_n cap_cmim w=4.1u l=4.1u
+XCWHNP hn_p vss cparasitic c=2f
+XCWHPP hp_p vss cparasitic c=2f
+XCWHNN hn_n vss cparasitic c=2f
+XCWHPN hp_n vss cparasitic c=2f
+XM2NP t_p hn_p vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ drives the 2.5u/5u clock stage with a fanout near 1.3
+XM2PP t_p hp_p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u $ twice the NMOS
+XM2NN t_n hn_n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u $ matches the p side
+XM2PN t_n hp_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u $ matches the p side
+XR2FNP t_p b2n_p vss rhigh w=0.5u l=20u b=0
+XR2LNP b2n_p l2_p vss rhigh w=0.5u l=30u b=0
+XR2FPP t_p b2p_p vss rhigh w=0.5u l=20u b=0
+XR2SPP b2p_p k2_p vss rhigh w=0.5u l=30u b=0
+XR2FNN t_n b2n_n vss rhigh w=0.5u l=20u b=0
+XR2LNN b2n_n l2_n vss rhigh w=0.5u l=30u b=0
+XR2FPN t_n b2p_n vss rhigh w=0.5u l=20u b=0
+XR2SPN b2p_n k2_n vss rhigh w=0.5u l=30u b=0
+XM2LP l2_p en_d_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ carries 4 uA
+XM2LN l2_n en_d_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ carries 4 uA
+XM2KP k2_p en_d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ carries 4 uA
+XM2KN k2_n en_d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ carries 4 uA
+XM2TNNP b2n_p en_d hn_p vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM2TNPP b2n_p en_d_n hn_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM2TPNP b2p_p en_d hp_p vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM2TPPP b2p_p en_d_n hp_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM2TNNN b2n_n en_d hn_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM2TNPN b2n_n en_d_n hn_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM2TPNN b2p_n en_d hp_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM2TPPN b2p_n en_d_n hp_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* parked high on the DP side, so t_p rests low, and low on the DN side
+XM2PKNP hn_p en_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ only holds a capacitor
+XM2PKPP hp_p en_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ only holds a capacitor
+XM2PKNN hn_n en_d_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ only holds a capacitor
+XM2PKPN hp_n en_d_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ only holds a capacitor
+
+* CLOCK STAGE
 * Sized for fanouts near 2.5 at slow, where an FO4 delay is 140 ps against a
 * 215 ps half period: with 1u stages c_n swung only 69 % of vdd at slow.
-XM2NP t_p s_p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ same trip point as the first stage
-XM2PP t_p s_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ same trip point as the first stage
-XM2NN t_n s_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ same trip point as the first stage
-XM2PN t_n s_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ same trip point as the first stage
 XM3NP c_p t_p vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u $ drives about 25 fF of clock load
 XM3PP c_p t_p vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u $ drives about 25 fF of clock load
 XM3NN c_n t_n vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u $ drives about 25 fF of clock load
@@ -50,20 +142,28 @@ XM3PN c_n t_n vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.5p ad=1.5p ps=10.6u pd
 
 * cross-coupling
 * Weak inverters between the phases, a fifth of the stage that drives each
-* node, pull each edge of one phase onto the opposite edge of the other. The
-* duty cycle of c_n then follows the half period of the tank rather than the
-* rise and fall delays of one chain (c_n 53 % at slow without them). Driven
-* nodes cannot ring: with cross-coupling on the self-biased first stage
-* instead, the stage ran as a relaxation oscillator at slow whenever the tank
-* was quiet. With the tank quiet the pairs rest in one state.
-XMXTNP t_n t_p vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ a fifth of the 2u stage that drives t
-XMXTPP t_n t_p vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u $ twice the NMOS, trip point near vdd/2
-XMXTNN t_p t_n vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ a fifth of the 2u stage that drives t
-XMXTPN t_p t_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u $ twice the NMOS, trip point near vdd/2
+* node, pull each edge of one phase onto the opposite edge of the other, so
+* the duty cycle of c_n follows the half period of the tank rather than the
+* rise and fall delays of one chain. They sit on driven nodes, which cannot
+* ring: on the self-biased first stage they made it run as a relaxation
+* oscillator at slow whenever the tank was quiet. The same pair on the
+* second stage's outputs held its state against a small swing at slow, so
+* the second stage has none. With the tank quiet the pair rests in one state.
 XMXCNP c_n c_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ a fifth of the 2.5u stage that drives c
 XMXCPP c_n c_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ twice the NMOS, trip point near vdd/2
 XMXCNN c_p c_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ a fifth of the 2.5u stage that drives c
 XMXCPN c_p c_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ twice the NMOS, trip point near vdd/2
+* DC state
+* With both self-biased stages at mid-rail, c_p and c_n can rest at mid-rail
+* in an operating point too, and at slow every transmission gate that they
+* drive is then off and the latch nodes behind them float. The operating
+* point of the macro under mismatch then failed in a few runs in a hundred.
+* A trickle into c_p picks the pair's state, the one that it holds in
+* power-down. It sits on c_p, which only the latches take, so it moves
+* CLK_OUT's edges less than one on c_n would. At 0.15u/2u it still left 2
+* of 16 operating points at slow without a solution; at 0.15u/0.5u none of
+* 32 failed.
+XMDCP c_p vss vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ 7 to 14 uA with c_p low, always on
 XCWCP c_p vss cparasitic c=5f
 XCWCN c_n vss cparasitic c=5f
 
@@ -224,12 +324,12 @@ XMKP gated gated_b vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.045p ad=0.045p 
 * and with 0.5u/1u and 1.2u/2.4u devices their mismatch moved the rising
 * and falling edges of CLK_OUT apart by up to 26 ps, 6 % of the period
 * (duty sigma 2.5 % over 20 samples at slow; 1.5 % at twice the width).
-XMD1N gated_b gated vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ twice the taper's width, for mismatch
-XMD1P gated_b gated vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ twice the NMOS for balanced edges
-XMD2N drv_1 gated_b vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.72p ad=0.72p ps=5.4u pd=5.4u $ taper of 2.4, at twice the width
-XMD2P drv_1 gated_b vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 as=1.44p ad=1.44p ps=10.2u pd=10.2u $ twice the NMOS for balanced edges
-XMD3N drv_2 drv_1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u $ taper of 2.5, at twice the width
-XMD3P drv_2 drv_1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u $ twice the NMOS for balanced edges
+XMD1N gated_b gated vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ twice the taper's width, for mismatch
+XMD1P gated_b gated vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ twice the NMOS for balanced edges
+XMD2N drv_1 gated_b vss vss sg13_lv_nmos w=4.8u l=0.13u ng=1 as=1.44p ad=1.44p ps=10.2u pd=10.2u $ taper of 2.4, at twice the width
+XMD2P drv_1 gated_b vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=1 as=2.88p ad=2.88p ps=19.8u pd=19.8u $ twice the NMOS for balanced edges
+XMD3N drv_2 drv_1 vss vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u $ taper of 2.5, at twice the width
+XMD3P drv_2 drv_1 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1 as=6p ad=6p ps=40.6u pd=40.6u $ twice the NMOS for balanced edges
 XMD4N clk_out drv_2 vss vss sg13_lv_nmos w=7u l=0.13u ng=1 as=2.1p ad=2.1p ps=14.6u pd=14.6u $ 60 fF in about 50 ps at slow
 XMD4P clk_out drv_2 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=1 as=4.2p ad=4.2p ps=28.6u pd=28.6u $ balanced against the NMOS
 XCWDRV1 drv_1 vss cparasitic c=2f

@@ -272,3 +272,8 @@ The plan was reviewed before any design work, by reading and by hand calculation
      - medium
      - Datasheet and open items corrected.
      - Datasheet, RST_N and Limitations.
+   * - U2
+     - Slow, code 15, mismatch: CLK_OUT stopped or left 45 to 55 % in 7 of 20 samples; the buffer needed 0.6 V, mismatch left 429 mV.
+     - high
+     - Split-gate first two stages; larger bias reference and replica.
+     - Rows ``duty_code15``, ``duty_low_swing``, ``cycles_low_swing``, ``second_stage_stability``.

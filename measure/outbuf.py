@@ -1,4 +1,4 @@
-"""Figures of the outbuf bench: settling of the self-biased first stage after enable."""
+"""Figures of the outbuf bench: settling of the two self-biased stages after enable."""
 
 import numpy as np
 
@@ -38,19 +38,25 @@ def figures(time, data, vdd):
     if time[-1] - rises[0] < MIN_RECORD:
         raise MeasureError(f"record ends {(time[-1] - rises[0]) * 1e9:.1f} ns after enable, {MIN_RECORD * 1e9:.0f} ns needed")
     found = {"unsettled": 0}
-    for name in ("s_p", "s_n"):
-        settled, final = settle_time(time, data[name])
-        if settled is None:
-            found["unsettled"] += 1
-            settled = float(time[-1])
-        found[f"{name}_final_v"] = final
-        found[f"{name}_settle_ns"] = (settled - rises[0]) * 1e9
-    found["t_settle_ns"] = max(found["s_p_settle_ns"], found["s_n_settle_ns"])
+    # The first stage sets the locked figure; the second self-biased stage,
+    # where the record has it, its own.
+    stages = [("t_settle_ns", ("s_p", "s_n"))]
+    if "t_p" in data:
+        stages.append(("second_settle_ns", ("t_p", "t_n")))
+    for figure, names in stages:
+        for name in names:
+            settled, final = settle_time(time, data[name])
+            if settled is None:
+                found["unsettled"] += 1
+                settled = float(time[-1])
+            found[f"{name}_final_v"] = final
+            found[f"{name}_settle_ns"] = (settled - rises[0]) * 1e9
+        found[figure] = max(found[f"{name}_settle_ns"] for name in names)
     return found
 
 
 def main():
-    time, data = waveform.load(run_dir() / "outbuf.txt", ["s_p", "s_n", "en_a"])
+    time, data = waveform.load(run_dir() / "outbuf.txt", ["s_p", "s_n", "en_a", "t_p", "t_n"])
     for name, value in figures(time, data, supply()).items():
         report(name, value)
 

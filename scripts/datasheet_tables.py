@@ -17,6 +17,8 @@ LABELS = {
     "trim_step": ("Largest step between adjacent codes", "over the lower frequency"),
     "function": ("CLK_OUT swing", "share of VDD, last 20 ns of the wake-up run"),
     "duty": ("CLK_OUT duty cycle", "20 mismatch samples, code 8 at each corner and code 15 at slow, typ is the mean of code 8 at tt"),
+    "duty_low_swing": ("CLK_OUT duty cycle at the least tank swing", "output block alone, 400 mV differential sine at 2.55 GHz through 200 ohm, 20 mismatch samples at each corner"),
+    "cycles_low_swing": ("CLK_OUT periods more than 10 % off", "last 10 ns, drive of the row above"),
     "release_pulse": ("Narrowest CLK_OUT pulse after READY", "share of the final period"),
     "pulses_before_ready": ("CLK_OUT pulses before READY", "whole wake-up run"),
     "runts": ("CLK_OUT runt pulses", "10 % to 90 % of VDD, whole wake-up run"),
@@ -24,6 +26,7 @@ LABELS = {
     "bias_startup": ("Bias start-up", "EN_A to reference current within 10 %"),
     "core_startup": ("Core start-up", "1 mV to 400 mV differential, kick held off, worse of codes 0 and 15"),
     "buffer_stability": ("Output block settling", "quiet tank, first stages within 20 mV"),
+    "second_stage_stability": ("Output block settling, second stage", "quiet tank, second stages within 20 mV"),
     "amplitude": ("Differential tank amplitude", "peak, settled, worse of codes 0 and 15"),
     "terminal_voltage": ("Largest terminal-pair voltage", "every tank and bank device, enable to settled"),
     "active_power": ("Active power", "VDD and VDDC, worse of codes 0 and 15"),
@@ -46,7 +49,10 @@ LABELS = {
 # Rows shown on another row's line, their places named with their at values
 JOINED = {"duty_code15": "duty"}
 SOURCES = {"model": "model", "seq": "RTL in Icarus", "flow": "routed sequencer"}
-COUNT_ROWS = {"pulses_before_ready", "runts", "logic_bench", "flow_violations"}
+COUNT_ROWS = {"pulses_before_ready", "runts", "logic_bench", "flow_violations", "cycles_low_swing"}
+# An at that moves any of these puts a row among the points of the ranges;
+# one that sets only a bench's own parameters keeps it in the main table.
+RANGE_SETTINGS = {"temp", "vdd", "vcore"}
 TANK_FIGURES = ["amp_diff_c0_mv", "amp_diff_c15_mv", "drain_peak_c0_v", "drain_peak_c15_v",
                 "source_min_c0_v", "source_min_c15_v"]
 BEGIN = "<!-- BEGIN {name}: written by scripts/datasheet_tables.py -->"
@@ -160,7 +166,7 @@ def characteristics(runs, label):
         for row in sorted((row for row in rows if row["name"] not in JOINED), key=lambda row: order.index(row["name"])):
             name = row["name"]
             parameter, condition = LABELS[name]
-            if "at" in row:
+            if RANGE_SETTINGS & set(row.get("at", {})):
                 vertices += vertex_lines(row, values.get(name, []))
                 continue
             if name not in values:

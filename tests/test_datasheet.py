@@ -309,3 +309,12 @@ def test_rows_at_points_of_the_ranges_get_their_own_table(case):
     text, rows = characteristic_rows(run)
     assert "| Differential tank amplitude | 85 C, VDD 1.08 V, VDDC 0.55 V | slow | 21.5 | at least 400 | mV |" in text
     assert "| Differential tank amplitude | 85 C, VDD 1.08 V, VDDC 0.55 V | tt | no figure | at least 400 | mV |" in text
+
+
+def test_row_at_bench_settings_stays_in_the_main_table(case):
+    _, run = case
+    text, rows = characteristic_rows(run)
+    low = rows["CLK_OUT duty cycle at the least tank swing"]
+    assert low[2:7] == ["48.5 (slow, amp 0.4, freq 2.55e+09, sample 1)", "", "52 (slow, amp 0.4, freq 2.55e+09, sample 2)", "45 to 55", "3"]
+    assert text.count("| CLK_OUT duty cycle at the least tank swing |") == 1
+    assert "Rows at points" not in text

@@ -60,3 +60,13 @@ def test_missing_enable_fails():
     data["en_a"] = np.zeros_like(time)
     with pytest.raises(MeasureError, match="en_a"):
         outbuf.figures(time, data, VDD)
+
+
+def test_second_stage_has_its_own_figure():
+    time, data = record(settling(1e-9), settling(1e-9))
+    data["t_p"] = settling(3e-9)(time)
+    data["t_n"] = settling(1e-9)(time)
+    figures = outbuf.figures(time, data, VDD)
+    assert figures["t_settle_ns"] == pytest.approx(np.log(0.6 / 0.02), abs=0.02)
+    assert figures["second_settle_ns"] == pytest.approx(3 * np.log(0.6 / 0.02), abs=0.05)
+    assert figures["unsettled"] == 0

@@ -18,8 +18,9 @@ ROCCO is a 2.4 GHz clock oscillator macro for a crystal-less microcontroller on 
          | footer (rocco_core)
         VSS                                     rocco_seq (SystemVerilog, CLK32)
                                                  EN, RST_N -> EN_A FASTCHG KICK RELEASE READY
-   DP, DN --Cc--> rocco_outbuf: self-biased inverters, weakly cross-coupled
-                  -> full-rate clock gate on both phases -> driver -> CLK_OUT
+   DP, DN --Cc--> rocco_outbuf: two split-gate self-biased stages, clock stage
+                  weakly cross-coupled -> full-rate clock gate on both phases
+                  -> driver -> CLK_OUT
                   RELEASE -> divide-by-4 synchroniser -> two full-rate flip-flops -> gate enable
 ```
 

@@ -27,7 +27,8 @@ Every figure on this page comes from ngspice simulations of the macro on transis
   rocco_bias    constant-gm reference, replica -> VG, VG filter, fast charge, kick
   rocco_gate    rail at 0.93 VDD for the bank switch and footer gates
   rocco_seq     CLK32, EN, RST_N -> EN_A, FASTCHG, KICK, RELEASE, READY
-  rocco_outbuf  DP, DN --Cc--> self-biased inverters -> full-rate clock gate -> driver -> CLK_OUT
+  rocco_outbuf  DP, DN --Cc--> two split-gate self-biased stages -> clock stage
+                -> full-rate clock gate -> driver -> CLK_OUT
                 RELEASE -> divide-by-4 synchroniser -> two full-rate flip-flops -> gate
 ```
 

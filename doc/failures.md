@@ -250,3 +250,23 @@ Since no feedback catches the cold tank, the second cut starts the footer limite
 ## The wider pair without the limit
 
 With the 72u pair, the replica at 1/25.7 and no amplitude limit, the tank bench at fast read a terminal figure of 1.482 V, code 0's drain, against 1.297 V with the 36u pair. So the wider pair cannot go in ahead of the limit, and the macro keeps the 36u pair, the 4.55 um bank units and L1 at 5.85 nH until both are ready together.
+
+## Duty cycle at code 15 under mismatch
+
+The duty bench at slow with code 15 in place of code 8 (`signoff sim signoff/rocco.toml duty --corner slow --at code=15 --samples 20`, extracted core and bank) put 7 of 20 samples outside 45 to 55 %. Three gave no CLK_OUT edge at all, at 429, 489 and 542 mV of differential tank swing, one ran at half the tank frequency at 596 mV, and the others read 28.3 to 55.6 %. Two faults met there. The first stage of the output block toggled the squaring stages only from about 0.6 V of differential swing at slow, while the amplitude row guarantees 400 mV. And code 15 at slow has a loop gain just above 1, so its swing falls by about 5 mV for each mV that VG loses, and the bias block's mismatch spread VG with a sigma of 12.9 mV at slow. The duty row ran code 8 alone, where the swing is about 1 V, and no bench that reached code 15 sampled mismatch, so neither showed.
+
+Taking each group of the bias block's devices out of mismatch in turn (bias bench at slow, 20 samples) split VG's spread into the NMOS mirror of the reference (10.9 mV), its PMOS pair (7.8 mV), the replica's own threshold (6.6 mV), the replica's mirror (1.2 mV) and the reference resistor (0.4 mV). The constant-gm loop amplifies the NMOS mirror's ratio error. The reference now has three parallel cells on longer PMOS units (1.8u/0.45u), its NMOS mirror 42u/2u, and the replica three 1.4u/0.2u fingers at the same current density. VG's sigma fell to 4.3 to 4.5 mV at the three corners, and code 15's swing at slow to 591 to 709 mV over the same 20 samples. This costs about 260 uW at tt.
+
+On the way, three attempts failed:
+
+- Longer NMOS mirror devices moved nominal VG unevenly over the corners (4u/4u: -3, -13 and -24 mV at slow, tt and fast), because MN1 and MN2 sit at different drain voltages in weak inversion and that error grows with VDD. Longer PMOS units tilt the same way. A W/L of 7 for each NMOS cell tilts the other way, and with the reference resistor at 3.7 kohm nominal VG is within 0.5 mV of its former value at the three corners and within 2 mV at seven vertices of the ranges.
+- With the wider NMOS mirror the old start-up sense device (2u/0.5u) no longer held the start node low, so the kick device kept adding to the reference current. It is now one cell of the mirror (14u/2u), and the start node sits under 10 mV at every corner.
+- PMOS units at 0.6 um slowed the reference's start to 47 ns at slow, and a wider kick device made it slower still. The units are 0.45 um, and the start takes 25 ns at slow.
+
+The output block was the larger part. A new bench drives it alone with a clean differential sine through 200 ohm a side (outbuf_sine); the runs below are at slow, 400 mV peak, without mismatch unless they say so.
+
+- Split gates on the first stage alone (each gate on its own capacitor, biased 0.4 of the way from the output level to its rail) raised the first stage's swing, but the cross-coupled pair on the squaring stage's outputs held its state: no clock at 0.3 and 0.4 V at 2.8 GHz, with s_p swinging 0.29 to 0.80 V and c_n stuck low. Without that pair the block clocked from 0.3 V at 2.07 GHz but not at 2.75 GHz, and under mismatch one of 8 samples read 44.3 % at 2.07 GHz and all 8 failed at 2.75 GHz.
+- A plain AC-coupled self-biased second stage held 48.2 to 51.1 % over 8 samples at 2.07 GHz, but gave 16 rises in 26 periods at 2.55 GHz: at its own trip point at slow it carries too little current.
+- With the second stage split as well, the block clocks from 0.3 V up to 2.75 GHz, but CLK_OUT read 42.9 to 48.0 %: c_n was within 1 % of 50 %, and the driver's rising edge came about 10 ps late at slow. A wider PMOS in the driver's second stage centred it.
+- Over 20 samples at 2.55 GHz the duty cycle still spread with a sigma of 2.3 %. Runs with only one group of devices in mismatch put it on the first two stages (1.4 %), the clock stage (0.9 %), the gate and latches (0.9 %) and the driver (1.6 %). Doubling the driver's first three stages brought the sigma to 1.8 %. Stronger cross-coupling on the clock stage made it worse (2.6 % over 12 samples), and wider clock and second stages gained 0.1 % for 0.12 mA at tt, so neither was kept.
+- In 3 of 140 runs of the whole macro under mismatch the operating point found no solution ("timestep too small"). Both self-biased stages sit at mid-rail in an operating point, so c_p and c_n can too, and at slow every transmission gate that they drive is then off. A node set on those nodes helped at some values and not at others. Two always-on devices of a few uA now pick the pair's state, the one it holds in power-down, and every sample then ran.
