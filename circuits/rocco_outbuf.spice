@@ -337,4 +337,22 @@ XCWDRV2 drv_2 vss cparasitic c=3f
 XCWGATED gated vss cparasitic c=3f
 XCWOUT clk_out vss cparasitic c=5f
 
+* SOLVER'S FIRST GUESS
+* The operating point of the macro has to find both self-biased stages at
+* mid-rail with every latch of the gate and synchroniser behind them, and
+* with only the trickle above it still found no solution in a few runs in a
+* hundred. These are the block's own node voltages at tt with the tank quiet
+* (operating point of the outbuf bench's deck), given to the solver as its
+* first guess; the solution is still the circuit's own.
+.nodeset v(b2n_n)=0.829 v(b2n_p)=0.829 v(b2p_n)=0.361 v(b2p_p)=0.361 v(bn_n)=0.839 v(bn_p)=0.839
++ v(bp_n)=0.370 v(bp_p)=0.370 v(c_n)=0.104 v(c_p)=1.122 v(div_a)=1.199 v(div_a_b)=0.000
++ v(div_b)=0.000 v(div_clk)=1.199 v(div_clk_buf)=1.199 v(drv_1)=0.000 v(drv_2)=1.199 v(dummy_mid_n)=0.970
++ v(dummy_mid_p)=1.100 v(dummy_nand)=1.199 v(dummy_nor)=0.000 v(en_d_n)=0.000 v(enable)=0.000 v(enable_b)=1.199
++ v(gate_mid_n)=0.129 v(gate_mid_p)=0.274 v(gated)=0.000 v(gated_b)=1.199 v(gn_n)=0.839 v(gn_p)=0.839
++ v(gp_n)=0.370 v(gp_p)=0.370 v(hn_n)=0.829 v(hn_p)=0.829 v(hp_n)=0.361 v(hp_p)=0.361
++ v(k2_n)=0.009 v(k2_p)=0.009 v(l2_n)=1.178 v(l2_p)=1.178 v(lift_n)=1.179 v(lift_p)=1.179
++ v(pull_down)=0.000 v(pull_up_b)=1.199 v(q_set)=0.000 v(release_1)=0.000 v(release_1_n)=1.199 v(release_2)=0.000
++ v(release_2_n)=1.199 v(retime_1)=0.000 v(retime_1_b)=1.199 v(s_n)=0.611 v(s_p)=0.611 v(sink_n)=0.009
++ v(sink_p)=0.009 v(t_n)=0.596 v(t_p)=0.596
+
 .ends rocco_outbuf

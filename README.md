@@ -127,7 +127,7 @@ The project needs the `signoff` command, which runs the benches at the typical, 
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/, run by `signoff` at each corner, with scripts from measure/ where ngspice's meas can't give the figure. Every oscillator bench uses trapezoidal integration at a fixed 6 ps step (the output block's bench at 5 ps) and the KLU solver, which tests/test_integration.py checks on a linear LC tank with a known negative conductance (within 0.1 % in frequency and 5 % in growth; 6 ps reads 0.093 % at 2.8 GHz). The bias and power-down benches read no oscillation and keep gear. The wall times below are from the CI run at c74a252, with the benches running in parallel on 8 cores, so a run alone is faster. Each bench's `minutes`, its time-out, is at least twice its wall time there.
+Each bench is a plain ngspice deck in benches/, run by `signoff` at each corner, with scripts from measure/ where ngspice's meas can't give the figure. Every oscillator bench uses trapezoidal integration at a fixed 6 ps step (the output block's benches at 5 and 4 ps) and ngspice's default solver, which tests/test_integration.py checks on a linear LC tank with a known negative conductance (within 0.1 % in frequency and 5 % in growth; 6 ps reads 0.093 % at 2.8 GHz). The bias and power-down benches read no oscillation and keep gear. The wall times below are from the CI run at c74a252, with the benches running in parallel on 8 cores, so a run alone is faster. Each bench's `minutes`, its time-out, is at least twice its wall time there.
 
 | bench | what it runs | wall time in CI | minutes |
 |---|---|---|---|

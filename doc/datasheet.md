@@ -125,6 +125,10 @@ Trim bench, extracted core and bank, CI run at 842099d. Frequencies in GHz.
 | largest step | 1.599 % | 1.683 % | 1.530 % |
 <!-- END trim -->
 
+## Output
+
+CLK_OUT comes from the tank through an AC-coupled buffer. Its first two stages are self-biased inverters with one coupling capacitor for each gate, so that each gate sits at its own bias and both devices carry enough current at the slow corner, where a plain self-biased inverter sits near threshold. A clock stage, the full-rate gate and a four-stage driver follow. The block squares a differential swing of 400 mV, the least that the amplitude limit allows, under mismatch at every corner: the rows duty_low_swing and cycles_low_swing drive it alone with a clean sine of 400 mV peak at 2.55 GHz, above the slow corner's highest frequency, through 200 ohm a side (table below). Each drain sees 8 to 13 fF and a conductance of -4 to 58 uS from the block between 2.0 and 2.6 GHz (AC runs of the schematic, Runs outside CI).
+
 ## Electrical characteristics
 
 Min and max are the extremes over the three corners, with the corner (and mismatch sample) in parentheses, and typ is the figure at tt. A row judged at one corner only has its figure in the matching column. The margin is the distance from the worst figure to the limit, in the row's unit. The limits are those of the specification.

@@ -29,6 +29,20 @@ Some records are too long for CI or cover cases that the three sign-off corners 
 
 At slow_hot_low, code 15 does not sustain oscillation. The kick leaves 23 mV after 40 ns, and a 1 mV step never grows to 400 mV, while code 0 settles at 786 mV. The start bench gives no figure there, so the row fails rather than read zero. The other crossings grow code 15 to 400 mV in 25.8 to 64.7 ns. Code 15 is the lowest frequency, where the inductor's fixed series resistance gives the smallest tank resistance, and at ss and 85 C with the resistors at wcs the pair's gm is lowest. More bias current would restore the loop gain there, but the drain peak at slow_cold_high already reads 1.319 V, because the threshold voltage is highest there and the amplitude of a voltage-biased pair grows with it. A fixed bias current cannot meet both. Three changes were run at that crossing on the start bench's deck cut to 40 ns, with the growth of each code's swing fitted (extracted core and bank, 6 ps steps): code 15 decays with a time constant of 36 ns as designed, 75 ns with a 10 % shorter reference resistor (about 23 % more current), 59 ns with the switch and footer gate rail at 0.985 VDD, and 41 ns with the footer gate alone at VDD. VDDC at 0.65 V alone makes it grow with 92 ns, so the pair's headroom at the low VDDC is the lever (Design failures, "No oscillation at slow, hot and low supply"). None of the changes is kept, and the case stands in signoff/pending (crossing_slow_hot_low) with its best figure. Note also that the trim bench reads a frequency at slow_hot_low code 15 from the ring that the kick leaves, although that ring decays, so its trim figures at that crossing are no proof of oscillation.
 
+## Output block at a small swing
+
+These runs were made while the output block was redesigned for a swing of 400 mV. They are plain ngspice runs of the schematic of the output block, not make targets, and were not run again after the commit named.
+
+The load on the tank comes from an AC run of the enabled block alone as at commit ae10df9 (its trickle device then 0.15u/2u, which the drive does not reach): DP and DN driven in antiphase around VDDC by an AC source, RELEASE low, CLK_OUT loaded by 60 fF, the block's own operating point. Each drain sees:
+
+| corner | capacitance, 2.0 to 2.6 GHz | conductance, 2.0 to 2.6 GHz | without the neutralising MIMs | former single-gate stage |
+|---|---|---|---|---|
+| tt | 10.3 to 11.7 fF | 3.7 to 8.1 uS | 85 uS, 12.4 fF | 47 to 50 uS, 9.1 to 9.3 fF |
+| slow | 12.3 to 12.8 fF | -3.7 to -2.3 uS | 56 to 62 uS, 12.1 fF | 20 to 22 uS, 8.6 to 8.8 fF |
+| fast | 8.3 to 9.8 fF | 38 to 58 uS | 113 uS, 12.7 to 13.3 fF | 100 to 109 uS, 7.5 to 7.7 fF |
+
+The operating point of the whole macro was tried on 32 mismatch draws at slow (the duty bench's deck cut to its operating point, seeds 101 to 116 at code 8 and 201 to 216 at code 15), with the 0.15u/0.5u trickle into c_p and ngspice's default solver: all 32 found a solution. With a 0.15u/2u trickle, 2 of the 16 at code 8 did not.
+
 ## Release against the tank phase
 
 `make phase-sweep` runs the phase bench (sweeps/rocco.toml) at tt, slow and fast. The analog macro starts from an operating point at code 8, with the extracted core and bank, and the kick starts the tank. RELEASE rises at 80 ns plus k half periods (0.21 ns) for k = 0 to 7. The eight offsets span one period of the divide-by-4 clock whose kit flip-flops sample RELEASE, so they meet that clock and the tank at every phase. At 100 ns plus the same offset, EN_A and RELEASE fall together, as a reset in RUN makes them, and the gate closes. Before the kick, EN_A drops for 1.5 ns to clear the release flip-flops, as every power-down does, while the delayed enable holds the analog blocks on.
