@@ -30,29 +30,33 @@ The datasheet (doc/datasheet.md) gives the pins, the wake-up timing, the electri
 
 ## Results
 
-Every figure in this table comes from the `signoff run` of `.ci/run` on a clean clone at commit 842099d, every analog block on transistors, with the core and the trim bank extracted from their layouts and the other blocks as schematics with estimated wire loads. The corners are typical (tt, VDD 1.2 V, VDDC 0.6 V, 27 C), slow (ss, 1.08 V, 0.55 V, 0 C, passives wcs) and fast (ff, 1.32 V, 0.65 V, 85 C, passives bcs). rocco.toml ended SIGNOFF OPEN: every locked row is met, and the rows that miss are the rows of our own at the vertices of the ranges, which stand in `signoff/pending`. rocco_core.toml and rocco_bank.toml ended SIGNOFF PASS.
+Every figure in this table comes from the `signoff run` of `.ci/run` on a clean clone at commit 09ba25f, every analog block on transistors, with the core and the trim bank extracted from their layouts and the other blocks as schematics with estimated wire loads. The corners are typical (tt, VDD 1.2 V, VDDC 0.6 V, 27 C), slow (ss, 1.08 V, 0.55 V, 0 C, passives wcs) and fast (ff, 1.32 V, 0.65 V, 85 C, passives bcs). rocco.toml ended SIGNOFF OPEN: every locked row is met, and the rows that miss are the rows of our own at the vertices of the ranges, which stand in `signoff/pending`. rocco_core.toml and rocco_bank.toml ended SIGNOFF PASS.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| function_typ (CLK_OUT at code 8) | 2.30 to 2.50 GHz | 2.344 GHz | | | wake |
-| function (CLK_OUT swing) | at least 90 % of VDD | 99.59 % | 99.19 % | 99.60 % | wake |
-| wake (EN to first clean edge) | at most 1000 ns | 589.8 ns | 589.8 ns | 589.3 ns | wake |
-| trim_low (code 15) | at most 2.30 GHz | 2.166 GHz | 2.069 GHz | 2.273 GHz | trim |
-| trim_high (code 0) | at least 2.50 GHz | 2.620 GHz | 2.528 GHz | 2.728 GHz | trim |
-| trim_step | at most 2.0 % | 1.599 % | 1.683 % | 1.530 % | trim |
-| amplitude (differential, worse of codes 0 and 15) | at least 400 mV | 989 mV | 655 mV | 992 mV | tank |
-| terminal_voltage | at most 1.32 V | 1.240 V | 1.128 V | 1.298 V | tank |
-| core_startup (1 mV to 400 mV, worse code) | at most 100 ns | 30.5 ns | 97.7 ns | 27.9 ns | start |
-| bias_startup (from EN_A) | at most 100 ns | 8.41 ns | 10.13 ns | 4.71 ns | bias |
-| buffer_stability | at most 50 ns | 3.17 ns | 8.05 ns | 1.59 ns | outbuf |
-| pd_current | at most 2.0 uA | | | 1.149 uA | pd |
-| active_power (worse of codes 0 and 15) | at most 5.0 mW | 4.018 mW | | | power |
-| duty (20 mismatch samples at each corner) | 45 to 55 % | 47.49 to 51.24 % | 45.86 to 52.14 % | 48.09 to 51.38 % | duty |
-| release_pulse (narrowest pulse after READY) | at least 45 % of the period | 49.53 % | 48.84 % | 50.00 % | wake |
+| function_typ (CLK_OUT at code 8) | 2.30 to 2.50 GHz | 2.337 GHz | | | wake |
+| function (CLK_OUT swing) | at least 90 % of VDD | 99.54 % | 99.08 % | 99.51 % | wake |
+| wake (EN to first clean edge) | at most 1000 ns | 588.7 ns | 590.7 ns | 589.1 ns | wake |
+| trim_low (code 15) | at most 2.30 GHz | 2.160 GHz | 2.064 GHz | 2.268 GHz | trim |
+| trim_high (code 0) | at least 2.50 GHz | 2.610 GHz | 2.519 GHz | 2.718 GHz | trim |
+| trim_step | at most 2.0 % | 1.585 % | 1.671 % | 1.515 % | trim |
+| amplitude (differential, worse of codes 0 and 15) | at least 400 mV | 1013 mV | 720 mV | 1013 mV | tank |
+| terminal_voltage | at most 1.32 V | 1.241 V | 1.135 V | 1.274 V | tank |
+| core_startup (1 mV to 400 mV, worse code) | at most 100 ns | 27.8 ns | 87.0 ns | 24.8 ns | start |
+| bias_startup (from EN_A) | at most 100 ns | 17.42 ns | 25.47 ns | 20.37 ns | bias |
+| buffer_stability | at most 50 ns | 3.19 ns | 5.69 ns | 1.96 ns | outbuf |
+| second_stage_stability (our own) | at most 50 ns | 4.03 ns | 8.55 ns | 2.50 ns | outbuf |
+| pd_current | at most 2.0 uA | | | 1.278 uA | pd |
+| active_power (worse of codes 0 and 15) | at most 5.0 mW | 4.726 mW | | | power |
+| duty (20 mismatch samples at each corner, code 8) | 45 to 55 % | 48.95 to 52.15 % | 48.17 to 53.59 % | 49.65 to 52.11 % | duty |
+| duty_code15 (our own, 20 samples at code 15) | 45 to 55 % | | 48.61 to 52.83 % | | duty |
+| duty_low_swing (our own, block alone, 400 mV at 2.55 GHz, 20 samples) | 45 to 55 % | 48.64 to 51.91 % | 45.75 to 53.79 % | 49.26 to 52.29 % | outbuf_sine |
+| cycles_low_swing (our own, same drive) | none | 0 | 0 | 0 | outbuf_sine |
+| release_pulse (narrowest pulse after READY) | at least 45 % of the period | 50.67 % | 51.13 % | 50.85 % | wake |
 | pulses_before_ready, runts | none | 0, 0 | 0, 0 | 0, 0 | wake |
-| phase_noise (1 MHz, worse code, estimate from the model) | at most -105 dBc/Hz | -114.0 dBc/Hz | -112.7 dBc/Hz | -111.3 dBc/Hz | model |
-| phase_noise_typ (stretch, printed only) | at most -115 dBc/Hz | -114.0 dBc/Hz, missed | | | model |
-| model_amplitude (model against transistors, worse code) | at most 15 % | 9.27 % | 10.3 % | 12.8 % | model |
+| phase_noise (1 MHz, worse code, estimate from the model) | at most -105 dBc/Hz | -114.3 dBc/Hz | -113.0 dBc/Hz | -111.7 dBc/Hz | model |
+| phase_noise_typ (stretch, printed only) | at most -115 dBc/Hz | -114.3 dBc/Hz, missed | | | model |
+| model_amplitude (model against transistors, worse code) | at most 15 % | 8.70 % | 6.61 % | 11.2 % | model |
 | logic_bench (failed checks) | 0 | 0 | | | seq |
 | flow_violations | 0 | 0 | | | flow |
 | flow_setup, flow_hold (worse of slow and fast Liberty, 5 % derate) | at least 0 ns | 8.253 ns, 0.153 ns | | | flow |
@@ -61,10 +65,10 @@ The rows of our own at the vertices of the specification's ranges run the same b
 
 | row | limit | vertex | tt | slow | fast | state |
 |---|---|---|---|---|---|---|
-| amplitude_hot_low | at least 400 mV | 85 C, VDD 1.08 V, VDDC 0.55 V | 506 mV | 21 mV | | missed at slow, pending |
+| amplitude_hot_low | at least 400 mV | 85 C, VDD 1.08 V, VDDC 0.55 V | 574 mV | 31 mV | | missed at slow, pending |
 | core_startup_hot_low | at most 100 ns | 85 C, VDD 1.08 V, VDDC 0.55 V | over 105 ns | no growth | | missed, pending |
-| terminal_voltage_cold_high | at most 1.32 V | 0 C, VDD 1.32 V, VDDC 0.65 V | 1.384 V | 1.379 V | 1.392 V | missed, pending |
-| phase_noise_low_core | at most -105 dBc/Hz | VDDC 0.55 V | | | -107.8 dBc/Hz | met |
+| terminal_voltage_cold_high | at most 1.32 V | 0 C, VDD 1.32 V, VDDC 0.65 V | 1.394 V | 1.380 V | 1.395 V | missed, pending |
+| phase_noise_low_core | at most -105 dBc/Hz | VDDC 0.55 V | | | -108.3 dBc/Hz | met |
 
 The design closed at its corners does not hold over the whole range. Code 15 does not start at 85 C with the low supplies and wcs passives, and the drain passes 1.32 V at 0 C with VDDC 0.65 V at either VDD. `make range-window` maps the model and the transistors' growth rate over all 56 vertices (Runs outside CI, "Window over the whole range"). The change that mends both ends, a wider pair for more gm at the same current and an amplitude limit acting on the footer, is written in Design for the whole operating range. A reviewer who had no part in it broke the first version of the amplitude limit with ten cases (design review A1 to A10). The wider pair and two cuts of the limit are now built but not merged (Design for the whole operating range, "As built"): the pair alone passes 1.32 V at fast, and the limit does not yet hold the cold end at slow or let code 15 start at the hot end. The three vertex rows stand in `signoff/pending`.
 
@@ -76,9 +80,9 @@ The repairs from the review of the design closed at its corners that are built c
 - Each trim line is decoupled by a MIM of 50 fF per switch, which removed the trim-line spike that set the terminal figure at fast.
 - The bank's DP and DN loads differ by 1.66 fF at code 0 at tt (20.7 fF before), held by the bank_balance row.
 - The model bench measures the frequency pushing of the gate node on the transistors and takes the worse of the phasor estimate and the quasi-static one. Every phase-noise figure is an estimate, because ngspice has no periodic noise analysis.
-- The duty bench prints the settled differential amplitude of each mismatch sample, which holds the replica's mismatch against the pair: 1170 to 1190 mV at tt, 954 to 1022 mV at slow and 1142 to 1218 mV at fast over the 20 samples at code 8.
+- The duty bench prints the settled differential amplitude of each mismatch sample, which holds the replica's mismatch against the pair: 1195 to 1203 mV at tt, 1016 to 1035 mV at slow and 1182 to 1212 mV at fast over the 20 samples at code 8, and 656 to 754 mV at slow, code 15 (CI run at 09ba25f).
 
-The thinnest locked margins are core_startup at slow (97.7 ns against 100 ns), terminal_voltage at fast (1.298 V against 1.32 V) and duty at slow (45.86 % in one sample). The active power fell from 4.197 to 4.018 mW with the new power bench, which reads the tank 12 to 22 ns after a differential charge near the settled swing. A run of the same deck to 56 ns at tt, with L1 at 6 nH, read the analog part within 0.05 % between 16 to 26 ns and 46 to 56 ns.
+The thinnest locked margins are trim_high at slow (2.519 GHz against 2.50 GHz), active_power (4.726 mW against 5.0 mW) and core_startup at slow (87.0 ns against 100 ns); of our own rows, duty_low_swing at slow reads 45.75 % in one sample. The active power fell from 4.197 to 4.018 mW with the new power bench, which reads the tank 12 to 22 ns after a differential charge near the settled swing. A run of the same deck to 56 ns at tt, with L1 at 6 nH, read the analog part within 0.05 % between 16 to 26 ns and 46 to 56 ns.
 
 The model bench (`model`) runs at each corner inside signoff: it fits the pair's level-1 parameters over each code's own swing, its thermal noise factor and 1/f coefficients from `.noise` runs, measures the extracted tank's capacitance and loss by an AC run and the gate node's noise with the real bias, and solves amplitude and phase noise at codes 0 and 15. Where the macro holds an amplitude limit, it drives that block and its bias with sines at the drains, finds the drain peak at which the block's current into the footer gate changes sign, and raises the sources of the phasor solution until its peak meets it. It then runs a short kicked tank on transistors at the same corner (trapezoidal at 6 ps, as the oscillator benches) for the model_amplitude row, and the same tank with 50 nA into and out of the gate node for the pushing. The paper's divider assumption fails here, because the device loads its own source node, so n comes from the KCL at the source (Design failures, "Model amplitude with the paper's divider"). `make window` and `make model-curves` run the same fits on the same netlists outside CI.
 
@@ -119,7 +123,7 @@ make phase-sweep   # outside CI: release and stop at 8 phases of the sampling cl
 make reset-in-run  # outside CI: a reset in RUN and a second wake-up
 ```
 
-`.ci/run` installs the Python packages of `requirements.txt`, builds everything, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The macro's cells, benches and drawn blocks are in signoff/rocco.base.toml, which rocco.toml and the configurations outside CI include, so those run no vertex rows at their own corners. The three configurations run side by side. The run on a clean clone at 842099d, with an empty HOME, took 44.4 minutes of wall time on this 8-core machine, while three other simulations of the amplitude limit shared its cores; the run at c74a252, with the machine to itself, took 31.6 minutes. Both miss the 30-minute aim, which stands in `signoff/pending` (ci_time). signoff starts the rows' runs at the vertices (five tank and two start runs, 5 to 9 minutes each) only after every corner run has started, so they and the three planted faults, which run once every bench has ended, set its end.
+`.ci/run` installs the Python packages of `requirements.txt`, builds everything, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The macro's cells, benches and drawn blocks are in signoff/rocco.base.toml, which rocco.toml and the configurations outside CI include, so those run no vertex rows at their own corners. The three configurations run side by side. The run on a clean clone at 09ba25f, with an empty HOME and the machine to itself, took 60.6 minutes of wall time on this 8-core machine, with 80 runs of the duty bench and 60 of outbuf_sine; the run at c74a252 took 31.6 minutes. This misses the 30-minute aim, which stands in `signoff/pending` (ci_time). signoff starts the rows' runs at the vertices (five tank and two start runs, 5 to 9 minutes each) only after every corner run has started, so they and the three planted faults, which run once every bench has ended, set its end.
 
 ## Sign-off
 
@@ -127,7 +131,7 @@ The project needs the `signoff` command, which runs the benches at the typical, 
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/, run by `signoff` at each corner, with scripts from measure/ where ngspice's meas can't give the figure. Every oscillator bench uses trapezoidal integration at a fixed 6 ps step (the output block's benches at 5 and 4 ps) and ngspice's default solver, which tests/test_integration.py checks on a linear LC tank with a known negative conductance (within 0.1 % in frequency and 5 % in growth; 6 ps reads 0.093 % at 2.8 GHz). The bias and power-down benches read no oscillation and keep gear. The wall times below are from the CI run at c74a252, with the benches running in parallel on 8 cores, so a run alone is faster. Each bench's `minutes`, its time-out, is at least twice its wall time there.
+Each bench is a plain ngspice deck in benches/, run by `signoff` at each corner, with scripts from measure/ where ngspice's meas can't give the figure. Every oscillator bench uses trapezoidal integration at a fixed 6 ps step (the output block's benches at 5 and 4 ps) and ngspice's default solver, which tests/test_integration.py checks on a linear LC tank with a known negative conductance (within 0.1 % in frequency and 5 % in growth; 6 ps reads 0.093 % at 2.8 GHz). The bias and power-down benches read no oscillation and keep gear. The wall times below are from the CI run at c74a252 (duty and outbuf_sine from the run at 09ba25f, read from their run folders), with the benches running in parallel on 8 cores, so a run alone is faster. Each bench's `minutes`, its time-out, is at least twice its wall time there.
 
 | bench | what it runs | wall time in CI | minutes |
 |---|---|---|---|
@@ -136,9 +140,10 @@ Each bench is a plain ngspice deck in benches/, run by `signoff` at each corner,
 | trim | 16 codes, each from its own operating point and a differential charge, 16 ns | 5.6 to 5.8 min | 15 |
 | start | codes 0 and 15, bias from an operating point, a 1 mV charge step, kick held off, until both pass 0.4 V (at most 105 ns) | 1.4 to 4.5 min | 20 |
 | power | codes 0 and 15 from a kicked start and a differential charge, 26 ns, then the kit-cell sequencer alone on its own rail with the analog macros unpowered | 5.3 min | 30 |
-| duty | code 8 from a kicked start and a differential charge with the gate released, 26 ns, 20 samples at each corner | 30 to 36 s a sample | 5 |
+| duty | code 8 from a kicked start and a differential charge with the gate released, 26 ns, 20 samples at each corner, and code 15 at slow (duty_code15) | 39 to 77 s a sample | 5 |
 | pd | whole macro with the sequencer as kit cells, EN low, CLK32 running | 2.5 min | 10 |
-| outbuf | output block alone, inputs AC-coupled to a quiet tank | under 1 min | 4 |
+| outbuf | output block alone, inputs AC-coupled to a quiet tank, both self-biased stages | under 1 min | 4 |
+| outbuf_sine | output block alone, a clean differential sine of 400 mV at 2.55 GHz through 200 ohm a side, gate released, 36 ns, 20 samples at each corner | 35 to 52 s a sample | 3 |
 | bias | bias block alone from EN_A | under 1 min | 5 |
 | model | command: device fits, `.noise`, the extracted tank by AC, the phasor solve, a kicked tank on transistors at codes 0 and 15, and the same tank with the gate node pushed | 109 to 144 s | 10 |
 | seq | command: the sequencer's testbench in Icarus, no corner | 2 s | 2 |

@@ -80,13 +80,13 @@ EN passes a two-flop synchroniser first. The clock gate ahead of the flip-flops 
 RELEASE reaches the full-rate clock gate through a synchroniser on the oscillator clock divided by 4 and two full-rate flip-flops, so the first CLK_OUT pulse comes a few nanoseconds after READY. The gate opens and closes only on whole periods. The first clean edge is the first CLK_OUT edge at full swing whose period is within 2 % of the final one.
 
 <!-- BEGIN wake: written by scripts/datasheet_tables.py -->
-Wake bench at code 8, sequencer co-simulated, extracted core and bank, CI run at 842099d. Times from EN rising.
+Wake bench at code 8, sequencer co-simulated, extracted core and bank, CI run at 09ba25f. Times from EN rising.
 
 | Corner | EN to READY | READY to first clean edge | EN to first clean edge | CLK_OUT frequency | narrowest pulse after READY |
 |---|---|---|---|---|---|
-| tt | 584.8 ns | 5.0 ns | 589.8 ns | 2.344 GHz | 49.53 % |
-| slow | 584.9 ns | 4.9 ns | 589.8 ns | 2.248 GHz | 48.84 % |
-| fast | 584.8 ns | 4.5 ns | 589.3 ns | 2.452 GHz | 50.00 % |
+| tt | 584.8 ns | 3.9 ns | 588.7 ns | 2.337 GHz | 50.67 % |
+| slow | 584.9 ns | 5.8 ns | 590.7 ns | 2.241 GHz | 51.13 % |
+| fast | 584.8 ns | 4.3 ns | 589.1 ns | 2.446 GHz | 50.85 % |
 <!-- END wake -->
 
 ![Wake-up at tt](datasheet_wake.png)
@@ -102,27 +102,27 @@ The bank adds capacitance in binary steps, so the frequency falls as the code ri
 ![Frequency against trim code](datasheet_trim.png)
 
 <!-- BEGIN trim: written by scripts/datasheet_tables.py -->
-Trim bench, extracted core and bank, CI run at 842099d. Frequencies in GHz.
+Trim bench, extracted core and bank, CI run at 09ba25f. Frequencies in GHz.
 
 | Code | tt | slow | fast |
 |---|---|---|---|
-| 0 | 2.6198 | 2.5284 | 2.7275 |
-| 1 | 2.5786 | 2.4865 | 2.6864 |
-| 2 | 2.5393 | 2.4467 | 2.6473 |
-| 3 | 2.5025 | 2.4093 | 2.6105 |
-| 4 | 2.4675 | 2.3739 | 2.5756 |
-| 5 | 2.4340 | 2.3399 | 2.5420 |
-| 6 | 2.4011 | 2.3068 | 2.5091 |
-| 7 | 2.3708 | 2.2761 | 2.4787 |
-| 8 | 2.3428 | 2.2476 | 2.4507 |
-| 9 | 2.3139 | 2.2184 | 2.4216 |
-| 10 | 2.2871 | 2.1913 | 2.3946 |
-| 11 | 2.2607 | 2.1647 | 2.3681 |
-| 12 | 2.2362 | 2.1400 | 2.3435 |
-| 13 | 2.2118 | 2.1154 | 2.3188 |
-| 14 | 2.1886 | 2.0919 | 2.2954 |
-| 15 | 2.1662 | 2.0691 | 2.2727 |
-| largest step | 1.599 % | 1.683 % | 1.530 % |
+| 0 | 2.6097 | 2.5187 | 2.7181 |
+| 1 | 2.5690 | 2.4773 | 2.6775 |
+| 2 | 2.5302 | 2.4379 | 2.6388 |
+| 3 | 2.4938 | 2.4009 | 2.6024 |
+| 4 | 2.4592 | 2.3659 | 2.5679 |
+| 5 | 2.4260 | 2.3322 | 2.5347 |
+| 6 | 2.3935 | 2.2993 | 2.5020 |
+| 7 | 2.3635 | 2.2689 | 2.4720 |
+| 8 | 2.3358 | 2.2407 | 2.4442 |
+| 9 | 2.3071 | 2.2118 | 2.4153 |
+| 10 | 2.2805 | 2.1849 | 2.3887 |
+| 11 | 2.2543 | 2.1585 | 2.3623 |
+| 12 | 2.2301 | 2.1340 | 2.3379 |
+| 13 | 2.2058 | 2.1097 | 2.3134 |
+| 14 | 2.1828 | 2.0865 | 2.2902 |
+| 15 | 2.1605 | 2.0641 | 2.2677 |
+| largest step | 1.585 % | 1.671 % | 1.515 % |
 <!-- END trim -->
 
 ## Output
@@ -134,30 +134,33 @@ CLK_OUT comes from the tank through an AC-coupled buffer. Its first two stages a
 Min and max are the extremes over the three corners, with the corner (and mismatch sample) in parentheses, and typ is the figure at tt. A row judged at one corner only has its figure in the matching column. The margin is the distance from the worst figure to the limit, in the row's unit. The limits are those of the specification.
 
 <!-- BEGIN characteristics: written by scripts/datasheet_tables.py -->
-Figures from the CI run at 842099d. Where the source reads extracted, the blocks named there were simulated as extracted from their layouts and every other block as a schematic with estimated wire loads.
+Figures from the CI run at 09ba25f. Where the source reads extracted, the blocks named there were simulated as extracted from their layouts and every other block as a schematic with estimated wire loads.
 
 | Parameter | Condition | Min | Typ | Max | Limit | Margin | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
-| CLK_OUT frequency | code 8, after wake-up |  | 2.344 |  | 2.3 to 2.5 | 0.044 | GHz | extracted core and bank |
-| Highest frequency | code 0 | 2.528 (slow) | 2.62 | 2.728 (fast) | at least 2.5 | 0.028 | GHz | extracted core and bank |
-| Lowest frequency | code 15 | 2.069 (slow) | 2.166 | 2.273 (fast) | at most 2.3 | 0.027 | GHz | extracted core and bank |
-| Largest step between adjacent codes | over the lower frequency | 1.53 (fast) | 1.599 | 1.683 (slow) | at most 2 | 0.317 | % | extracted core and bank |
-| CLK_OUT swing | share of VDD, last 20 ns of the wake-up run | 99.19 (slow) | 99.59 | 99.6 (fast) | at least 90 | 9.19 | % | extracted core and bank |
-| CLK_OUT duty cycle | 20 mismatch samples per corner, typ is the mean at tt | 45.86 (slow, sample 4) | 49.57 | 52.14 (slow, sample 8) | 45 to 55 | 0.86 | % | extracted core and bank |
-| Narrowest CLK_OUT pulse after READY | share of the final period | 48.84 (slow) | 49.53 | 50 (fast) | at least 45 | 3.84 | % | extracted core and bank |
+| CLK_OUT frequency | code 8, after wake-up |  | 2.337 |  | 2.3 to 2.5 | 0.037 | GHz | extracted core and bank |
+| Highest frequency | code 0 | 2.519 (slow) | 2.61 | 2.718 (fast) | at least 2.5 | 0.019 | GHz | extracted core and bank |
+| Lowest frequency | code 15 | 2.064 (slow) | 2.16 | 2.268 (fast) | at most 2.3 | 0.032 | GHz | extracted core and bank |
+| Largest step between adjacent codes | over the lower frequency | 1.515 (fast) | 1.585 | 1.671 (slow) | at most 2 | 0.329 | % | extracted core and bank |
+| CLK_OUT swing | share of VDD, last 20 ns of the wake-up run | 99.08 (slow) | 99.54 | 99.54 (tt) | at least 90 | 9.08 | % | extracted core and bank |
+| CLK_OUT duty cycle | 20 mismatch samples, code 8 at each corner and code 15 at slow, typ is the mean of code 8 at tt | 48.17 (slow, sample 4) | 50.67 | 53.59 (slow, sample 17) | 45 to 55 | 1.41 | % | extracted core and bank |
+| CLK_OUT duty cycle at the least tank swing | output block alone, 400 mV differential sine at 2.55 GHz through 200 ohm, 20 mismatch samples at each corner | 45.75 (slow, amp 0.4, freq 2.55e+09, sample 2) |  | 53.79 (slow, amp 0.4, freq 2.55e+09, sample 19) | 45 to 55 | 0.75 | % | schematic |
+| CLK_OUT periods more than 10 % off | last 10 ns, drive of the row above | 0 (tt, amp 0.4, freq 2.55e+09, sample 1) |  | 0 (tt, amp 0.4, freq 2.55e+09, sample 1) | at most 0 | 0 |  | schematic |
+| Narrowest CLK_OUT pulse after READY | share of the final period | 50.67 (tt) | 50.67 | 51.13 (slow) | at least 45 | 5.67 | % | extracted core and bank |
 | CLK_OUT pulses before READY | whole wake-up run | 0 (tt) | 0 | 0 (tt) | at most 0 | 0 |  | extracted core and bank |
 | CLK_OUT runt pulses | 10 % to 90 % of VDD, whole wake-up run | 0 (tt) | 0 | 0 (tt) | at most 0 | 0 |  | extracted core and bank |
-| EN to first clean CLK_OUT edge | full swing, period within 2 % of final | 589.3 (fast) | 589.8 | 589.8 (tt) | at most 1000 | 410.2 | ns | extracted core and bank |
-| Bias start-up | EN_A to reference current within 10 % | 4.709 (fast) | 8.41 | 10.13 (slow) | at most 100 | 89.87 | ns | schematic |
-| Core start-up | 1 mV to 400 mV differential, kick held off, worse of codes 0 and 15 | 27.86 (fast) | 30.45 | 97.69 (slow) | at most 100 | 2.306 | ns | extracted core and bank |
-| Output block settling | quiet tank, first stages within 20 mV | 1.591 (fast) | 3.165 | 8.053 (slow) | at most 50 | 41.95 | ns | schematic |
-| Differential tank amplitude | peak, settled, worse of codes 0 and 15 | 655 (slow) | 989.2 | 992.2 (fast) | at least 400 | 255 | mV | extracted core and bank |
-| Largest terminal-pair voltage | every tank and bank device, enable to settled | 1.128 (slow) | 1.24 | 1.298 (fast) | at most 1.32 | 0.02247 | V | extracted core and bank |
-| Active power | VDD and VDDC, worse of codes 0 and 15 |  | 4.018 |  | at most 5 | 0.9818 | mW | extracted core and bank |
-| Power-down current | VDD and VDDC, EN low, CLK32 running |  |  | 1.149 (fast) | at most 2 | 0.8515 | uA | extracted core and bank |
-| Phase noise at 1 MHz offset (estimate) | worse code, worse of the phasor and quasi-static estimates | -114 (tt) | -114 | -111.3 (fast) | at most -105 | 6.3 | dBc/Hz | model |
-| Phase noise at 1 MHz offset (estimate, stretch) | worse of the phasor and quasi-static estimates |  | -114 |  | at most -115 | -1 | dBc/Hz | model |
-| Model amplitude against transistors | magnitude of the difference | 9.27 (tt) | 9.27 | 12.8 (fast) | at most 15 | 2.2 | % | model |
+| EN to first clean CLK_OUT edge | full swing, period within 2 % of final | 588.7 (tt) | 588.7 | 590.7 (slow) | at most 1000 | 409.3 | ns | extracted core and bank |
+| Bias start-up | EN_A to reference current within 10 % | 17.42 (tt) | 17.42 | 25.47 (slow) | at most 100 | 74.53 | ns | schematic |
+| Core start-up | 1 mV to 400 mV differential, kick held off, worse of codes 0 and 15 | 24.83 (fast) | 27.75 | 87 (slow) | at most 100 | 13 | ns | extracted core and bank |
+| Output block settling | quiet tank, first stages within 20 mV | 1.961 (fast) | 3.185 | 5.688 (slow) | at most 50 | 44.31 | ns | schematic |
+| Output block settling, second stage | quiet tank, second stages within 20 mV | 2.496 (fast) | 4.03 | 8.553 (slow) | at most 50 | 41.45 | ns | schematic |
+| Differential tank amplitude | peak, settled, worse of codes 0 and 15 | 719.8 (slow) | 1013 | 1013 (tt) | at least 400 | 319.8 | mV | extracted core and bank |
+| Largest terminal-pair voltage | every tank and bank device, enable to settled | 1.135 (slow) | 1.241 | 1.274 (fast) | at most 1.32 | 0.0455 | V | extracted core and bank |
+| Active power | VDD and VDDC, worse of codes 0 and 15 |  | 4.726 |  | at most 5 | 0.274 | mW | extracted core and bank |
+| Power-down current | VDD and VDDC, EN low, CLK32 running |  |  | 1.278 (fast) | at most 2 | 0.7221 | uA | extracted core and bank |
+| Phase noise at 1 MHz offset (estimate) | worse code, worse of the phasor and quasi-static estimates | -114.3 (tt) | -114.3 | -111.7 (fast) | at most -105 | 6.7 | dBc/Hz | model |
+| Phase noise at 1 MHz offset (estimate, stretch) | worse of the phasor and quasi-static estimates |  | -114.3 |  | at most -115 | -0.7 | dBc/Hz | model |
+| Model amplitude against transistors | magnitude of the difference | 6.61 (slow) | 8.7 | 11.2 (fast) | at most 15 | 3.8 | % | model |
 | Sequencer bench failures | self-checking bench with reset test |  | 0 |  | at most 0 | 0 |  | RTL in Icarus |
 | Sequencer routing and DRC violations | stock OpenROAD flow |  | 0 |  | at most 0 | 0 |  | routed sequencer |
 | Sequencer setup slack | slow and fast Liberty, 5 % derate |  | 8.253 |  | at least 0 | 8.253 | ns | routed sequencer |
@@ -166,7 +169,7 @@ Figures from the CI run at 842099d. Where the source reads extracted, the blocks
 | Trim bank DNL | 2.4 GHz, 20 mismatch samples at tt, drawn bank | 0.04033 (tt, sample 6) | 0.04688 | 0.05692 (tt, sample 5) | at most 0.5 | 0.4431 | LSB | extracted bank |
 | Trim bank drain balance | DP against DN at 2.4 GHz, codes 0 and 15, drawn bank | 1.557 (fast) | 1.66 | 1.772 (slow) | at most 6 | 4.228 | fF | extracted bank |
 
-Smallest margins as a share of the limit, over rows with a non-zero limit: trim_high (1.1 %), trim_low (1.2 %), terminal_voltage (1.7 %), duty (1.9 %).
+Smallest margins as a share of the limit, over rows with a non-zero limit: trim_high (0.8 %), trim_low (1.4 %), function_typ (1.6 %), duty_low_swing (1.7 %).
 
 Sign-off verdicts of these run folders: rocco OPEN, rocco_core PASS, rocco_bank PASS.
 
@@ -174,26 +177,26 @@ Rows at points of the specification's ranges that the corners leave out:
 
 | Parameter | Condition | Corner | Figure | Limit | Unit |
 |---|---|---|---|---|---|
-| Differential tank amplitude | 85 C, VDD 1.08 V, VDDC 0.55 V | slow | 20.71 | at least 400 | mV |
-| Differential tank amplitude | 85 C, VDD 1.08 V, VDDC 0.55 V | tt | 505.6 | at least 400 | mV |
+| Differential tank amplitude | 85 C, VDD 1.08 V, VDDC 0.55 V | slow | 31.32 | at least 400 | mV |
+| Differential tank amplitude | 85 C, VDD 1.08 V, VDDC 0.55 V | tt | 573.7 | at least 400 | mV |
 | Core start-up | 85 C, VDD 1.08 V, VDDC 0.55 V | slow | no figure | at most 100 | ns |
 | Core start-up | 85 C, VDD 1.08 V, VDDC 0.55 V | tt | no figure | at most 100 | ns |
-| Largest terminal-pair voltage | 0 C, VDD 1.32 V, VDDC 0.65 V | slow | 1.379 | at most 1.32 | V |
-| Largest terminal-pair voltage | 0 C, VDD 1.32 V, VDDC 0.65 V | tt | 1.384 | at most 1.32 | V |
-| Largest terminal-pair voltage | 0 C, VDD 1.32 V, VDDC 0.65 V | fast | 1.392 | at most 1.32 | V |
-| Phase noise at 1 MHz offset (estimate) | VDDC 0.55 V | fast | -107.8 | at most -105 | dBc/Hz |
+| Largest terminal-pair voltage | 0 C, VDD 1.32 V, VDDC 0.65 V | slow | 1.38 | at most 1.32 | V |
+| Largest terminal-pair voltage | 0 C, VDD 1.32 V, VDDC 0.65 V | tt | 1.394 | at most 1.32 | V |
+| Largest terminal-pair voltage | 0 C, VDD 1.32 V, VDDC 0.65 V | fast | 1.395 | at most 1.32 | V |
+| Phase noise at 1 MHz offset (estimate) | VDDC 0.55 V | fast | -108.3 | at most -105 | dBc/Hz |
 <!-- END characteristics -->
 
 ### Tank
 
 <!-- BEGIN tank: written by scripts/datasheet_tables.py -->
-Tank bench, extracted core and bank, CI run at 842099d. Settled differential amplitude (peak), highest drain voltage and lowest source voltage.
+Tank bench, extracted core and bank, CI run at 09ba25f. Settled differential amplitude (peak), highest drain voltage and lowest source voltage.
 
 | Corner | amplitude, code 0 | amplitude, code 15 | drain peak, code 0 | drain peak, code 15 | source minimum |
 |---|---|---|---|---|---|
-| tt | 1354 mV | 989 mV | 1.240 V | 1.071 V | -0.191 V |
-| slow | 1225 mV | 655 mV | 1.128 V | 0.868 V | -0.162 V |
-| fast | 1343 mV | 992 mV | 1.298 V | 1.122 V | -0.200 V |
+| tt | 1366 mV | 1013 mV | 1.241 V | 1.085 V | -0.197 V |
+| slow | 1236 mV | 720 mV | 1.135 V | 0.894 V | -0.166 V |
+| fast | 1355 mV | 1013 mV | 1.274 V | 1.132 V | -0.190 V |
 <!-- END tank -->
 
 The terminal-voltage row also counts the gate, bulk and inner-node pairs of every device on the tank and bank nodes. At fast its worst figure is the drain peak at code 0, and each trim line's MIM holds the gate lines 23 mV over their rail at the release of the kick.
@@ -201,13 +204,13 @@ The terminal-voltage row also counts the gate, bulk and inner-node pairs of ever
 ### Supply
 
 <!-- BEGIN supply: written by scripts/datasheet_tables.py -->
-Power bench at tt and power-down bench at fast, extracted core and bank, CI run at 842099d.
+Power bench at tt and power-down bench at fast, extracted core and bank, CI run at 09ba25f.
 
 | Condition | VDD and VDDC | part |
 |---|---|---|
-| running, tt, code 0 | 4.011 mW | sequencer 17 uW |
-| running, tt, code 15 | 4.018 mW | sequencer 17 uW |
-| power-down, fast, 85 C | 1.149 uA | VDD 0.983 uA, VDDC 0.165 uA |
+| running, tt, code 0 | 4.726 mW | sequencer 17 uW |
+| running, tt, code 15 | 4.722 mW | sequencer 17 uW |
+| power-down, fast, 85 C | 1.278 uA | VDD 1.112 uA, VDDC 0.166 uA |
 <!-- END supply -->
 
 ## Phase noise
@@ -242,8 +245,8 @@ The sizes are the bounding boxes of the GDS built at commit c74a252.
 
 ## Limitations
 
-- At 85 C with VDD 1.08 V and VDDC 0.55 V and the passives at wcs, code 15 does not start at ss, tt or ff (21 mV after the kick at ss in the CI run). With typical passives at tt it settles at 506 mV. Codes near 15 should not be used at that end until the design for the whole range is built (Design for the whole operating range).
-- At 0 C with VDDC 0.65 V the drain peak at code 0 passes the 1.32 V terminal limit at either VDD. At VDD 1.32 V it reads 1.379, 1.384 and 1.392 V at ss, tt and ff (CI run at 842099d). The amplitude limit that mends this is built in two cuts but not merged, because neither cut yet holds both ends of the range (Design for the whole operating range, "As built").
+- At 85 C with VDD 1.08 V and VDDC 0.55 V and the passives at wcs, code 15 does not start at ss, tt or ff (31 mV after the kick at ss in the CI run at 09ba25f). With typical passives at tt it settles at 574 mV. Codes near 15 should not be used at that end until the design for the whole range is built (Design for the whole operating range).
+- At 0 C with VDDC 0.65 V the drain peak at code 0 passes the 1.32 V terminal limit at either VDD. At VDD 1.32 V it reads 1.380, 1.394 and 1.395 V at ss, tt and ff (CI run at 09ba25f). The amplitude limit that mends this is built in two cuts but not merged, because neither cut yet holds both ends of the range (Design for the whole operating range, "As built").
 - The whole range is mapped by the model and the transistors' growth rate at 56 vertices (Runs outside CI). The start, tank and trim benches have not been run over the whole grid.
 - Phase noise is an estimate (see Phase noise).
 - An EN pulse shorter than one CLK32 period can still cut the gated CLK32 inside the sequencer. A flip-flop of the MCU on CLK32 cannot make one, and the sequencer's testbench does not drive one.

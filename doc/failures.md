@@ -270,4 +270,4 @@ The output block was the larger part. A new bench drives it alone with a clean d
 - With the second stage split as well, the block clocked from 0.3 V up to 2.75 GHz, but CLK_OUT read 42.9 to 48.0 %: c_n was within 1 % of 50 %, and the driver's rising edge came about 10 ps late at slow. A wider PMOS in the driver's second stage centred it.
 - Over 20 samples at 2.55 GHz the duty cycle still spread with a sigma of 2.3 %. Runs with only one group of devices in mismatch put it on the first two stages (1.4 %), the clock stage (0.9 %), the gate and latches (0.9 %) and the driver (1.6 %). Doubling the driver's first three stages brought the sigma to 1.8 %. Stronger cross-coupling on the clock stage made it worse (2.6 % over 12 samples), so it was not kept.
 - That block passed the sine rows, but the start bench at slow found code 15 below 400 mV at the end of its 105 ns record. An AC run of the enabled block put 56 to 62 uS of loss on each drain at slow, against about 20 uS for the former single-gate stage: the boosted stage's gain, lagging at 2 GHz, turns its gate-drain capacitance into a conductance. Longer bias resistors raised it, and smaller coupling capacitors or a smaller first stage left 42 to 51 uS. The smallest MIM from each gate to the opposite output cancels that current, and the drains now see -4 to -2 uS at slow, and code 15 at slow starts in about 84 ns. Neutralising only the PMOS gates left 27 uS and code 15 again short of 400 mV. The neutralised stage swings less, which put the duty cycle at 400 mV and 2.55 GHz at 44.0 to 52.8 % (mean 47.8 %); a 1.5 times wider second stage and a slightly wider driver PMOS brought it back to the centre.
-- In 3 of 140 runs of the whole macro under mismatch, and in the start bench at slow without mismatch once the neutralising capacitors were in, the operating point found no solution ("timestep too small"). Both self-biased stages sit at mid-rail in an operating point, so c_p and c_n can too, and at slow the transmission gates that they drive are then off. A node set on those nodes mended some failing runs and not others, and so did 200 gmin steps (3 of 6) and the default solver in place of KLU (3 of 4). Resistors across the transmission gates mended the 2 runs that they were tried on, and an ideal 1 uA into c_p the 5. A 0.15u/2u trickle into c_p with the default solver still left 2 of 16 operating points at slow without a solution; a 0.15u/0.5u trickle left none of 32, at codes 8 and 15.
+- In 3 of 140 runs of the whole macro under mismatch, and in the start bench at slow without mismatch once the neutralising capacitors were in, the operating point found no solution ("timestep too small"). Both self-biased stages sit at mid-rail in an operating point, so c_p and c_n can too, and at slow the transmission gates that they drive are then off. A node set on those nodes mended some failing runs and not others, and so did 200 gmin steps (3 of 6) and the default solver in place of KLU (3 of 4). Resistors across the transmission gates mended the 2 runs that they were tried on, and an ideal 1 uA into c_p the 5. A 0.15u/2u trickle into c_p with the default solver still left 2 of 16 operating points at slow without a solution; a 0.15u/0.5u trickle left none of 32, at codes 8 and 15. The clean-clone CI run at ae10df9 then met two more: the start bench at slow without mismatch, and the duty bench at tt, sample 8. The block's own node voltages at tt with the tank quiet, given to the solver as a node set inside the block, mended both, and are kept.

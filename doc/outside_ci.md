@@ -41,7 +41,7 @@ The load on the tank comes from an AC run of the enabled block alone as at commi
 | slow | 12.3 to 12.8 fF | -3.7 to -2.3 uS | 56 to 62 uS, 12.1 fF | 20 to 22 uS, 8.6 to 8.8 fF |
 | fast | 8.3 to 9.8 fF | 38 to 58 uS | 113 uS, 12.7 to 13.3 fF | 100 to 109 uS, 7.5 to 7.7 fF |
 
-The operating point of the whole macro was tried on 32 mismatch draws at slow (the duty bench's deck cut to its operating point, seeds 101 to 116 at code 8 and 201 to 216 at code 15), with the 0.15u/0.5u trickle into c_p and ngspice's default solver: all 32 found a solution. With a 0.15u/2u trickle, 2 of the 16 at code 8 did not.
+The operating point of the whole macro was tried on 32 mismatch draws at slow (the duty bench's deck cut to its operating point, seeds 101 to 116 at code 8 and 201 to 216 at code 15), with the 0.15u/0.5u trickle into c_p and ngspice's default solver: all 32 found a solution. With a 0.15u/2u trickle, 2 of the 16 at code 8 did not. The node set that the block now carries was added after the clean-clone CI run at ae10df9 met two operating points without a solution (start at slow, duty at tt sample 8); both decks found one with it.
 
 ## Release against the tank phase
 
