@@ -7,7 +7,7 @@ csup vdd 0 100p
 * SOURCE
 * A differential sine of amp volts peak (DP - DN) at freq, centred on VDDC,
 * through 200 ohm on each side, about the tank's resistance at resonance.
-.param amp=0.4 freq=2.8g
+.param amp=0.4 freq=2.55g
 vsp sp 0 sin({vcore} {amp/2} {freq} 0 0 0)
 vsn sn 0 sin({vcore} {amp/2} {freq} 0 0 180)
 rsp sp dp 200

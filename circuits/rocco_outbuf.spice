@@ -118,14 +118,14 @@ XM2LP l2_p en_d_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ carries 4 uA
 XM2LN l2_n en_d_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ carries 4 uA
 XM2KP k2_p en_d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ carries 4 uA
 XM2KN k2_n en_d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ carries 4 uA
-XM2TNNP b2n_p en_d hn_p vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM2TNPP b2n_p en_d_n hn_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM2TPNP b2p_p en_d hp_p vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM2TPPP b2p_p en_d_n hp_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM2TNNN b2n_n en_d hn_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM2TNPN b2n_n en_d_n hn_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM2TPNN b2p_n en_d hp_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM2TPPN b2p_n en_d_n hp_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM2TNNP b2n_p en_d hn_p vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ in series with 36 kohm
+XM2TNPP b2n_p en_d_n hn_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ in series with 36 kohm
+XM2TPNP b2p_p en_d hp_p vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ in series with 36 kohm
+XM2TPPP b2p_p en_d_n hp_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ in series with 36 kohm
+XM2TNNN b2n_n en_d hn_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ in series with 36 kohm
+XM2TNPN b2n_n en_d_n hn_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ in series with 36 kohm
+XM2TPNN b2p_n en_d hp_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ in series with 36 kohm
+XM2TPPN b2p_n en_d_n hp_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ in series with 36 kohm
 * parked high on the DP side, so t_p rests low, and low on the DN side
 XM2PKNP hn_p en_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ only holds a capacitor
 XM2PKPP hp_p en_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ only holds a capacitor
